@@ -1,0 +1,83 @@
+# ritile: `make` builds the library, `make check` runs everything that CI runs.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+CELLS ?= INV_1 TAP FILL_1
+SYSTEM_PYTHON ?= /usr/bin/python3
+Z3_VERSION := 4.13.3.0
+VENV := build/venv
+Z3 := $(VENV)/bin/z3
+RITILE := target/release/ritile
+RITILE_CHECK := target/release/ritile-check
+RULES := tech/sky130A_rules.toml
+TEMPLATE := tech/template.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CARGO ?= cargo
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all tools layouts check-layouts views mag test signoff check bench clean
+
+all: layouts check-layouts mag
+
+# tools
+$(Z3):
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet z3-solver==$(Z3_VERSION)
+	test -x $(Z3)
+
+tools: $(Z3)
+	$(CARGO) build --release --locked
+
+# layouts: one model, one sat question and one set of views a cell
+layouts: tools
+	$(RITILE) layout --z3 $(Z3) $(CELLS)
+	$(RITILE) site
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
+	cp build/lef/ritile_site.lef lef/ritile_site.lef
+
+check-layouts: tools
+	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+mag: layouts
+	mkdir -p build/mag
+	for cell in $(CELLS); do \
+	  RITILE_GDS=build/gds/$$cell.gds RITILE_CELL=$$cell RITILE_MAG_DIR=build/mag \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) scripts/mag.tcl > build/mag/$$cell.log 2>&1 \
+	    || { cat build/mag/$$cell.log; exit 1; }; \
+	  test -s build/mag/$$cell.mag; \
+	done
+
+test:
+	$(MAKE) tools
+	RITILE_Z3=$(CURDIR)/$(Z3) $(CARGO) test --release --locked --workspace
+
+# sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
+signoff:
+	mkdir -p build
+	signoff run signoff/ritile.toml | tee build/signoff.txt
+	echo "--- signoff/pending"
+	cat signoff/pending
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+check: test all signoff
+
+bench:
+	@echo "cores: $$(nproc)"
+	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory tools > build/bench-tools.txt 2>&1; t1=$$(date +%s.%N); \
+	  printf 'step %-22s %8.1f s\n' "tools and Rust build" "$$(echo "$$t1 - $$t0" | bc)"
+	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory layouts > build/bench-layouts.txt 2>&1; t1=$$(date +%s.%N); \
+	  printf 'step %-22s %8.1f s\n' "layouts" "$$(echo "$$t1 - $$t0" | bc)"; \
+	  grep -h '^solve ' build/bench-layouts.txt || true
+	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory check-layouts mag > build/bench-check.txt 2>&1; t1=$$(date +%s.%N); \
+	  printf 'step %-22s %8.1f s\n' "layout check and mag" "$$(echo "$$t1 - $$t0" | bc)"
+	@t0=$$(date +%s.%N); signoff extract signoff/ritile.toml > build/bench-extract.txt 2>&1; t1=$$(date +%s.%N); \
+	  printf 'step %-22s %8.1f s\n' "extraction" "$$(echo "$$t1 - $$t0" | bc)"
+	@t0=$$(date +%s.%N); signoff run signoff/ritile.toml > build/bench-signoff.txt 2>&1 || true; t1=$$(date +%s.%N); \
+	  printf 'step %-22s %8.1f s\n' "signoff run" "$$(echo "$$t1 - $$t0" | bc)"; \
+	  tail -n 1 build/bench-signoff.txt
+
+clean:
+	rm -rf build target

@@ -1,0 +1,3 @@
+* TAP: VPB tied to VPWR and VNB to VGND through the taps
+.SUBCKT TAP VGND VNB VPB VPWR
+.ENDS

@@ -1,0 +1,3 @@
+* TAP: ties the wells to the rails
+.SUBCKT TAP VGND VNB VPB VPWR
+.ENDS

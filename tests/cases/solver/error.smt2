@@ -1,0 +1,5 @@
+; refers to a constant that was never declared
+(declare-const x Int)
+(assert (> y 5))
+(check-sat)
+(get-model)
