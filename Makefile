@@ -17,7 +17,7 @@ CARGO ?= cargo
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools layouts check-layouts views mag test signoff check bench clean
+.PHONY: all tools layouts check-layouts mag test signoff check steps bench clean
 
 all: layouts check-layouts mag
 
@@ -62,22 +62,27 @@ signoff:
 	cat signoff/pending
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-check: test all signoff
+check:
+	rm -f build/bench.txt
+	scripts/timed.sh "Rust build and tests" $(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory steps
+	echo "cores: $$(nproc)"
+	cat build/bench.txt
+
+# every build step, timed; `make bench` prints the table
+steps:
+	scripts/timed.sh "layouts" $(MAKE) --no-print-directory layouts
+	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
+	scripts/timed.sh "Magic views" $(MAKE) --no-print-directory mag
+	scripts/timed.sh "extraction" signoff extract signoff/ritile.toml
+	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
 bench:
-	@echo "cores: $$(nproc)"
-	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory tools > build/bench-tools.txt 2>&1; t1=$$(date +%s.%N); \
-	  printf 'step %-22s %8.1f s\n' "tools and Rust build" "$$(echo "$$t1 - $$t0" | bc)"
-	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory layouts > build/bench-layouts.txt 2>&1; t1=$$(date +%s.%N); \
-	  printf 'step %-22s %8.1f s\n' "layouts" "$$(echo "$$t1 - $$t0" | bc)"; \
-	  grep -h '^solve ' build/bench-layouts.txt || true
-	@t0=$$(date +%s.%N); $(MAKE) --no-print-directory check-layouts mag > build/bench-check.txt 2>&1; t1=$$(date +%s.%N); \
-	  printf 'step %-22s %8.1f s\n' "layout check and mag" "$$(echo "$$t1 - $$t0" | bc)"
-	@t0=$$(date +%s.%N); signoff extract signoff/ritile.toml > build/bench-extract.txt 2>&1; t1=$$(date +%s.%N); \
-	  printf 'step %-22s %8.1f s\n' "extraction" "$$(echo "$$t1 - $$t0" | bc)"
-	@t0=$$(date +%s.%N); signoff run signoff/ritile.toml > build/bench-signoff.txt 2>&1 || true; t1=$$(date +%s.%N); \
-	  printf 'step %-22s %8.1f s\n' "signoff run" "$$(echo "$$t1 - $$t0" | bc)"; \
-	  tail -n 1 build/bench-signoff.txt
+	rm -f build/bench.txt
+	scripts/timed.sh "tools and Rust build" $(MAKE) --no-print-directory tools
+	$(MAKE) --no-print-directory steps
+	echo "cores: $$(nproc)"
+	cat build/bench.txt
 
 clean:
 	rm -rf build target

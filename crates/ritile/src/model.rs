@@ -196,7 +196,8 @@ pub fn contacted(chain: &Chain, index: usize, ports: &[String], all: &[Transisto
 }
 
 /// Width in sites from a constructive left-to-right pass: each unit abuts the last one where the shared
-/// diffusion nodes match in both bands, and leaves one empty column otherwise.
+/// diffusion nodes match in both bands and the two gates beside the junction carry one net (two input pads on
+/// neighbouring tracks are refused), and leaves one empty column otherwise.
 pub fn constructive_sites(units: &[Unit]) -> i64 {
     if units.is_empty() {
         return 1;
@@ -221,6 +222,11 @@ pub fn constructive_sites(units: &[Unit]) -> i64 {
 }
 
 fn shares_node(left: &Unit, left_flip: bool, right: &Unit, right_flip: bool) -> bool {
+    let last_gate = if left_flip { left.gates.first() } else { left.gates.last() };
+    let first_gate = if right_flip { right.gates.last() } else { right.gates.first() };
+    if last_gate != first_gate {
+        return false;
+    }
     [false, true].iter().all(|&p_band| {
         match (left.band(p_band, left_flip), right.band(p_band, right_flip)) {
             (Some(a), Some(b)) => a.nodes.last() == b.nodes.first(),
@@ -286,6 +292,16 @@ fn sum(terms: &[String]) -> String {
 
 /// Builds the model text. Slots run over contact columns 1 .. sites - 1.
 pub fn write_model(problem: &Problem, devices: &[Transistor]) -> Result<String, ModelError> {
+    for d in devices {
+        for net in [&d.drain, &d.gate, &d.source] {
+            if net.is_empty() || !net.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+                return Err(ModelError(format!(
+                    "{}: net name {:?} of device {} is not a plain word, so it cannot name a model variable",
+                    problem.cell, net, d.name
+                )));
+            }
+        }
+    }
     let mut smt = String::new();
     let mut vars: Vec<String> = Vec::new();
     let mut asserts: Vec<String> = Vec::new();
@@ -315,9 +331,7 @@ pub fn write_model(problem: &Problem, devices: &[Transistor]) -> Result<String, 
                 for &m in &slots[v] {
                     let (a0, a1) = (k, k + problem.units[u].length());
                     let (b0, b1) = (m, m + problem.units[v].length());
-                    let (left, right, lk, rk, left_first) =
-                        if a0 <= b0 { (u, v, k, m, true) } else { (v, u, m, k, false) };
-                    let _ = left_first;
+                    let (left, right, lk, rk) = if a0 <= b0 { (u, v, k, m) } else { (v, u, m, k) };
                     let (l_end, r_start) = if a0 <= b0 { (a1, b0) } else { (b1, a0) };
                     if r_start < l_end || r_start == l_end + 1 {
                         asserts.push(format!("(<= (+ {} {}) 1)", var_slot(u, k), var_slot(v, m)));
@@ -452,8 +466,11 @@ pub fn write_model(problem: &Problem, devices: &[Transistor]) -> Result<String, 
         writeln!(smt, "(declare-const {} Int)", v).unwrap();
         writeln!(smt, "(assert (and (<= 0 {}) (<= {} 1)))", v, v).unwrap();
     }
+    let mut written = BTreeSet::new();
     for a in &asserts {
-        writeln!(smt, "(assert {})", a).unwrap();
+        if written.insert(a.as_str()) {
+            writeln!(smt, "(assert {})", a).unwrap();
+        }
     }
     writeln!(smt, "(check-sat)").unwrap();
     writeln!(smt, "(get-info :reason-unknown)").unwrap();

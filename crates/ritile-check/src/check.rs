@@ -1,0 +1,577 @@
+// Rule and template checks of one cell. Every rule of the table runs on the
+// merged polygons of its layers; the template checks then hold the cell to
+// the row.
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::gds::Cell;
+use crate::geom::{gap_middle, narrow_parts, nearest, notches, Rect, Region};
+use crate::rules::{Kind, RuleTable, Sides};
+use crate::template::Template;
+use crate::{um, Violation};
+
+/// Far enough to stand for infinity in a cell of a few tens of micrometres.
+const FAR: i64 = 1 << 40;
+
+/// Layers that keep half their relaxed spacing from the left and right cell edges.
+const KEEP_OUT_LAYERS: [&str; 8] = [
+    "diff", "tap", "poly", "licon1", "mcon", "npc", "li1", "met1",
+];
+
+struct Checker<'a> {
+    cell: &'a Cell,
+    rules: &'a RuleTable,
+    template: &'a Template,
+    regions: BTreeMap<String, Region>,
+    found: Vec<Violation>,
+}
+
+/// Checks one cell against every rule of the table and the row template.
+pub fn check_cell(cell: &Cell, rules: &RuleTable, template: &Template) -> Vec<Violation> {
+    let mut checker = Checker {
+        cell,
+        rules,
+        template,
+        regions: BTreeMap::new(),
+        found: Vec::new(),
+    };
+    checker.shapes();
+    for rule in &rules.rules {
+        checker.rule(&rule.name, &rule.kind);
+    }
+    checker.template();
+    checker.found
+}
+
+/// Squared nanometres as a distance in um.
+fn distance_text(squared: i64) -> String {
+    um((squared as f64).sqrt().round() as i64)
+}
+
+impl Checker<'_> {
+    fn report(&mut self, rule: &str, message: String, at: (i64, i64)) {
+        self.found.push(Violation {
+            cell: self.cell.name.clone(),
+            rule: rule.to_string(),
+            message,
+            x: at.0,
+            y: at.1,
+        });
+    }
+
+    /// A drawn or derived layer, merged.
+    fn layer(&mut self, name: &str) -> Region {
+        if let Some(region) = self.regions.get(name) {
+            return region.clone();
+        }
+        let region = if let Some(gds) = self.rules.layers.get(name) {
+            let rects: Vec<Rect> = self
+                .cell
+                .shapes
+                .iter()
+                .filter(|s| s.layer == *gds)
+                .flat_map(|s| s.region.rects().to_vec())
+                .collect();
+            Region::from_rects(&rects)
+        } else {
+            // the table was checked for unknown names and cycles when read
+            let derived = self.rules.derived[name].clone();
+            let a = self.layer(&derived.a);
+            let b = self.layer(&derived.b);
+            a.combine(&b, derived.op)
+        };
+        self.regions.insert(name.to_string(), region.clone());
+        region
+    }
+
+    /// Shapes that the checker cannot read, and layers that the table does not name.
+    fn shapes(&mut self) {
+        let named: BTreeSet<(i16, i16)> = self.rules.layers.values().copied().collect();
+        let mut unnamed = BTreeSet::new();
+        for shape in &self.cell.shapes {
+            let b = shape.bbox();
+            if let Some(defect) = &shape.defect {
+                let message = format!("{defect} on GDS layer {}/{}", shape.layer.0, shape.layer.1);
+                self.report("template.shape", message, (b.x0, b.y0));
+            }
+            if !named.contains(&shape.layer) && unnamed.insert(shape.layer) {
+                let message = format!(
+                    "shape on GDS layer {}/{}, which the rule table does not name",
+                    shape.layer.0, shape.layer.1
+                );
+                self.report("template.layer", message, (b.x0, b.y0));
+            }
+        }
+        for label in &self.cell.labels {
+            if !named.contains(&label.layer) && unnamed.insert(label.layer) {
+                let message = format!(
+                    "label {} on GDS layer {}/{}, which the rule table does not name",
+                    label.text, label.layer.0, label.layer.1
+                );
+                self.report("template.layer", message, (label.x, label.y));
+            }
+        }
+    }
+
+    fn rule(&mut self, name: &str, kind: &Kind) {
+        match kind {
+            Kind::Width { layer, value } => self.width(name, layer, *value),
+            Kind::Size { layer, value } => self.size(name, layer, *value),
+            Kind::Area { layer, value_nm2 } => self.area(name, layer, *value_nm2),
+            Kind::Spacing {
+                layer,
+                other: None,
+                value,
+            } => self.spacing(name, layer, *value),
+            Kind::Spacing {
+                layer,
+                other: Some(other),
+                value,
+            } => self.separation(name, layer, other, *value),
+            Kind::Enclosure {
+                outer,
+                inner,
+                value,
+                sides,
+            } => self.enclosure(name, outer, inner, *value, *sides),
+        }
+    }
+
+    // widths, sizes and areas
+
+    fn width(&mut self, rule: &str, layer: &str, value: i64) {
+        for polygon in self.layer(layer).polygons() {
+            let b = polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+            match narrow_parts(&polygon, value) {
+                Some(parts) => {
+                    for part in parts.polygons() {
+                        let p = part.bbox().unwrap_or(b);
+                        self.report(
+                            rule,
+                            format!("{layer} narrower than {} um", um(value)),
+                            (p.x0, p.y0),
+                        );
+                    }
+                }
+                None => {
+                    let message =
+                        format!("{layer} polygon too large to measure its width on a raster");
+                    self.report(rule, message, (b.x0, b.y0));
+                }
+            }
+        }
+    }
+
+    fn size(&mut self, rule: &str, layer: &str, value: i64) {
+        for polygon in self.layer(layer).polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            if polygon.rects().len() != 1 {
+                self.report(
+                    rule,
+                    format!("{layer} cut is not a rectangle"),
+                    (b.x0, b.y0),
+                );
+            } else if b.width() != value || b.height() != value {
+                let message = format!(
+                    "{layer} cut is {} x {} um, not {} x {} um",
+                    um(b.width()),
+                    um(b.height()),
+                    um(value),
+                    um(value)
+                );
+                self.report(rule, message, (b.x0, b.y0));
+            }
+        }
+    }
+
+    fn area(&mut self, rule: &str, layer: &str, value_nm2: i64) {
+        for polygon in self.layer(layer).polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            let area = polygon.area();
+            if area < value_nm2 {
+                let um2 = |v: i64| format!("{}", v as f64 / 1e6);
+                let message = format!(
+                    "{layer} area {} um2 is below {} um2",
+                    um2(area),
+                    um2(value_nm2)
+                );
+                self.report(rule, message, (b.x0, b.y0));
+            }
+        }
+    }
+
+    // spacings
+
+    /// Notches of each polygon, then Euclidean distance between distinct polygons.
+    fn spacing(&mut self, rule: &str, layer: &str, value: i64) {
+        let polygons = self.layer(layer).polygons();
+        for polygon in &polygons {
+            let b = polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
+            match notches(polygon, value) {
+                Some(gaps) => {
+                    for gap in gaps.polygons() {
+                        let g = gap.bbox().unwrap_or(b);
+                        self.report(
+                            rule,
+                            format!("{layer} notch narrower than {} um", um(value)),
+                            (g.x0, g.y0),
+                        );
+                    }
+                }
+                None => {
+                    let message =
+                        format!("{layer} polygon too large to measure its notches on a raster");
+                    self.report(rule, message, (b.x0, b.y0));
+                }
+            }
+        }
+        for (k, a) in polygons.iter().enumerate() {
+            for b in &polygons[k + 1..] {
+                let Some((squared, p, q)) = nearest(a, b) else {
+                    continue;
+                };
+                if squared >= value * value {
+                    continue;
+                }
+                let message = if squared == 0 {
+                    format!("{layer} polygons meet at a corner")
+                } else {
+                    format!(
+                        "{layer} spacing {} um is below {} um",
+                        distance_text(squared),
+                        um(value)
+                    )
+                };
+                self.report(rule, message, gap_middle(&p, &q));
+            }
+        }
+    }
+
+    /// Euclidean distance between polygons of two layers that do not touch.
+    fn separation(&mut self, rule: &str, layer: &str, other: &str, value: i64) {
+        let first = self.layer(layer).polygons();
+        let second = self.layer(other).polygons();
+        for a in &first {
+            for b in &second {
+                let Some((squared, p, q)) = nearest(a, b) else {
+                    continue;
+                };
+                if squared == 0 || squared >= value * value {
+                    continue;
+                }
+                let message = format!(
+                    "{layer} to {other} spacing {} um is below {} um",
+                    distance_text(squared),
+                    um(value)
+                );
+                self.report(rule, message, gap_middle(&p, &q));
+            }
+        }
+    }
+
+    // enclosures
+
+    fn enclosure(&mut self, rule: &str, outer: &str, inner: &str, value: i64, sides: Sides) {
+        let outside = self.layer(outer);
+        for polygon in self.layer(inner).polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            let (enclosed, how) = match sides {
+                Sides::All => (
+                    outside.covers(&polygon.grown(value, value)),
+                    "on every side",
+                ),
+                Sides::Opposite => (
+                    outside.covers(&polygon.grown(value, 0))
+                        || outside.covers(&polygon.grown(0, value)),
+                    "on both sides along x or along y",
+                ),
+            };
+            if !enclosed {
+                let message = format!("{inner} not enclosed by {outer} by {} um {how}", um(value));
+                self.report(rule, message, (b.x0, b.y0));
+            }
+        }
+    }
+
+    // row template
+
+    fn template(&mut self) {
+        self.grid();
+        let Some(width) = self.boundary() else { return };
+        if width % self.template.site_width != 0 {
+            let message = format!(
+                "cell width {} um is not a whole number of {} um sites",
+                um(width),
+                um(self.template.site_width)
+            );
+            self.report("template.width", message, (width, 0));
+        }
+        self.rails(width);
+        self.pins();
+        self.labels();
+        self.nwell(width);
+        self.threshold_bands(width);
+        self.implants();
+        self.edges(width);
+    }
+
+    fn grid(&mut self) {
+        let grid = self.template.grid;
+        let mut off = Vec::new();
+        for shape in &self.cell.shapes {
+            if let Some(v) = shape
+                .vertices
+                .iter()
+                .find(|v| v.0 % grid != 0 || v.1 % grid != 0)
+            {
+                off.push(*v);
+            }
+        }
+        for v in off {
+            self.report(
+                "template.grid",
+                format!("vertex off the {} um grid", um(grid)),
+                v,
+            );
+        }
+    }
+
+    /// The cell width, from the one boundary rectangle at the origin.
+    fn boundary(&mut self) -> Option<i64> {
+        let height = self.template.height;
+        let Some(gds) = self.rules.layers.get("boundary").copied() else {
+            self.report(
+                "template.boundary",
+                "the rule table names no boundary layer, which the row checks need".into(),
+                (0, 0),
+            );
+            return None;
+        };
+        let shapes: Vec<&crate::gds::Shape> =
+            self.cell.shapes.iter().filter(|s| s.layer == gds).collect();
+        let expected = |b: &Rect| b.x0 == 0 && b.y0 == 0 && b.y1 == height && b.x1 > 0;
+        match shapes.as_slice() {
+            [shape] if shape.region.rects().len() == 1 && expected(&shape.region.rects()[0]) => {
+                Some(shape.region.rects()[0].x1)
+            }
+            [] => {
+                let message = format!(
+                    "no boundary rectangle on GDS layer {}/{}; the row checks need it",
+                    gds.0, gds.1
+                );
+                self.report("template.boundary", message, (0, 0));
+                None
+            }
+            _ => {
+                let message = format!(
+                    "the boundary must be one rectangle from (0, 0) to (width, {}) um; the row checks need it",
+                    um(height)
+                );
+                self.report("template.boundary", message, (0, 0));
+                None
+            }
+        }
+    }
+
+    fn rails(&mut self, width: i64) {
+        let t = self.template;
+        for (layer, rail) in [("met1", t.rail_width), ("li1", t.li1_rail_width)] {
+            let rows = self.layer(layer).full_rows(0, width);
+            for (net, y) in [("VGND", t.vgnd_y), ("VPWR", t.vpwr_y)] {
+                let (y0, y1) = (y - rail / 2, y + rail - rail / 2);
+                match rows.iter().find(|row| row.0 <= y && y <= row.1) {
+                    None => {
+                        let message =
+                            format!("no full-width {layer} {net} rail at y = {} um", um(y));
+                        self.report("template.rail", message, (0, y));
+                    }
+                    Some(&(a, b)) if (a, b) != (y0, y1) => {
+                        let message = format!(
+                            "{layer} {net} rail spans y {} to {} um, not {} to {} um",
+                            um(a),
+                            um(b),
+                            um(y0),
+                            um(y1)
+                        );
+                        self.report("template.rail", message, (0, a));
+                    }
+                    Some(_) => {}
+                }
+            }
+        }
+    }
+
+    fn pins(&mut self) {
+        let t = self.template;
+        let Some(gds) = self.rules.layers.get("li1_pin").copied() else {
+            self.report(
+                "template.pin",
+                "the rule table names no li1_pin layer".into(),
+                (0, 0),
+            );
+            return;
+        };
+        let mut off = Vec::new();
+        for shape in self.cell.shapes.iter().filter(|s| s.layer == gds) {
+            let b = shape.bbox();
+            // twice the centre, so that a half-nanometre centre stays whole
+            let doubled = b.x0 + b.x1;
+            if (doubled - 2 * t.li1_offset).rem_euclid(2 * t.li1_pitch) != 0 {
+                off.push((doubled, (b.y0 + b.y1) / 2));
+            }
+        }
+        for (doubled, y) in off {
+            let centre = if doubled % 2 == 0 {
+                um(doubled / 2)
+            } else {
+                format!("{}", doubled as f64 / 2000.0)
+            };
+            let message = format!(
+                "li1 pin centred at x = {centre} um, off the li1 tracks at {} + {} k um",
+                um(t.li1_offset),
+                um(t.li1_pitch)
+            );
+            self.report("template.pin", message, (doubled / 2, y));
+        }
+    }
+
+    fn labels(&mut self) {
+        for layer in ["li1", "met1"] {
+            let names = [
+                layer.to_string(),
+                format!("{layer}_label"),
+                format!("{layer}_pin"),
+            ];
+            let gds: Vec<(i16, i16)> = names
+                .iter()
+                .filter_map(|n| self.rules.layers.get(n).copied())
+                .collect();
+            let region = self.layer(layer);
+            let stray: Vec<(String, i64, i64)> = self
+                .cell
+                .labels
+                .iter()
+                .filter(|l| gds.contains(&l.layer) && !region.holds(l.x, l.y))
+                .map(|l| (l.text.clone(), l.x, l.y))
+                .collect();
+            for (text, x, y) in stray {
+                self.report(
+                    "template.label",
+                    format!("label {text} lies outside {layer}"),
+                    (x, y),
+                );
+            }
+        }
+    }
+
+    fn nwell(&mut self, width: i64) {
+        let t = self.template;
+        let nwell = self.layer("nwell");
+        let Some(b) = nwell.bbox() else { return };
+        let expected = Rect::new(
+            -t.nwell_overhang,
+            t.nwell_y0,
+            width + t.nwell_overhang,
+            t.nwell_y1,
+        );
+        if nwell != Region::rect(expected) {
+            let message = format!(
+                "nwell must be exactly ({}, {}) to ({}, {}) um",
+                um(expected.x0),
+                um(expected.y0),
+                um(expected.x1),
+                um(expected.y1)
+            );
+            self.report("template.nwell", message, (b.x0, b.y0));
+        }
+    }
+
+    fn threshold_bands(&mut self, width: i64) {
+        let t = self.template;
+        for (layer, band) in [("lvtn", t.lvtn_band), ("hvtp", t.hvtp_band)] {
+            let rule = format!("template.{layer}");
+            for polygon in self.layer(layer).polygons() {
+                let Some(b) = polygon.bbox() else { continue };
+                if b.y0 < band.0 || b.y1 > band.1 {
+                    let message = format!(
+                        "{layer} reaches outside its band y {} to {} um",
+                        um(band.0),
+                        um(band.1)
+                    );
+                    self.report(&rule, message, (b.x0, b.y0));
+                }
+                if polygon.rects().len() != 1 || b.x0 != 0 || b.x1 != width {
+                    let message = format!(
+                        "{layer} must span the cell width 0 to {} um as a rectangle",
+                        um(width)
+                    );
+                    self.report(&rule, message, (b.x0, b.y0));
+                }
+            }
+        }
+    }
+
+    /// nsdm below the split and psdm above; a tap cell may hold islands of the
+    /// other implant around its taps.
+    fn implants(&mut self) {
+        let split = self.template.implant_split;
+        let tap_cell = self.cell.name == self.template.tap_cell;
+        let taps = self.layer("tap");
+        let above = Region::rect(Rect::new(-FAR, split, FAR, FAR));
+        let below = Region::rect(Rect::new(-FAR, -FAR, FAR, split));
+        for (layer, wrong, side) in [("nsdm", &above, "above"), ("psdm", &below, "below")] {
+            for polygon in self.layer(layer).polygons() {
+                let stray = polygon.and(wrong);
+                let Some(b) = stray.bbox() else { continue };
+                let island = wrong.covers(&polygon);
+                if tap_cell && island && !polygon.and(&taps).is_empty() {
+                    continue;
+                }
+                let message = if tap_cell {
+                    format!(
+                        "{layer} {side} y = {} um is not an island around a tap",
+                        um(split)
+                    )
+                } else {
+                    format!("{layer} {side} y = {} um", um(split))
+                };
+                self.report("template.implant", message, (b.x0, b.y0));
+            }
+        }
+    }
+
+    /// Shapes that are not full width keep half their relaxed spacing from
+    /// the left and right edges, so two abutted cells meet the spacing.
+    fn edges(&mut self, width: i64) {
+        for layer in KEEP_OUT_LAYERS {
+            let Some((rule, spacing)) = self.rules.spacing_of(layer) else {
+                let message = format!("the rule table has no single-layer spacing for {layer}");
+                self.report("template.edge", message, (0, 0));
+                continue;
+            };
+            let rule = rule.to_string();
+            let half = (spacing + 1) / 2;
+            let region = self.layer(layer);
+            let strips: Vec<Rect> = region
+                .full_rows(0, width)
+                .iter()
+                .map(|&(y0, y1)| Rect::new(-FAR, y0, FAR, y1))
+                .collect();
+            let zones = Region::from_rects(&[
+                Rect::new(-FAR, -FAR, half, FAR),
+                Rect::new(width - half, -FAR, FAR, FAR),
+            ]);
+            let close = region.not(&Region::from_rects(&strips)).and(&zones);
+            for part in close.polygons() {
+                let Some(b) = part.bbox() else { continue };
+                let side = if b.x0 < width - half { "left" } else { "right" };
+                let message = format!(
+                    "{layer} within {} um of the {side} cell edge (half of {rule} at {} um)",
+                    um(half),
+                    um(spacing)
+                );
+                self.report("template.edge", message, (b.x0, b.y0));
+            }
+        }
+    }
+}

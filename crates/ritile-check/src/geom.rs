@@ -1,0 +1,614 @@
+// Rectilinear regions in integer nanometres. A region is kept as disjoint
+// rectangles cut from a grid of its own edge coordinates, so boolean
+// operations, areas and merged polygons are exact. Widths and notches are
+// measured on a uniform pixel raster of one merged polygon at a time.
+
+use std::collections::BTreeMap;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    /// A rectangle from two corners in any order.
+    pub fn new(xa: i64, ya: i64, xb: i64, yb: i64) -> Rect {
+        Rect {
+            x0: xa.min(xb),
+            y0: ya.min(yb),
+            x1: xa.max(xb),
+            y1: ya.max(yb),
+        }
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn area(&self) -> i64 {
+        self.width() * self.height()
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.x0 >= self.x1 || self.y0 >= self.y1
+    }
+
+    /// The rectangle grown by dx on the left and right and by dy at the bottom and top.
+    pub fn grown(&self, dx: i64, dy: i64) -> Rect {
+        Rect {
+            x0: self.x0 - dx,
+            y0: self.y0 - dy,
+            x1: self.x1 + dx,
+            y1: self.y1 + dy,
+        }
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect {
+            x0: self.x0.min(other.x0),
+            y0: self.y0.min(other.y0),
+            x1: self.x1.max(other.x1),
+            y1: self.y1.max(other.y1),
+        }
+    }
+
+    /// Whether the closed rectangle holds the point.
+    pub fn holds(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+}
+
+/// Gap between two closed intervals, zero where they touch or overlap.
+fn gap(a0: i64, a1: i64, b0: i64, b1: i64) -> i64 {
+    (b0 - a1).max(a0 - b1).max(0)
+}
+
+/// Squared Euclidean distance between two closed rectangles.
+pub fn distance_squared(a: &Rect, b: &Rect) -> i64 {
+    let dx = gap(a.x0, a.x1, b.x0, b.x1);
+    let dy = gap(a.y0, a.y1, b.y0, b.y1);
+    dx * dx + dy * dy
+}
+
+/// Middle of the gap between two rectangles, along each axis.
+pub fn gap_middle(a: &Rect, b: &Rect) -> (i64, i64) {
+    let middle = |a0: i64, a1: i64, b0: i64, b1: i64| {
+        if a1 <= b0 {
+            (a1 + b0) / 2
+        } else if b1 <= a0 {
+            (b1 + a0) / 2
+        } else {
+            (a0.max(b0) + a1.min(b1)) / 2
+        }
+    };
+    (
+        middle(a.x0, a.x1, b.x0, b.x1),
+        middle(a.y0, a.y1, b.y0, b.y1),
+    )
+}
+
+/// Cells of a grid cut at every edge coordinate of some rectangles.
+struct CutGrid {
+    xs: Vec<i64>,
+    ys: Vec<i64>,
+    filled: Vec<bool>,
+}
+
+impl CutGrid {
+    fn new<'a>(rects: impl Iterator<Item = &'a Rect>) -> CutGrid {
+        let mut xs = Vec::new();
+        let mut ys = Vec::new();
+        for r in rects {
+            xs.extend([r.x0, r.x1]);
+            ys.extend([r.y0, r.y1]);
+        }
+        xs.sort_unstable();
+        xs.dedup();
+        ys.sort_unstable();
+        ys.dedup();
+        let cells = xs.len().saturating_sub(1) * ys.len().saturating_sub(1);
+        CutGrid {
+            xs,
+            ys,
+            filled: vec![false; cells],
+        }
+    }
+
+    fn columns(&self) -> usize {
+        self.xs.len().saturating_sub(1)
+    }
+
+    fn rows(&self) -> usize {
+        self.ys.len().saturating_sub(1)
+    }
+
+    /// Column and row ranges that a rectangle covers.
+    fn span(&self, r: &Rect) -> (std::ops::Range<usize>, std::ops::Range<usize>) {
+        let find = |v: &Vec<i64>, c: i64| v.binary_search(&c).unwrap_or_else(|i| i);
+        (
+            find(&self.xs, r.x0)..find(&self.xs, r.x1),
+            find(&self.ys, r.y0)..find(&self.ys, r.y1),
+        )
+    }
+
+    /// Marks every cell under the rectangles, returning a fresh mask.
+    fn mask<'a>(&self, rects: impl Iterator<Item = &'a Rect>) -> Vec<bool> {
+        let mut mask = vec![false; self.filled.len()];
+        let columns = self.columns();
+        for r in rects {
+            if r.is_empty() {
+                continue;
+            }
+            let (cols, rows) = self.span(r);
+            for j in rows {
+                for i in cols.clone() {
+                    mask[j * columns + i] = true;
+                }
+            }
+        }
+        mask
+    }
+
+    /// Filled cells as disjoint rectangles: runs along each row, stacked where
+    /// the next row has the same run.
+    fn rects(&self) -> Vec<Rect> {
+        let columns = self.columns();
+        let mut done = Vec::new();
+        let mut open: BTreeMap<(i64, i64), Rect> = BTreeMap::new();
+        for j in 0..self.rows() {
+            let mut runs = Vec::new();
+            let mut i = 0;
+            while i < columns {
+                if self.filled[j * columns + i] {
+                    let start = i;
+                    while i < columns && self.filled[j * columns + i] {
+                        i += 1;
+                    }
+                    runs.push((self.xs[start], self.xs[i]));
+                } else {
+                    i += 1;
+                }
+            }
+            let mut next = BTreeMap::new();
+            for run in runs {
+                let rect = match open.remove(&run) {
+                    Some(mut r) => {
+                        r.y1 = self.ys[j + 1];
+                        r
+                    }
+                    None => Rect {
+                        x0: run.0,
+                        y0: self.ys[j],
+                        x1: run.1,
+                        y1: self.ys[j + 1],
+                    },
+                };
+                next.insert(run, rect);
+            }
+            done.extend(open.into_values());
+            open = next;
+        }
+        done.extend(open.into_values());
+        done.sort();
+        done
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Op {
+    And,
+    Or,
+    Not,
+}
+
+/// A set of points of the plane, as disjoint rectangles.
+#[derive(Clone, Debug, Default, PartialEq, Eq)]
+pub struct Region {
+    rects: Vec<Rect>,
+}
+
+impl Region {
+    /// The union of rectangles that may overlap.
+    pub fn from_rects(rects: &[Rect]) -> Region {
+        Region::new().combine(
+            &Region {
+                rects: rects.to_vec(),
+            },
+            Op::Or,
+        )
+    }
+
+    pub fn new() -> Region {
+        Region { rects: Vec::new() }
+    }
+
+    pub fn rect(r: Rect) -> Region {
+        Region::from_rects(&[r])
+    }
+
+    pub fn rects(&self) -> &[Rect] {
+        &self.rects
+    }
+
+    pub fn is_empty(&self) -> bool {
+        self.rects.is_empty()
+    }
+
+    pub fn area(&self) -> i64 {
+        self.rects.iter().map(Rect::area).sum()
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.rects.iter().copied().reduce(|a, b| a.union(&b))
+    }
+
+    pub fn combine(&self, other: &Region, op: Op) -> Region {
+        let mut grid = CutGrid::new(self.rects.iter().chain(other.rects.iter()));
+        let a = grid.mask(self.rects.iter());
+        let b = grid.mask(other.rects.iter());
+        for (k, cell) in grid.filled.iter_mut().enumerate() {
+            *cell = match op {
+                Op::And => a[k] && b[k],
+                Op::Or => a[k] || b[k],
+                Op::Not => a[k] && !b[k],
+            };
+        }
+        Region {
+            rects: grid.rects(),
+        }
+    }
+
+    pub fn and(&self, other: &Region) -> Region {
+        self.combine(other, Op::And)
+    }
+
+    pub fn or(&self, other: &Region) -> Region {
+        self.combine(other, Op::Or)
+    }
+
+    pub fn not(&self, other: &Region) -> Region {
+        self.combine(other, Op::Not)
+    }
+
+    /// Whether every point of the other region lies in this one.
+    pub fn covers(&self, other: &Region) -> bool {
+        other.not(self).is_empty()
+    }
+
+    /// The region swept by a rectangle of half-sizes dx and dy centred on each point.
+    pub fn grown(&self, dx: i64, dy: i64) -> Region {
+        let rects: Vec<Rect> = self.rects.iter().map(|r| r.grown(dx, dy)).collect();
+        Region::from_rects(&rects)
+    }
+
+    /// Whether the closed region holds the point.
+    pub fn holds(&self, x: i64, y: i64) -> bool {
+        self.rects.iter().any(|r| r.holds(x, y))
+    }
+
+    /// Merged polygons: rectangles joined where they share an edge of some
+    /// length. Polygons that meet at a corner only stay apart.
+    pub fn polygons(&self) -> Vec<Region> {
+        let n = self.rects.len();
+        let mut parent: Vec<usize> = (0..n).collect();
+        fn root(parent: &mut [usize], mut k: usize) -> usize {
+            while parent[k] != k {
+                parent[k] = parent[parent[k]];
+                k = parent[k];
+            }
+            k
+        }
+        for a in 0..n {
+            for b in a + 1..n {
+                let (p, q) = (&self.rects[a], &self.rects[b]);
+                let side = (p.x1 == q.x0 || q.x1 == p.x0) && p.y0.max(q.y0) < p.y1.min(q.y1);
+                let stack = (p.y1 == q.y0 || q.y1 == p.y0) && p.x0.max(q.x0) < p.x1.min(q.x1);
+                if side || stack {
+                    let (ra, rb) = (root(&mut parent, a), root(&mut parent, b));
+                    parent[ra.max(rb)] = ra.min(rb);
+                }
+            }
+        }
+        let mut groups: BTreeMap<usize, Vec<Rect>> = BTreeMap::new();
+        for k in 0..n {
+            let r = root(&mut parent, k);
+            groups.entry(r).or_default().push(self.rects[k]);
+        }
+        let mut polygons: Vec<Region> =
+            groups.into_values().map(|rects| Region { rects }).collect();
+        polygons.sort_by_key(|p| p.bbox());
+        polygons
+    }
+
+    /// Rows of y where the region covers x0..x1 without a break, merged.
+    pub fn full_rows(&self, x0: i64, x1: i64) -> Vec<(i64, i64)> {
+        let band = Region::rect(Rect {
+            x0,
+            y0: i64::MIN / 4,
+            x1,
+            y1: i64::MAX / 4,
+        });
+        let inside = self.and(&band);
+        let mut ys: Vec<i64> = inside.rects.iter().flat_map(|r| [r.y0, r.y1]).collect();
+        ys.sort_unstable();
+        ys.dedup();
+        let mut rows: Vec<(i64, i64)> = Vec::new();
+        for pair in ys.windows(2) {
+            let (y0, y1) = (pair[0], pair[1]);
+            let covered: i64 = inside
+                .rects
+                .iter()
+                .filter(|r| r.y0 <= y0 && r.y1 >= y1)
+                .map(Rect::width)
+                .sum();
+            if covered == x1 - x0 {
+                match rows.last_mut() {
+                    Some(last) if last.1 == y0 => last.1 = y1,
+                    _ => rows.push((y0, y1)),
+                }
+            }
+        }
+        rows
+    }
+}
+
+/// Least squared distance between two regions, with the two rectangles that give it.
+pub fn nearest(a: &Region, b: &Region) -> Option<(i64, Rect, Rect)> {
+    let mut best: Option<(i64, Rect, Rect)> = None;
+    for p in a.rects() {
+        for q in b.rects() {
+            let d = distance_squared(p, q);
+            if best.as_ref().is_none_or(|(least, _, _)| d < *least) {
+                best = Some((d, *p, *q));
+            }
+        }
+    }
+    best
+}
+
+/// Greatest common divisor, for choosing a raster pitch.
+pub fn gcd(a: i64, b: i64) -> i64 {
+    let (mut a, mut b) = (a.abs(), b.abs());
+    while b != 0 {
+        (a, b) = (b, a % b);
+    }
+    a
+}
+
+/// Largest raster that one measurement may build, in pixels.
+pub const RASTER_LIMIT: i64 = 40_000_000;
+
+/// Uniform pixel raster over a frame, with 2D prefix sums of a bitmap.
+struct Raster {
+    frame: Rect,
+    pitch: i64,
+    nx: usize,
+    ny: usize,
+}
+
+impl Raster {
+    fn index(&self, i: usize, j: usize) -> usize {
+        j * self.nx + i
+    }
+
+    /// Pixels inside the region; every region edge must fall on a pixel edge.
+    fn paint(&self, region: &Region) -> Vec<bool> {
+        let mut bits = vec![false; self.nx * self.ny];
+        for r in region.rects() {
+            let c = r.x0.max(self.frame.x0);
+            let d = r.x1.min(self.frame.x1);
+            let e = r.y0.max(self.frame.y0);
+            let f = r.y1.min(self.frame.y1);
+            if c >= d || e >= f {
+                continue;
+            }
+            let i0 = ((c - self.frame.x0) / self.pitch) as usize;
+            let i1 = ((d - self.frame.x0) / self.pitch) as usize;
+            let j0 = ((e - self.frame.y0) / self.pitch) as usize;
+            let j1 = ((f - self.frame.y0) / self.pitch) as usize;
+            for j in j0..j1 {
+                for i in i0..i1 {
+                    bits[j * self.nx + i] = true;
+                }
+            }
+        }
+        bits
+    }
+
+    fn prefix(&self, bits: &[bool]) -> Vec<u32> {
+        let w = self.nx + 1;
+        let mut sums = vec![0u32; w * (self.ny + 1)];
+        for j in 0..self.ny {
+            let mut row = 0u32;
+            for i in 0..self.nx {
+                row += bits[self.index(i, j)] as u32;
+                sums[(j + 1) * w + i + 1] = sums[j * w + i + 1] + row;
+            }
+        }
+        sums
+    }
+
+    /// Sum of a bitmap over pixels [i0, i1) x [j0, j1) from its prefix sums.
+    fn block(&self, sums: &[u32], i0: usize, j0: usize, i1: usize, j1: usize) -> u32 {
+        let w = self.nx + 1;
+        sums[j1 * w + i1] + sums[j0 * w + i0] - sums[j0 * w + i1] - sums[j1 * w + i0]
+    }
+
+    /// For every pixel, whether some k x k block of set pixels holds it.
+    fn square_cover(&self, bits: &[bool], k: usize) -> Vec<bool> {
+        let mut corners = vec![false; self.nx * self.ny];
+        if k <= self.nx && k <= self.ny {
+            let sums = self.prefix(bits);
+            let full = (k * k) as u32;
+            for j in 0..=self.ny - k {
+                for i in 0..=self.nx - k {
+                    corners[self.index(i, j)] = self.block(&sums, i, j, i + k, j + k) == full;
+                }
+            }
+        }
+        let sums = self.prefix(&corners);
+        let mut cover = vec![false; self.nx * self.ny];
+        for j in 0..self.ny {
+            for i in 0..self.nx {
+                let (i0, j0) = ((i + 1).saturating_sub(k), (j + 1).saturating_sub(k));
+                cover[self.index(i, j)] = self.block(&sums, i0, j0, i + 1, j + 1) > 0;
+            }
+        }
+        cover
+    }
+
+    /// Set pixels as a region.
+    fn region(&self, bits: &[bool]) -> Region {
+        let mut rects = Vec::new();
+        for j in 0..self.ny {
+            let mut i = 0;
+            while i < self.nx {
+                if bits[self.index(i, j)] {
+                    let start = i;
+                    while i < self.nx && bits[self.index(i, j)] {
+                        i += 1;
+                    }
+                    let x = |k: usize| self.frame.x0 + k as i64 * self.pitch;
+                    let y = |k: usize| self.frame.y0 + k as i64 * self.pitch;
+                    rects.push(Rect {
+                        x0: x(start),
+                        y0: y(j),
+                        x1: x(i),
+                        y1: y(j + 1),
+                    });
+                } else {
+                    i += 1;
+                }
+            }
+        }
+        Region::from_rects(&rects)
+    }
+}
+
+/// A raster over the frame whose pitch divides every edge of the region and
+/// the square side, or None when it would pass the raster limit.
+fn raster_for(region: &Region, frame: Rect, side: i64) -> Option<Raster> {
+    let mut pitch = side;
+    for r in region.rects().iter().chain([&frame]) {
+        for v in [r.x0, r.y0, r.x1, r.y1] {
+            pitch = gcd(pitch, v);
+        }
+    }
+    let pitch = pitch.max(1);
+    let nx = frame.width() / pitch;
+    let ny = frame.height() / pitch;
+    if nx * ny > RASTER_LIMIT {
+        return None;
+    }
+    Some(Raster {
+        frame,
+        pitch,
+        nx: nx as usize,
+        ny: ny as usize,
+    })
+}
+
+/// Parts of a polygon that no side x side square inside it reaches, that is,
+/// where the polygon is narrower than the side. None when the raster for it
+/// would be too large.
+pub fn narrow_parts(polygon: &Region, side: i64) -> Option<Region> {
+    let frame = polygon.bbox()?;
+    let raster = raster_for(polygon, frame, side)?;
+    let bits = raster.paint(polygon);
+    let cover = raster.square_cover(&bits, (side / raster.pitch) as usize);
+    let flagged: Vec<bool> = bits.iter().zip(&cover).map(|(b, c)| *b && !c).collect();
+    Some(raster.region(&flagged))
+}
+
+/// Gaps inside the bounding box of a polygon that no side x side square
+/// outside the polygon reaches: notches and holes narrower than the side.
+pub fn notches(polygon: &Region, side: i64) -> Option<Region> {
+    let inner = polygon.bbox()?;
+    let frame = inner.grown(side, side);
+    let raster = raster_for(polygon, frame, side)?;
+    let outside: Vec<bool> = raster.paint(polygon).iter().map(|b| !b).collect();
+    let cover = raster.square_cover(&outside, (side / raster.pitch) as usize);
+    let within = raster.paint(&Region::rect(inner));
+    let flagged: Vec<bool> = (0..outside.len())
+        .map(|k| outside[k] && !cover[k] && within[k])
+        .collect();
+    Some(raster.region(&flagged))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn r(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect::new(x0, y0, x1, y1)
+    }
+
+    #[test]
+    fn overlapping_rects_merge_into_one_polygon() {
+        let region = Region::from_rects(&[r(0, 0, 10, 10), r(5, 5, 20, 10), r(30, 0, 40, 10)]);
+        assert_eq!(region.area(), 100 + 50 + 100);
+        assert_eq!(region.polygons().len(), 2);
+    }
+
+    #[test]
+    fn corner_touch_keeps_polygons_apart() {
+        let region = Region::from_rects(&[r(0, 0, 10, 10), r(10, 10, 20, 20)]);
+        assert_eq!(region.polygons().len(), 2);
+    }
+
+    #[test]
+    fn boolean_operations() {
+        let a = Region::rect(r(0, 0, 10, 10));
+        let b = Region::rect(r(5, 0, 15, 10));
+        assert_eq!(a.and(&b).area(), 50);
+        assert_eq!(a.or(&b).area(), 150);
+        assert_eq!(a.not(&b).area(), 50);
+        assert!(a.or(&b).covers(&a));
+        assert!(!a.covers(&b));
+    }
+
+    #[test]
+    fn euclidean_corner_distance() {
+        assert_eq!(
+            distance_squared(&r(0, 0, 10, 10), &r(13, 14, 20, 20)),
+            9 + 16
+        );
+        assert_eq!(
+            distance_squared(&r(13, 14, 20, 20), &r(0, 0, 10, 10)),
+            9 + 16
+        );
+        assert_eq!(distance_squared(&r(0, 0, 10, 10), &r(10, 2, 20, 4)), 0);
+    }
+
+    #[test]
+    fn narrow_neck_is_found() {
+        // two 20 x 20 pads joined by a 10 wide neck
+        let region = Region::from_rects(&[r(0, 0, 20, 20), r(20, 5, 40, 15), r(40, 0, 60, 20)]);
+        let narrow = narrow_parts(&region, 15).unwrap();
+        assert_eq!(narrow.bbox(), Some(r(20, 5, 40, 15)));
+        assert!(narrow_parts(&region, 10).unwrap().is_empty());
+    }
+
+    #[test]
+    fn notch_of_a_u_shape() {
+        let region = Region::from_rects(&[r(0, 0, 10, 30), r(10, 0, 20, 10), r(20, 0, 30, 30)]);
+        assert_eq!(
+            notches(&region, 15).unwrap().bbox(),
+            Some(r(10, 10, 20, 30))
+        );
+        assert!(notches(&region, 10).unwrap().is_empty());
+    }
+
+    #[test]
+    fn full_rows_of_a_rail() {
+        let region = Region::from_rects(&[r(0, -5, 100, 5), r(10, 5, 20, 50)]);
+        assert_eq!(region.full_rows(0, 100), vec![(-5, 5)]);
+    }
+}
