@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This page tracks the failing cases found in the design review of the ritile
-plan, and the two cases of the second review of the plan (issue 10). Each row
+plan, and the two cases of the second review of the plan. Each row
 gives the case, its severity, the fix in the plan, the test or signoff run that
 must cover it, and where the build stands. Rows 1 to 9 are the findings of the
 design review in its own order, and rows S1 and S2 are the second review's
@@ -45,7 +45,7 @@ abutment.
        resizer and no clock tree, on the sky130hs technology LEF, tracks, RC
        and PDN settings.
      - signoff routed in CI
-     - Not built yet (routed block, issue 5).
+     - Not built yet (routed block).
    * - 3
      - At +-20 mV the input C-elements give too small a time difference
        between MUL+ bar and MUL- bar for the flip-flop's setup, and the
@@ -147,8 +147,10 @@ abutment.
        band.
      - ritile-check template rules on every cell, and a direct C2_1 to DEFF_1
        abutment test
-     - The bands are in the template and checked now. The C2_1 to DEFF_1
-       abutment test waits for those cells and is on the pending list.
+     - The bands are in the template and checked now, and the checker's
+       tests abut an lvtn band and an hvtp band at exactly 0.40 um (accepted)
+       and at 0.395 um (rejected). The C2_1 to DEFF_1 abutment test waits for
+       those cells and is on the pending list.
 
 The design review also checked a number of the plan's figures and found them
 sound. The ones that concern the cells built so far are held by our own checks
@@ -174,7 +176,7 @@ as follows.
        width), and signoff abutment on INV_1, TAP and FILL_1
    * - li1 and met1 tracks against sky130hs
      - the template's tracks, checked by ritile-check. The routed block on the
-       sky130hs platform is not built yet (issue 5).
+       sky130hs platform is not built yet.
    * - The 0.48 um followpin width
      - the template's rails, checked by ritile-check, and signoff abutment and
        drc on INV_1, TAP and FILL_1
