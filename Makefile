@@ -17,9 +17,10 @@ CARGO ?= cargo
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools layouts check-layouts mag test signoff check steps bench clean
+.PHONY: all tools layouts check-layouts mag test signoff check steps bench bench-table clean
 
-all: layouts check-layouts mag
+all: layouts
+	$(MAKE) --no-print-directory check-layouts mag
 
 # tools
 $(Z3):
@@ -41,7 +42,7 @@ layouts: tools
 check-layouts: tools
 	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-mag: layouts
+mag:
 	mkdir -p build/mag
 	for cell in $(CELLS); do \
 	  RITILE_GDS=build/gds/$$cell.gds RITILE_CELL=$$cell RITILE_MAG_DIR=build/mag \
@@ -65,11 +66,14 @@ signoff:
 check:
 	rm -f build/bench.txt
 	scripts/timed.sh "Rust build and tests" $(MAKE) --no-print-directory test
-	$(MAKE) --no-print-directory steps
-	echo "cores: $$(nproc)"
-	cat build/bench.txt
+	$(MAKE) --no-print-directory steps bench-table
 
-# every build step, timed; `make bench` prints the table
+bench:
+	rm -f build/bench.txt
+	scripts/timed.sh "tools and Rust build" $(MAKE) --no-print-directory tools
+	$(MAKE) --no-print-directory steps bench-table
+
+# every build step, timed into build/bench.txt
 steps:
 	scripts/timed.sh "layouts" $(MAKE) --no-print-directory layouts
 	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
@@ -77,10 +81,7 @@ steps:
 	scripts/timed.sh "extraction" signoff extract signoff/ritile.toml
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
-bench:
-	rm -f build/bench.txt
-	scripts/timed.sh "tools and Rust build" $(MAKE) --no-print-directory tools
-	$(MAKE) --no-print-directory steps
+bench-table:
 	echo "cores: $$(nproc)"
 	cat build/bench.txt
 

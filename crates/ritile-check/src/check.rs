@@ -5,7 +5,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use crate::gds::Cell;
-use crate::geom::{gap_middle, narrow_parts, nearest, notches, Rect, Region};
+use crate::geom::{close_edges, narrow_parts, nearest, Edge, Facing, Rect, Region, Side};
 use crate::rules::{Kind, RuleTable, Sides};
 use crate::template::Template;
 use crate::{um, Violation};
@@ -46,6 +46,65 @@ pub fn check_cell(cell: &Cell, rules: &RuleTable, template: &Template) -> Vec<Vi
 /// Squared nanometres as a distance in um.
 fn distance_text(squared: i64) -> String {
     um((squared as f64).sqrt().round() as i64)
+}
+
+/// Boundary edges of every polygon, with the index of the polygon of each.
+fn polygon_edges(polygons: &[Region]) -> (Vec<usize>, Vec<Edge>) {
+    let mut owners = Vec::new();
+    let mut edges = Vec::new();
+    for (k, polygon) in polygons.iter().enumerate() {
+        let own = polygon.edges();
+        owners.extend(std::iter::repeat_n(k, own.len()));
+        edges.extend(own);
+    }
+    (owners, edges)
+}
+
+/// Keeps the least gap of a key; ties go to the lower gap rectangle, so the
+/// drawing order never changes the answer.
+fn keep_least<K: Ord>(least: &mut BTreeMap<K, Facing>, key: K, found: Facing) {
+    let entry = least.entry(key).or_insert(found);
+    if found < *entry {
+        *entry = found;
+    }
+}
+
+/// Gaps within a polygon, each with the index of its polygon, grouped where
+/// they touch or overlap in one polygon: the least of each group, in the
+/// order of their rectangles.
+fn notch_groups(gaps: Vec<(usize, Facing)>) -> Vec<Facing> {
+    let mut group: Vec<usize> = (0..gaps.len()).collect();
+    fn root(group: &mut [usize], mut k: usize) -> usize {
+        while group[k] != k {
+            group[k] = group[group[k]];
+            k = group[k];
+        }
+        k
+    }
+    for a in 0..gaps.len() {
+        for b in a + 1..gaps.len() {
+            let ((owner, p), (other, q)) =
+                ((gaps[a].0, &gaps[a].1.gap), (gaps[b].0, &gaps[b].1.gap));
+            let touch = p.x0 <= q.x1 && q.x0 <= p.x1 && p.y0 <= q.y1 && q.y0 <= p.y1;
+            if owner == other && touch {
+                let (ra, rb) = (root(&mut group, a), root(&mut group, b));
+                group[ra.max(rb)] = ra.min(rb);
+            }
+        }
+    }
+    let mut least: BTreeMap<usize, Facing> = BTreeMap::new();
+    for (k, (_, f)) in gaps.iter().enumerate() {
+        let r = root(&mut group, k);
+        keep_least(&mut least, r, *f);
+    }
+    let mut found: Vec<Facing> = least.into_values().collect();
+    found.sort_by_key(|f| f.gap);
+    found
+}
+
+/// Centre of a gap.
+fn middle(gap: &Rect) -> (i64, i64) {
+    ((gap.x0 + gap.x1) / 2, (gap.y0 + gap.y1) / 2)
 }
 
 impl Checker<'_> {
@@ -202,70 +261,82 @@ impl Checker<'_> {
 
     // spacings
 
-    /// Notches of each polygon, then Euclidean distance between distinct polygons.
+    /// Facing edges closer than the value: the least gap between each two
+    /// polygons, unless they meet at a corner, and the least gap of each
+    /// notch within one polygon.
     fn spacing(&mut self, rule: &str, layer: &str, value: i64) {
-        let polygons = self.layer(layer).polygons();
-        for polygon in &polygons {
-            let b = polygon.bbox().unwrap_or(Rect::new(0, 0, 0, 0));
-            match notches(polygon, value) {
-                Some(gaps) => {
-                    for gap in gaps.polygons() {
-                        let g = gap.bbox().unwrap_or(b);
-                        self.report(
-                            rule,
-                            format!("{layer} notch narrower than {} um", um(value)),
-                            (g.x0, g.y0),
-                        );
-                    }
-                }
-                None => {
-                    let message =
-                        format!("{layer} polygon too large to measure its notches on a raster");
-                    self.report(rule, message, (b.x0, b.y0));
+        let region = self.layer(layer);
+        let polygons = region.polygons();
+        let (owners, edges) = polygon_edges(&polygons);
+        let mut notches = Vec::new();
+        let mut least: BTreeMap<(usize, usize), Facing> = BTreeMap::new();
+        for (i, j, f) in close_edges(&edges, &edges, value, &region) {
+            // each pair comes from both ends; keep the one from its top or right edge
+            if !matches!(edges[i].side, Side::Top | Side::Right) {
+                continue;
+            }
+            let (a, b) = (owners[i].min(owners[j]), owners[i].max(owners[j]));
+            if a == b {
+                notches.push((a, f));
+            } else {
+                keep_least(&mut least, (a, b), f);
+            }
+        }
+
+        for f in notch_groups(notches) {
+            let message = format!(
+                "{layer} notch narrower than {} um, {} um across",
+                um(value),
+                distance_text(f.squared)
+            );
+            self.report(rule, message, middle(&f.gap));
+        }
+        for (k, a) in polygons.iter().enumerate() {
+            for (n, b) in polygons[k + 1..].iter().enumerate() {
+                let l = k + 1 + n;
+                if let Some((0, p, q)) = nearest(a, b) {
+                    let corner = Rect::new(
+                        p.x0.max(q.x0),
+                        p.y0.max(q.y0),
+                        p.x1.min(q.x1),
+                        p.y1.min(q.y1),
+                    );
+                    let message = format!("{layer} polygons meet at a corner");
+                    self.report(rule, message, middle(&corner));
+                    least.remove(&(k, l));
                 }
             }
         }
-        for (k, a) in polygons.iter().enumerate() {
-            for b in &polygons[k + 1..] {
-                let Some((squared, p, q)) = nearest(a, b) else {
-                    continue;
-                };
-                if squared >= value * value {
-                    continue;
-                }
-                let message = if squared == 0 {
-                    format!("{layer} polygons meet at a corner")
-                } else {
-                    format!(
-                        "{layer} spacing {} um is below {} um",
-                        distance_text(squared),
-                        um(value)
-                    )
-                };
-                self.report(rule, message, gap_middle(&p, &q));
-            }
+        for f in least.into_values() {
+            let message = format!(
+                "{layer} spacing {} um is below {} um",
+                distance_text(f.squared),
+                um(value)
+            );
+            self.report(rule, message, middle(&f.gap));
         }
     }
 
-    /// Euclidean distance between polygons of two layers that do not touch.
+    /// Facing edges of two layers closer than the value, the least gap
+    /// between each two polygons. Edges that lie on one line, as where poly
+    /// crosses diff at a gate, are not a gap.
     fn separation(&mut self, rule: &str, layer: &str, other: &str, value: i64) {
-        let first = self.layer(layer).polygons();
-        let second = self.layer(other).polygons();
-        for a in &first {
-            for b in &second {
-                let Some((squared, p, q)) = nearest(a, b) else {
-                    continue;
-                };
-                if squared == 0 || squared >= value * value {
-                    continue;
-                }
-                let message = format!(
-                    "{layer} to {other} spacing {} um is below {} um",
-                    distance_text(squared),
-                    um(value)
-                );
-                self.report(rule, message, gap_middle(&p, &q));
-            }
+        let first = self.layer(layer);
+        let second = self.layer(other);
+        let (first_owners, first_edges) = polygon_edges(&first.polygons());
+        let (second_owners, second_edges) = polygon_edges(&second.polygons());
+        let shield = first.or(&second);
+        let mut least: BTreeMap<(usize, usize), Facing> = BTreeMap::new();
+        for (i, j, f) in close_edges(&first_edges, &second_edges, value, &shield) {
+            keep_least(&mut least, (first_owners[i], second_owners[j]), f);
+        }
+        for f in least.into_values() {
+            let message = format!(
+                "{layer} to {other} spacing {} um is below {} um",
+                distance_text(f.squared),
+                um(value)
+            );
+            self.report(rule, message, middle(&f.gap));
         }
     }
 
@@ -573,5 +644,40 @@ impl Checker<'_> {
                 self.report("template.edge", message, (b.x0, b.y0));
             }
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn gap(squared: i64, x0: i64, y0: i64, x1: i64, y1: i64) -> Facing {
+        Facing {
+            squared,
+            gap: Rect::new(x0, y0, x1, y1),
+        }
+    }
+
+    #[test]
+    fn touching_gaps_of_one_notch_give_their_least() {
+        let wide = gap(400, 0, 0, 20, 10);
+        let narrow = gap(100, 20, 0, 30, 10);
+        assert_eq!(notch_groups(vec![(0, wide), (0, narrow)]), vec![narrow]);
+        assert_eq!(notch_groups(vec![(0, narrow), (0, wide)]), vec![narrow]);
+    }
+
+    #[test]
+    fn separate_notches_are_reported_apart() {
+        let first = gap(100, 0, 0, 10, 10);
+        let second = gap(100, 50, 0, 60, 10);
+        assert_eq!(
+            notch_groups(vec![(0, second), (0, first)]),
+            vec![first, second]
+        );
+        let touching = gap(100, 10, 0, 20, 10);
+        assert_eq!(
+            notch_groups(vec![(0, first), (1, touching)]),
+            vec![first, touching]
+        );
     }
 }

@@ -1,7 +1,8 @@
 // Rectilinear regions in integer nanometres. A region is kept as disjoint
 // rectangles cut from a grid of its own edge coordinates, so boolean
-// operations, areas and merged polygons are exact. Widths and notches are
-// measured on a uniform pixel raster of one merged polygon at a time.
+// operations, areas and merged polygons are exact. Widths are measured on a
+// uniform pixel raster of one merged polygon at a time, spacings between
+// facing boundary edges.
 
 use std::collections::BTreeMap;
 
@@ -77,21 +78,156 @@ pub fn distance_squared(a: &Rect, b: &Rect) -> i64 {
     dx * dx + dy * dy
 }
 
-/// Middle of the gap between two rectangles, along each axis.
-pub fn gap_middle(a: &Rect, b: &Rect) -> (i64, i64) {
-    let middle = |a0: i64, a1: i64, b0: i64, b1: i64| {
-        if a1 <= b0 {
-            (a1 + b0) / 2
-        } else if b1 <= a0 {
-            (b1 + a0) / 2
-        } else {
-            (a0.max(b0) + a1.min(b1)) / 2
+/// Which side of a region a boundary edge bounds, named by its outward normal.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Side {
+    Left,
+    Right,
+    Bottom,
+    Top,
+}
+
+impl Side {
+    /// The side that an edge must bound to face an edge of this side.
+    pub fn opposite(self) -> Side {
+        match self {
+            Side::Left => Side::Right,
+            Side::Right => Side::Left,
+            Side::Bottom => Side::Top,
+            Side::Top => Side::Bottom,
         }
+    }
+
+    /// Sign of the outward normal along its axis.
+    fn outward(self) -> i64 {
+        match self {
+            Side::Left | Side::Bottom => -1,
+            Side::Right | Side::Top => 1,
+        }
+    }
+
+    fn runs_along_x(self) -> bool {
+        matches!(self, Side::Bottom | Side::Top)
+    }
+}
+
+/// A straight piece of a region's boundary: `at` is its y for a bottom or
+/// top edge and its x for a left or right edge, and it runs from `from` to
+/// `to` along the other axis.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Edge {
+    pub side: Side,
+    pub at: i64,
+    pub from: i64,
+    pub to: i64,
+}
+
+/// Two edges that face each other across a gap.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Facing {
+    /// Squared Euclidean distance between the two segments
+    pub squared: i64,
+    /// The gap: between the two lines across, and along them the overlap of
+    /// the two edges or the space between their ends
+    pub gap: Rect,
+}
+
+/// Whether two edges face each other, each on the outer side of the other
+/// and anti-parallel, and how far apart they are. Edges on one line, such as
+/// a poly edge lying on a diff edge, do not face each other.
+pub fn facing(a: &Edge, b: &Edge) -> Option<Facing> {
+    if b.side != a.side.opposite() {
+        return None;
+    }
+    let across = (b.at - a.at) * a.side.outward();
+    if across <= 0 {
+        return None;
+    }
+    let along = gap(a.from, a.to, b.from, b.to);
+    let (lo, hi) = if along > 0 {
+        (a.to.min(b.to), a.from.max(b.from))
+    } else {
+        (a.from.max(b.from), a.to.min(b.to))
     };
-    (
-        middle(a.x0, a.x1, b.x0, b.x1),
-        middle(a.y0, a.y1, b.y0, b.y1),
-    )
+    let gap = if a.side.runs_along_x() {
+        Rect::new(lo, a.at, hi, b.at)
+    } else {
+        Rect::new(a.at, lo, b.at, hi)
+    };
+    Some(Facing {
+        squared: across * across + along * along,
+        gap,
+    })
+}
+
+/// Every pair of an edge of the first list and an edge of the second that
+/// face each other closer than the value, as indices into the two lists.
+/// Within one list each pair comes twice, once from either end. A pair is
+/// left out where the shield covers some area of its gap, because a shape
+/// between the two edges has nearer edges of its own, and the gap across a
+/// jog in one wire runs through the wire itself.
+pub fn close_edges(
+    first: &[Edge],
+    second: &[Edge],
+    value: i64,
+    shield: &Region,
+) -> Vec<(usize, usize, Facing)> {
+    let mut order: Vec<usize> = (0..second.len()).collect();
+    order.sort_by_key(|&k| (second[k].side, second[k].at));
+    let mut found = Vec::new();
+    for (i, a) in first.iter().enumerate() {
+        let side = a.side.opposite();
+        // the lines of facing edges lie less than the value away on the outer side
+        let (low, high) = if a.side.outward() > 0 {
+            (a.at + 1, a.at + value)
+        } else {
+            (a.at - value + 1, a.at)
+        };
+        let start = order.partition_point(|&k| (second[k].side, second[k].at) < (side, low));
+        let end = order.partition_point(|&k| (second[k].side, second[k].at) < (side, high));
+        for &j in &order[start..end] {
+            if let Some(f) = facing(a, &second[j]) {
+                if f.squared < value * value && !shield.overlaps(&f.gap) {
+                    found.push((i, j, f));
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Rectangle sides on one line, those facing down or left and those facing up or right.
+type SidesOnLine = (Vec<(i64, i64)>, Vec<(i64, i64)>);
+
+/// Sorted disjoint intervals covering the given ones, with touching ones joined.
+fn merged(mut intervals: Vec<(i64, i64)>) -> Vec<(i64, i64)> {
+    intervals.sort_unstable();
+    let mut joined: Vec<(i64, i64)> = Vec::new();
+    for (a, b) in intervals {
+        match joined.last_mut() {
+            Some(last) if a <= last.1 => last.1 = last.1.max(b),
+            _ => joined.push((a, b)),
+        }
+    }
+    joined
+}
+
+/// Parts of the first sorted disjoint intervals outside the second.
+fn minus(first: &[(i64, i64)], second: &[(i64, i64)]) -> Vec<(i64, i64)> {
+    let mut left = Vec::new();
+    for &(a, b) in first {
+        let mut from = a;
+        for &(c, d) in second.iter().filter(|(c, d)| *c < b && *d > a) {
+            if c > from {
+                left.push((from, c));
+            }
+            from = from.max(d);
+        }
+        if from < b {
+            left.push((from, b));
+        }
+    }
+    left
 }
 
 /// Cells of a grid cut at every edge coordinate of some rectangles.
@@ -291,6 +427,41 @@ impl Region {
     /// Whether the closed region holds the point.
     pub fn holds(&self, x: i64, y: i64) -> bool {
         self.rects.iter().any(|r| r.holds(x, y))
+    }
+
+    /// Whether the region covers some area of the rectangle.
+    pub fn overlaps(&self, r: &Rect) -> bool {
+        self.rects
+            .iter()
+            .any(|q| q.x0.max(r.x0) < q.x1.min(r.x1) && q.y0.max(r.y0) < q.y1.min(r.y1))
+    }
+
+    /// Boundary edges, each as long as the straight run of boundary it lies on.
+    pub fn edges(&self) -> Vec<Edge> {
+        // sides of rectangles on one line: where a bottom meets a top they are inside
+        let mut lines: BTreeMap<(bool, i64), SidesOnLine> = BTreeMap::new();
+        for r in &self.rects {
+            lines.entry((true, r.y0)).or_default().0.push((r.x0, r.x1));
+            lines.entry((true, r.y1)).or_default().1.push((r.x0, r.x1));
+            lines.entry((false, r.x0)).or_default().0.push((r.y0, r.y1));
+            lines.entry((false, r.x1)).or_default().1.push((r.y0, r.y1));
+        }
+        let mut edges = Vec::new();
+        for ((along_x, at), (low, high)) in lines {
+            let (low, high) = (merged(low), merged(high));
+            let (low_side, high_side) = if along_x {
+                (Side::Bottom, Side::Top)
+            } else {
+                (Side::Left, Side::Right)
+            };
+            for (side, own, other) in [(low_side, &low, &high), (high_side, &high, &low)] {
+                for (from, to) in minus(own, other) {
+                    edges.push(Edge { side, at, from, to });
+                }
+            }
+        }
+        edges.sort();
+        edges
     }
 
     /// Merged polygons: rectangles joined where they share an edge of some
@@ -527,21 +698,6 @@ pub fn narrow_parts(polygon: &Region, side: i64) -> Option<Region> {
     Some(raster.region(&flagged))
 }
 
-/// Gaps inside the bounding box of a polygon that no side x side square
-/// outside the polygon reaches: notches and holes narrower than the side.
-pub fn notches(polygon: &Region, side: i64) -> Option<Region> {
-    let inner = polygon.bbox()?;
-    let frame = inner.grown(side, side);
-    let raster = raster_for(polygon, frame, side)?;
-    let outside: Vec<bool> = raster.paint(polygon).iter().map(|b| !b).collect();
-    let cover = raster.square_cover(&outside, (side / raster.pitch) as usize);
-    let within = raster.paint(&Region::rect(inner));
-    let flagged: Vec<bool> = (0..outside.len())
-        .map(|k| outside[k] && !cover[k] && within[k])
-        .collect();
-    Some(raster.region(&flagged))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -596,14 +752,132 @@ mod tests {
         assert!(narrow_parts(&region, 10).unwrap().is_empty());
     }
 
+    /// Least facing gap of edges within one region.
+    fn least_gap(region: &Region, value: i64) -> Option<i64> {
+        let edges = region.edges();
+        close_edges(&edges, &edges, value, region)
+            .iter()
+            .map(|(_, _, f)| f.squared)
+            .min()
+    }
+
     #[test]
     fn notch_of_a_u_shape() {
         let region = Region::from_rects(&[r(0, 0, 10, 30), r(10, 0, 20, 10), r(20, 0, 30, 30)]);
-        assert_eq!(
-            notches(&region, 15).unwrap().bbox(),
-            Some(r(10, 10, 20, 30))
-        );
-        assert!(notches(&region, 10).unwrap().is_empty());
+        assert_eq!(least_gap(&region, 15), Some(100));
+        assert_eq!(least_gap(&region, 10), None);
+    }
+
+    #[test]
+    fn hole_narrower_than_the_value_is_a_gap() {
+        let ring = Region::rect(r(0, 0, 30, 30)).not(&Region::rect(r(10, 10, 20, 22)));
+        assert_eq!(ring.edges().len(), 8);
+        assert!(ring.edges().contains(&Edge {
+            side: Side::Right,
+            at: 10,
+            from: 10,
+            to: 22
+        }));
+        assert_eq!(least_gap(&ring, 11), Some(100));
+        assert_eq!(least_gap(&ring, 10), None);
+    }
+
+    #[test]
+    fn edges_of_an_l_shape() {
+        let region = Region::from_rects(&[r(0, 0, 10, 30), r(10, 0, 20, 10)]);
+        let edges = region.edges();
+        assert_eq!(edges.len(), 6);
+        assert!(edges.contains(&Edge {
+            side: Side::Bottom,
+            at: 0,
+            from: 0,
+            to: 20
+        }));
+        assert!(edges.contains(&Edge {
+            side: Side::Top,
+            at: 10,
+            from: 10,
+            to: 20
+        }));
+        assert!(edges.contains(&Edge {
+            side: Side::Right,
+            at: 10,
+            from: 10,
+            to: 30
+        }));
+    }
+
+    #[test]
+    fn facing_edges_are_measured_corner_to_corner() {
+        let top = Edge {
+            side: Side::Top,
+            at: 0,
+            from: 0,
+            to: 10,
+        };
+        let bottom = Edge {
+            side: Side::Bottom,
+            at: 4,
+            from: 13,
+            to: 20,
+        };
+        let f = facing(&top, &bottom).expect("facing edges");
+        assert_eq!(f.squared, 9 + 16);
+        assert_eq!(f.gap, r(10, 0, 13, 4));
+        assert_eq!(facing(&bottom, &top), Some(f));
+    }
+
+    #[test]
+    fn edges_on_one_line_or_back_to_back_do_not_face() {
+        let top = Edge {
+            side: Side::Top,
+            at: 0,
+            from: 0,
+            to: 10,
+        };
+        let on_line = Edge {
+            side: Side::Bottom,
+            at: 0,
+            from: 0,
+            to: 10,
+        };
+        let behind = Edge {
+            side: Side::Bottom,
+            at: -5,
+            from: 0,
+            to: 10,
+        };
+        let same_way = Edge {
+            side: Side::Top,
+            at: 5,
+            from: 0,
+            to: 10,
+        };
+        assert_eq!(facing(&top, &on_line), None);
+        assert_eq!(facing(&top, &behind), None);
+        assert_eq!(facing(&top, &same_way), None);
+    }
+
+    #[test]
+    fn diagonal_gap_within_one_polygon() {
+        // a hook whose tip lies 3 right of and 4 below the overhang
+        let region = Region::from_rects(&[
+            r(0, 0, 30, 10),
+            r(0, 10, 10, 40),
+            r(0, 40, 30, 50),
+            r(10, 30, 17, 40),
+            r(20, 10, 30, 26),
+        ]);
+        assert_eq!(region.polygons().len(), 1);
+        assert_eq!(least_gap(&region, 6), Some(25));
+        assert_eq!(least_gap(&region, 5), None);
+    }
+
+    #[test]
+    fn a_jog_is_not_a_gap_across_itself() {
+        // a wire stepping up by 2 through a riser 10 wide
+        let region = Region::from_rects(&[r(0, 0, 10, 10), r(10, 0, 20, 22), r(20, 12, 30, 22)]);
+        assert_eq!(least_gap(&region, 20), None);
     }
 
     #[test]

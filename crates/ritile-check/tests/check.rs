@@ -203,6 +203,28 @@ fn li1_notch_is_a_spacing() {
 }
 
 #[test]
+fn li1_diagonal_gap_within_one_polygon_is_a_spacing() {
+    assert_clean("li1_staircase_at_rule");
+    let v = assert_one(
+        "li1_staircase_below",
+        "li.3",
+        "notch narrower than 0.19 um, 0.185 um across",
+    );
+    assert_eq!((v.x, v.y), (412, 970));
+}
+
+#[test]
+fn poly_pad_above_its_own_gate_diffusion_is_measured() {
+    assert_clean("poly_pad_at_rule");
+    let v = assert_one(
+        "poly_pad_below",
+        "poly.4",
+        "poly_wire to difftap spacing 0.07 um is below 0.095 um",
+    );
+    assert_eq!((v.x, v.y), (537, 1135));
+}
+
+#[test]
 fn licon_spacing_at_and_below_the_relaxed_rule() {
     assert_clean("licon_spacing_at_rule");
     assert_one(
@@ -528,4 +550,26 @@ fn binary_exit_status() {
     assert_eq!(output.status.code(), Some(2));
     assert!(String::from_utf8_lossy(&output.stderr).contains("NOCELL.gds: no such GDS file"));
     let _ = fs::remove_dir_all(&dir);
+}
+
+// threshold bands across an abutment: the template's lvtn and hvtp bands meet lvtn.9 corner to corner
+
+fn band_spacing(case: &str) -> Vec<Violation> {
+    run_case(case)
+        .into_iter()
+        .filter(|v| v.rule == "lvtn.9")
+        .collect()
+}
+
+#[test]
+fn abutted_threshold_bands_at_the_relaxed_spacing_pass() {
+    let found = band_spacing("band_abutment_at_rule");
+    assert!(found.is_empty(), "{:?}", found);
+}
+
+#[test]
+fn abutted_threshold_bands_one_step_closer_fail() {
+    let found = band_spacing("band_abutment_below");
+    assert_eq!(found.len(), 1, "{:?}", found);
+    assert!(found[0].message.contains("0.395"), "{}", found[0]);
 }
