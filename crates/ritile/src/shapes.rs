@@ -130,15 +130,30 @@ pub fn draw_logic(
     // extent of each gate column's diffusion: track -> (lowest n bottom, highest p top)
     let mut gate_span: BTreeMap<i64, (Option<i64>, Option<i64>, i64)> = BTreeMap::new();
 
+    // hvt pfets start higher, so that hvtp (which starts at its band edge) encloses their gates
+    let hvt_bottom = tpl.hvtp_y0 + rules.get("hvtp.3")?;
+    let lvt_top = tpl.lvtn_y1 - rules.get("lvtn.4b")?;
+    if lvt_top < tpl.ndiff_top {
+        return Err(TechError(format!("{}: lvtn ends too low to enclose an n gate at the template's top", problem.cell)));
+    }
+    let p_bottom = |chain: &crate::model::Chain| {
+        if chain.devices.iter().any(|d| d.model.ends_with("_hvt")) {
+            tpl.pdiff_bottom.max(hvt_bottom)
+        } else {
+            tpl.pdiff_bottom
+        }
+    };
+
     for (u, unit) in problem.units.iter().enumerate() {
         let (slot, flipped) = placement.units[u];
         for p_band in [false, true] {
             let Some(chain) = unit.band(p_band, flipped) else { continue };
+            let bottom = p_bottom(&chain);
             for (i, device) in chain.devices.iter().enumerate() {
                 let left = tpl.column_x(slot + i as i64);
                 let right = tpl.column_x(slot + i as i64 + 1);
                 let (y0, y1) = if p_band {
-                    (tpl.pdiff_bottom, tpl.pdiff_bottom + device.w)
+                    (bottom, bottom + device.w)
                 } else {
                     (tpl.ndiff_top - device.w, tpl.ndiff_top)
                 };
@@ -173,7 +188,8 @@ pub fn draw_logic(
             if index < chain.devices.len() {
                 w = w.min(chain.devices[index].w);
             }
-            let (y0, y1) = if p_band { (tpl.pdiff_bottom, tpl.pdiff_bottom + w) } else { (tpl.ndiff_top - w, tpl.ndiff_top) };
+            let bottom = p_bottom(&chain);
+            let (y0, y1) = if p_band { (bottom, bottom + w) } else { (tpl.ndiff_top - w, tpl.ndiff_top) };
             let count = dims.cuts_across(w, dims.diff_side);
             let span = count * dims.cut + (count - 1) * dims.cut_space;
             let mut y = (y0 + y1 - span) / 2;

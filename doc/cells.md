@@ -18,7 +18,8 @@ The gate band sits where all of its relaxed rules meet. The npc strip must stay 
 (npc.4), the poly licon 0.13 um from psdm, which starts at the nwell edge (licon.9), and 0.255 um from p
 diffusion (licon.14 with the psdm enclosure), so the n diffusion ends at 1.13 um. The npc strip spans the
 cell, so the strips of abutted cells merge instead of leaving a gap under the npc spacing. lvtn ends at
-y = 1.46 and hvtp starts at y = 1.86, 0.40 um apart, so that an lvt cell may abut an hvt cell.
+y = 1.46 and hvtp starts at y = 1.86, 0.40 um apart, so that an lvt cell may abut an hvt cell. An hvt pfet
+therefore starts at y = 2.06, where hvtp encloses its gate by the relaxed 0.20 um of hvtp.3.
 
 Gates sit on the li1 tracks (x = 0.24 + 0.48 k) and diffusion contacts on the site edges between them, which
 gives 0.080 um between a contact and its gate against the relaxed 0.075 um of licon.11. A diffusion holds two
