@@ -81,7 +81,7 @@ fn layout_cell(cell: &str, options: &Options, rules: &Rules, tpl: &Template) -> 
     let devices = transistors(&netlist);
     let units = model::build_units(&devices, &netlist.ports)?;
     let sites = if cell == tpl.tap_cell {
-        2
+        tpl.tap_sites
     } else if let Some(count) = cell.strip_prefix("FILL_") {
         count.parse::<i64>().map_err(|_| format!("{}: filler width is not a number", cell))?
     } else {

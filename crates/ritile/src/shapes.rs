@@ -287,7 +287,6 @@ pub fn draw_logic(
     if uses_hvt {
         d.rect("hvtp", Rect::new(0, tpl.hvtp_y0, width, tpl.hvtp_y1), None);
     }
-    let _ = (dims.tap_end, dims.implant_width, dims.implant_encl, dims.half_diff_space);
     well_labels(&mut d, width, tpl);
 
     let mut pins = signal_pins(&d.shapes, &inputs, &outputs);
@@ -352,7 +351,6 @@ pub fn draw_tap(name: &str, sites: i64, rules: &Rules, tpl: &Template, ground: &
     d.rect("nsdm", Rect::new(0, island_high.0, width, island_high.1), None);
     d.rect("psdm", Rect::new(0, island_high.1, width, tpl.height), None);
 
-    let half_cut = dims.cut / 2;
     let tap_x0 = dims.half_diff_space;
     let tap_x1 = width - dims.half_diff_space;
     let count = dims.cuts_across(tap_x1 - tap_x0, dims.diff_side);
@@ -383,7 +381,6 @@ pub fn draw_tap(name: &str, sites: i64, rules: &Rules, tpl: &Template, ground: &
         };
         d.rect("li1", rect, Some(net));
     }
-    let _ = half_cut;
     d.label("nwell_label", "VPB", width / 2, split + (island_high.0 - split) / 2);
     d.label("pwell_label", "VNB", width / 2, island_low.0 + (island_low.1 - island_low.0) / 2);
 

@@ -159,6 +159,7 @@ pub struct Template {
     pub column_pitch: i64,
     pub gate_offset: i64,
     pub tap_cell: String,
+    pub tap_sites: i64,
 }
 
 impl Template {
@@ -194,6 +195,7 @@ impl Template {
             column_pitch: n("columns.pitch_um")?,
             gate_offset: n("columns.gate_offset_um")?,
             tap_cell: text(&doc, "taps.cell", path)?,
+            tap_sites: number(&doc, "taps.sites", path)? as i64,
         })
     }
 
