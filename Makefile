@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS ?= INV_1 TAP FILL_1
+CELLS ?= INV_1 TAP FILL_1 DEFF_1
 SYSTEM_PYTHON ?= /usr/bin/python3
 Z3_VERSION := 4.13.3.0
 VENV := build/venv
@@ -20,7 +20,7 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag test signoff check steps bench bench-table study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag test signoff check steps bench bench-table deff1-sizing study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag
@@ -90,6 +90,11 @@ steps:
 bench-table:
 	echo "cores: $$(nproc)"
 	cat build/bench.txt
+	cat build/layout_report.txt
+
+# DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss (also run by the Rust tests)
+deff1-sizing:
+	scripts/deff1_sizing.sh
 
 # study: every pair of cells corner to corner in filled rows, through the kit's KLayout deck (not in CI)
 study-diagonal: layouts

@@ -12,10 +12,10 @@ blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them. A row marked "no
 exist before the case can be tested, and every such part is a row in
 signoff/pending.
 
-The library so far holds INV_1, TAP and FILL_1 with their GDS, LEF and Magic
-views, the row template, the relaxed rule table and ritile-check with its
-junction check. CI runs `signoff run` on these three cells for drc, lvs, pex,
-lef, original, abutment and rebuilt.
+The library so far holds INV_1, TAP, FILL_1 and DEFF_1 with their GDS, LEF
+and Magic views, the row template, the relaxed rule table and ritile-check
+with its junction check. CI runs `signoff run` on these four cells for drc,
+lvs, pex, lef, original, abutment and rebuilt.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +59,12 @@ lef, original, abutment and rebuilt.
        matching the loads on MUL+ bar and MUL- bar. The datasheet states the
        dead band.
      - channel_sign at tt and ss (binding spec rows)
-     - Not built yet (channel, channel_sign, the two channel budgets).
+     - Not built yet (channel, channel_sign, the two channel budgets). The
+       flip-flop side of the budget exists on the schematic: DEFF_1's setup
+       plus hold window is 51.3 ps at the rising edge and 32.5 ps at the
+       falling edge at tt, and 76.2 ps and 58.2 ps at ss
+       (``scripts/deff1_sizing.sh``, figures in "Cell layout on the ritile
+       row", section DEFF_1).
    * - 4
      - DEFF4_1 drawn as one tapless row cell is so wide that its middle lies
        beyond the latch-up reach of a tap (LU.2, LU.3), so signoff drc fails
@@ -105,8 +110,12 @@ lef, original, abutment and rebuilt.
        and choices written as linear sums. The narrower-width probe is a study
        outside the build. z3-solver is pinned.
      - layout step time in ``make bench``, and ``make study-width``
-     - Covered for INV_1, TAP and FILL_1 by the constructive width and one sat
-       question a cell, with the layout time printed by ``make bench``.
+     - Covered for INV_1, TAP, FILL_1 and DEFF_1. DEFF_1's width (32 sites)
+       comes from the constructive pass, whose answer is checked against the
+       model, and z3 answers the one question at that width in seconds
+       (``make bench`` prints the layout time and the model size). A test
+       runs DEFF_1's full model at an rlimit of 20,000 and expects unknown,
+       and one at a width one site under the counted width expects unsat.
        ``make study-width`` is not built yet.
    * - 8
      - Moving D by a plain 30% of a negative or near-zero setup or hold stays
@@ -137,8 +146,12 @@ lef, original, abutment and rebuilt.
        the constructive pass builds such a routed solution.
      - DEFF_1 through signoff drc and lvs, and the model's latch and clock
        buffer cases
-     - Not built yet (DEFF_1, the model's met1 tracks and second pad row). On
-       the pending list.
+     - Covered for DEFF_1. Its split columns send their n half to a pad on
+       one neighbouring track by a jog at 1.225 to 1.375 um and their p half
+       to a pad on the other by a jog at 1.605 to 1.755 um, and DEFF_1 passes
+       signoff drc and lvs. The model's latch and clock buffer cases route and
+       are clean in ritile-check. The single pad row keeps DEFF_1 at 32 sites
+       against the aim of 17; a second pad row is on the pending list.
    * - 11
      - With the margin, two mcons of different nets one pitch apart on a met1
        track, or on neighbouring tracks in one column, leave less than the
@@ -147,8 +160,13 @@ lef, original, abutment and rebuilt.
      - The model keeps cuts of different nets at least 0.49 um apart along a
        track and two tracks apart in a column.
      - model cases at and past both limits, and ritile-check on every cell
-     - Not built yet. The cells so far draw mcons only on the rails, and the
-       model's met1 tracks are on the pending list.
+     - Covered. Options whose mcons of two nets would bring their met1 pads
+       under the relaxed m1.2 exclude each other (0.49 um along a track
+       passes and 0.485 um fails, two tracks apart in a column passes and
+       neighbouring tracks fail, in the model tests), and a net's met1 span
+       keeps three half pitches (0.72 um) from the next on its track.
+       ritile-check and signoff drc pass on DEFF_1, which has mcons on all
+       seven signal tracks.
    * - 12
      - A longer L does not fit the fixed 0.48 um column pitch, because the gap
        from a diffusion contact to its gate falls under the relaxed licon.11
@@ -158,8 +176,10 @@ lef, original, abutment and rebuilt.
        longer L.
      - the OTA tile through signoff drc, and channel_sign
      - The generator refuses a device whose L the pitch cannot take, and the
-       shapes tests draw L = 0.16 um (accepted) and 0.165 um (refused). The
-       OTA tile and channel_sign are not built yet.
+       shapes tests draw L = 0.16 um (accepted) and 0.165 um (refused).
+       DEFF_1 meets its window with L = 0.15 um devices by moving two latch
+       input gates to CLK, not by a longer L. The OTA tile and channel_sign
+       are not built yet.
    * - S1
      - With vD held at +20 mV and equal pull-up and pull-down, MUL- bar stays
        high for only about two gate delays (INV plus MCswap), whatever C_MUL or
@@ -265,13 +285,13 @@ as follows.
        signoff drc on FILL_1
    * - Implant spacing across abutments
      - ritile-check template rules (implants and threshold bands span the cell
-       width), and signoff abutment on INV_1, TAP and FILL_1
+       width), and signoff abutment on INV_1, TAP, FILL_1 and DEFF_1
    * - li1 and met1 tracks against sky130hs
      - the template's tracks, checked by ritile-check. The routed block on the
        sky130hs platform is not built yet.
    * - The 0.48 um followpin width
      - the template's rails, checked by ritile-check, and signoff abutment and
-       drc on INV_1, TAP and FILL_1
+       drc on INV_1, TAP, FILL_1 and DEFF_1
    * - The count of abutment junctions (406 of the 500 that signoff lays)
      - Not built yet. The count is for the whole library, and signoff
-       abutment judges only INV_1, TAP and FILL_1 so far.
+       abutment judges only INV_1, TAP, FILL_1 and DEFF_1 so far.

@@ -27,6 +27,8 @@ pub struct Netlist {
     pub name: String,
     pub ports: Vec<String>,
     pub devices: Vec<Device>,
+    /// port directions from a *.PININFO line: I, O or B
+    pub directions: Vec<(String, char)>,
 }
 
 /// A CDL error, with the file and, where there is one, the line.
@@ -107,6 +109,24 @@ pub fn parse_cdl(text: &str, file: &Path) -> Result<Netlist, CdlError> {
                     closed = true;
                 }
                 ".END" if closed && words.len() == 1 => {}
+                ".PININFO" => {
+                    let Some(cell) = netlist.as_mut().filter(|_| !closed) else {
+                        return Err(fail(line, "*.PININFO outside a .SUBCKT".into()));
+                    };
+                    for word in &words[1..] {
+                        let parsed = word.rsplit_once(':').and_then(|(port, d)| {
+                            let d = d.to_ascii_uppercase();
+                            (d.len() == 1 && "IOB".contains(&d)).then(|| (port.to_string(), d.chars().next().unwrap()))
+                        });
+                        let Some((port, direction)) = parsed else {
+                            return Err(fail(line, format!("*.PININFO entry {} is not PORT:I, PORT:O or PORT:B", word)));
+                        };
+                        if !cell.ports.contains(&port) {
+                            return Err(fail(line, format!("*.PININFO names {}, which is no port of {}", port, cell.name)));
+                        }
+                        cell.directions.push((port, direction));
+                    }
+                }
                 _ => return Err(fail(line, format!("unsupported card {}", words[0]))),
             }
             continue;
@@ -146,6 +166,12 @@ fn join_statements(text: &str) -> Result<Vec<Statement>, (usize, String)> {
             None => raw,
         };
         let trimmed = body.trim();
+        if trimmed.len() >= 9 && trimmed[..9].eq_ignore_ascii_case("*.PININFO") {
+            let mut words = vec![".PININFO".to_string()];
+            words.extend(trimmed[9..].split_whitespace().map(String::from));
+            statements.push((line, words));
+            continue;
+        }
         if trimmed.is_empty() || trimmed.starts_with('*') {
             continue;
         }
@@ -188,7 +214,7 @@ fn subckt_line(words: &[String]) -> Result<Netlist, String> {
         }
         ports.push(port.clone());
     }
-    Ok(Netlist { name: name.clone(), ports, devices: Vec::new() })
+    Ok(Netlist { name: name.clone(), ports, devices: Vec::new(), directions: Vec::new() })
 }
 
 fn device_line(words: &[String]) -> Result<Device, String> {

@@ -1,16 +1,15 @@
-use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
-use std::time::Instant;
 
-use ritile::cdl::{self, Kind};
-use ritile::layout::{nm, CellLayout};
-use ritile::model::{self, Problem, Transistor};
+use ritile::cdl;
+use ritile::generate::{self, Report};
+use ritile::layout::CellLayout;
 use ritile::tech::{Rules, Template};
-use ritile::{gds, lef, shapes, solver};
+use ritile::{gds, lef, shapes};
 
 const USAGE: &str = "usage:
-  ritile layout [--z3 PATH] [--rlimit COUNT] [--seed N] CELL ...
+  ritile layout [--z3 PATH] [--rlimit COUNT] [--seed N] [--steps COUNT] [--widen COUNT] CELL ...
+  ritile plan CELL ...
   ritile site";
 
 const RULES: &str = "tech/sky130A_rules.toml";
@@ -24,11 +23,20 @@ struct Options {
     z3: PathBuf,
     rlimit: u64,
     seed: u32,
+    steps: u64,
+    widen: usize,
     cells: Vec<String>,
 }
 
 fn parse_options(args: &[String]) -> Result<Options, Failure> {
-    let mut options = Options { z3: PathBuf::from("build/venv/bin/z3"), rlimit: 20_000_000, seed: 1, cells: Vec::new() };
+    let mut options = Options {
+        z3: PathBuf::from("build/venv/bin/z3"),
+        rlimit: 20_000_000,
+        seed: 1,
+        steps: 2_000_000,
+        widen: 3,
+        cells: Vec::new(),
+    };
     let mut i = 0;
     while i < args.len() {
         let value = |i: usize| args.get(i + 1).cloned().ok_or_else(|| format!("{} needs a value", args[i]));
@@ -45,6 +53,14 @@ fn parse_options(args: &[String]) -> Result<Options, Failure> {
                 options.seed = value(i)?.parse().map_err(|_| "--seed takes a whole number")?;
                 i += 1;
             }
+            "--steps" => {
+                options.steps = value(i)?.parse().map_err(|_| "--steps takes a whole number")?;
+                i += 1;
+            }
+            "--widen" => {
+                options.widen = value(i)?.parse().map_err(|_| "--widen takes a whole number")?;
+                i += 1;
+            }
             flag if flag.starts_with("--") => return Err(format!("unknown option {}", flag).into()),
             cell => options.cells.push(cell.to_string()),
         }
@@ -56,62 +72,31 @@ fn parse_options(args: &[String]) -> Result<Options, Failure> {
     Ok(options)
 }
 
-fn transistors(netlist: &cdl::Netlist) -> Vec<Transistor> {
-    netlist
-        .devices
-        .iter()
-        .map(|d| Transistor {
-            name: d.name.clone(),
-            drain: d.drain.clone(),
-            gate: d.gate.clone(),
-            source: d.source.clone(),
-            is_p: matches!(d.kind, Kind::P),
-            model: d.model.clone(),
-            w: nm(d.w_um),
-            l: nm(d.l_um),
-        })
-        .collect()
-}
-
-fn layout_cell(cell: &str, options: &Options, rules: &Rules, tpl: &Template) -> Result<CellLayout, Failure> {
+fn layout_cell(cell: &str, options: &Options, rules: &Rules, tpl: &Template) -> Result<(CellLayout, Option<Report>), Failure> {
     let netlist = cdl::read_cdl(Path::new(&format!("cells/{}.cdl", cell)))?;
     if netlist.name != cell {
         return Err(format!("cells/{}.cdl: the subcircuit is named {}", cell, netlist.name).into());
     }
-    let devices = transistors(&netlist);
-    let units = model::build_units(&devices, &netlist.ports)?;
-    let sites = if cell == tpl.tap_cell {
-        tpl.tap_sites
-    } else if let Some(count) = cell.strip_prefix("FILL_") {
-        count.parse::<i64>().map_err(|_| format!("{}: filler width is not a number", cell))?
-    } else {
-        model::constructive_sites(&units)
-    };
-    let problem = Problem {
-        cell: cell.to_string(),
-        units,
-        ground: GROUND.to_string(),
-        power: POWER.to_string(),
-        ports: netlist.ports.clone(),
-        sites,
-    };
-
-    let text = model::write_model(&problem, &devices)?;
-    std::fs::create_dir_all("build/model")?;
-    let model_path = PathBuf::from(format!("build/model/{}.smt2", cell));
-    std::fs::write(&model_path, text)?;
-    let start = Instant::now();
-    let values: HashMap<String, i64> = solver::solve(&options.z3, &model_path, cell, options.rlimit, options.seed)?;
-    println!("solve {} {} sites {:.2} s", cell, sites, start.elapsed().as_secs_f64());
-
-    if devices.is_empty() {
+    if netlist.devices.is_empty() {
         if cell == tpl.tap_cell {
-            return Ok(shapes::draw_tap(cell, sites, rules, tpl, GROUND, POWER)?);
+            return Ok((shapes::draw_tap(cell, tpl.tap_sites, rules, tpl, GROUND, POWER)?, None));
         }
-        return Ok(shapes::draw_fill(cell, sites, rules, tpl, GROUND, POWER)?);
+        let sites = cell
+            .strip_prefix("FILL_")
+            .and_then(|count| count.parse::<i64>().ok())
+            .ok_or_else(|| format!("{}: a cell without transistors is TAP or FILL_<sites>", cell))?;
+        return Ok((shapes::draw_fill(cell, sites, rules, tpl, GROUND, POWER)?, None));
     }
-    let placement = model::decode(&problem, &values)?;
-    Ok(shapes::draw_logic(&problem, &placement, &devices, rules, tpl)?)
+    let flow = generate::Options {
+        z3: options.z3.clone(),
+        rlimit: options.rlimit,
+        seed: options.seed,
+        steps: options.steps,
+        widen: options.widen,
+        model_dir: PathBuf::from("build/model"),
+    };
+    let (layout, report) = generate::generate(&netlist, GROUND, POWER, &flow, rules, tpl)?;
+    Ok((layout, Some(report)))
 }
 
 fn run(args: &[String]) -> Result<(), Failure> {
@@ -122,13 +107,29 @@ fn run(args: &[String]) -> Result<(), Failure> {
             let options = parse_options(&args[1..])?;
             std::fs::create_dir_all("build/gds")?;
             std::fs::create_dir_all("build/lef")?;
+            let mut lines = Vec::new();
             for cell in &options.cells {
-                let layout = layout_cell(cell, &options, &rules, &tpl).map_err(|e| {
+                let (layout, report) = layout_cell(cell, &options, &rules, &tpl).map_err(|e| {
                     let message = e.to_string();
                     if message.starts_with(cell.as_str()) { message } else { format!("{}: {}", cell, message) }
                 })?;
+                if let Some(report) = report {
+                    println!("{}", report.line());
+                    println!("{}", report.track_line());
+                    lines.push(report.line());
+                }
                 gds::write_gds(&layout, &rules.layers, Path::new(&format!("build/gds/{}.gds", cell)))?;
                 lef::write_cell_lef(&layout, &tpl.site_name, Path::new(&format!("build/lef/{}.lef", cell)))?;
+            }
+            std::fs::write("build/layout_report.txt", lines.iter().map(|l| format!("{}\n", l)).collect::<String>())?;
+            Ok(())
+        }
+        Some("plan") => {
+            for cell in &args[1..] {
+                let netlist = cdl::read_cdl(Path::new(&format!("cells/{}.cdl", cell)))?;
+                let devices = generate::transistors(&netlist);
+                let plan = ritile::plan::plan_cell(cell, &devices, &netlist.ports, GROUND, POWER)?;
+                print!("{}", plan.describe());
             }
             Ok(())
         }

@@ -3,54 +3,10 @@
 use std::collections::BTreeMap;
 
 use crate::layout::{CellClass, CellLayout, Direction, Label, Pin, Rect, Shape, Use};
-use crate::model::{unit_contacts, Placement, Problem, Transistor};
+use crate::model::Transistor;
+use crate::plan::Track;
+use crate::route::{p_bottom, region_width, Answer, Dims, Placed, Routing, Rows};
 use crate::tech::{Rules, Template, TechError};
-
-/// Relaxed dimensions that the drawing uses, all in nm.
-struct Dims {
-    cut: i64,
-    cut_space: i64,
-    diff_end: i64,
-    diff_side: i64,
-    tap_end: i64,
-    poly_end: i64,
-    poly_cut: i64,
-    poly_cut_side: i64,
-    li_cut_side: i64,
-    half_diff_space: i64,
-    implant_width: i64,
-    implant_encl: i64,
-    implant_clear: i64,
-    mcon: i64,
-    channel_min: i64,
-}
-
-impl Dims {
-    fn new(rules: &Rules) -> Result<Dims, TechError> {
-        Ok(Dims {
-            cut: rules.get("licon.1")?,
-            cut_space: rules.get("licon.2")?,
-            diff_end: rules.get("licon.5c")?,
-            diff_side: rules.get("licon.5a")?,
-            tap_end: rules.get("licon.7")?,
-            poly_end: rules.get("poly.8")?,
-            poly_cut: rules.get("licon.8")?,
-            poly_cut_side: rules.get("licon.8a")?,
-            li_cut_side: rules.get("li.5")?,
-            half_diff_space: (rules.get("difftap.3")? + 1) / 2,
-            implant_width: rules.get("nsd.1")?,
-            implant_encl: rules.get("nsd.5a")?,
-            implant_clear: rules.get("nsd.7")?,
-            mcon: rules.get("ct.1")?,
-            channel_min: rules.get("difftap.2")?,
-        })
-    }
-
-    /// How many cuts fit in a row across a diffusion of this width.
-    fn cuts_across(&self, width: i64, end: i64) -> i64 {
-        ((width - 2 * end + self.cut_space) / (self.cut + self.cut_space)).max(1)
-    }
-}
 
 struct Drawing {
     shapes: Vec<Shape>,
@@ -68,10 +24,10 @@ impl Drawing {
 }
 
 /// Rails, their mcons, wells, boundary and the supply labels that every row cell has.
-fn draw_frame(d: &mut Drawing, dims: &Dims, width: i64, tpl: &Template, ground: &str, power: &str) {
+fn draw_frame(d: &mut Drawing, mcon: i64, width: i64, tpl: &Template, ground: &str, power: &str) {
     let half_rail = tpl.rail_width / 2;
     let half_li = tpl.li1_rail_width / 2;
-    let half_mcon = dims.mcon / 2;
+    let half_mcon = mcon / 2;
     for (y, net) in [(0, ground), (tpl.height, power)] {
         d.rect("met1", Rect::new(0, y - half_rail, width, y + half_rail), Some(net));
         d.rect("met1_pin", Rect::new(0, y - half_rail, width, y + half_rail), Some(net));
@@ -115,203 +71,243 @@ fn signal_pins(shapes: &[Shape], inputs: &[String], outputs: &[String]) -> Vec<P
     pins
 }
 
-/// A row cell with transistors, drawn from the solver's placement.
-pub fn draw_logic(
-    problem: &Problem,
-    placement: &Placement,
-    devices: &[Transistor],
-    rules: &Rules,
-    tpl: &Template,
-) -> Result<CellLayout, TechError> {
-    let dims = Dims::new(rules)?;
-    let width = problem.sites * tpl.site_width;
-    let mut d = Drawing { shapes: Vec::new(), labels: Vec::new() };
-    draw_frame(&mut d, &dims, width, tpl, &problem.ground, &problem.power);
-
-    let half_cut = dims.cut / 2;
-    let half_gate_l = |l: i64| l / 2;
-    let mut uses_lvt = false;
-    let mut uses_hvt = false;
-    // contacts of each net: net -> list of (band is p, column, cut rectangles)
-    let mut contacts: BTreeMap<String, Vec<(bool, i64, Vec<Rect>)>> = BTreeMap::new();
-    // extent of each gate column's diffusion: track -> (lowest n bottom, highest p top)
-    let mut gate_span: BTreeMap<i64, (Option<i64>, Option<i64>, i64)> = BTreeMap::new();
-
-    // hvt pfets start higher and lvt nfets end higher, so that their bands, which stop short of the row
-    // edges, enclose the gates
-    let hvt_bottom = tpl.hvtp_y0 + rules.get("hvtp.3")?;
-    let hvt_top = tpl.hvtp_y1 - rules.get("hvtp.3")?;
-    let lvt_bottom = tpl.lvtn_y0 + rules.get("lvtn.4b")?;
-    let lvt_top = tpl.lvtn_y1 - rules.get("lvtn.4b")?;
-    if lvt_top < tpl.ndiff_top {
-        return Err(TechError(format!("{}: lvtn ends too low to enclose an n gate at the template's top", problem.cell)));
-    }
-    // a gate at the fixed column pitch keeps licon.11 from the contacts on both sides only up to this length
-    let longest = tpl.column_pitch - dims.cut - 2 * rules.get("licon.11")?;
+/// Refuses devices that the row cannot draw: L outside the column pitch's range, a threshold type outside its
+/// band, W under difftap.2, and a cell that mixes threshold types in one band (the band's implant spans the cell).
+pub fn check_devices(cell: &str, devices: &[Transistor], rules: &Rules, tpl: &Template) -> Result<(), TechError> {
+    let longest = tpl.column_pitch - rules.get("licon.1")? - 2 * rules.get("licon.11")?;
     let shortest = rules.get("poly.1a")?;
+    let channel_min = rules.get("difftap.2")?;
     for device in devices {
         if device.l > longest || device.l < shortest {
             return Err(TechError(format!(
                 "{}: device {} has L = {} nm, and the column pitch takes {} to {} nm",
-                problem.cell, device.name, device.l, shortest, longest
+                cell, device.name, device.l, shortest, longest
             )));
         }
         if (device.is_p && device.model.ends_with("_lvt")) || (!device.is_p && device.model.ends_with("_hvt")) {
             return Err(TechError(format!(
                 "{}: device {} is {}, and the row has lvtn only in the n band and hvtp only in the p band",
-                problem.cell, device.name, device.model
+                cell, device.name, device.model
             )));
         }
-        if device.w < dims.channel_min {
+        if device.w < channel_min {
             return Err(TechError(format!(
                 "{}: device {} is {} nm wide, under the {} nm of difftap.2",
-                problem.cell, device.name, device.w, dims.channel_min
+                cell, device.name, device.w, channel_min
             )));
         }
     }
-    let p_bottom = |chain: &crate::model::Chain| {
-        if chain.devices.iter().any(|d| d.model.ends_with("_hvt")) {
-            tpl.pdiff_bottom.max(hvt_bottom)
-        } else {
-            tpl.pdiff_bottom
+    for is_p in [false, true] {
+        let models: std::collections::BTreeSet<&str> =
+            devices.iter().filter(|d| d.is_p == is_p).map(|d| d.model.as_str()).collect();
+        if models.len() > 1 {
+            return Err(TechError(format!(
+                "{}: the {} band mixes {}, and its threshold implant spans the whole cell",
+                cell,
+                if is_p { "p" } else { "n" },
+                models.into_iter().collect::<Vec<_>>().join(" and ")
+            )));
         }
-    };
+    }
+    Ok(())
+}
 
-    for (u, unit) in problem.units.iter().enumerate() {
-        let (slot, flipped) = placement.units[u];
+/// A row cell with transistors, drawn from a routed answer.
+pub fn draw_logic(
+    routing: &Routing,
+    answer: &Answer,
+    devices: &[Transistor],
+    inputs: &[String],
+    rules: &Rules,
+    tpl: &Template,
+) -> Result<CellLayout, TechError> {
+    let plan = &routing.plan;
+    let cell = plan.cell.as_str();
+    check_devices(cell, devices, rules, tpl)?;
+    let dims = Dims::new(rules)?;
+    let rows = Rows::new(&dims, tpl);
+    let width = plan.sites * tpl.site_width;
+    let mut d = Drawing { shapes: Vec::new(), labels: Vec::new() };
+    draw_frame(&mut d, dims.mcon, width, tpl, &routing.ground, &routing.power);
+
+    // lvt nfets end higher and hvt pfets start higher, so that their bands, which stop short of the row edges,
+    // enclose the gates
+    let lvt_bottom = tpl.lvtn_y0 + rules.get("lvtn.4b")?;
+    let hvt_top = tpl.hvtp_y1 - rules.get("hvtp.3")?;
+    if tpl.lvtn_y1 - rules.get("lvtn.4b")? < tpl.ndiff_top {
+        return Err(TechError(format!("{}: lvtn ends too low to enclose an n gate at the template's top", cell)));
+    }
+    let uses_lvt = devices.iter().any(|d| !d.is_p && d.model.ends_with("_lvt"));
+    let uses_hvt = devices.iter().any(|d| d.is_p && d.model.ends_with("_hvt"));
+    let reach = dims.cut / 2 + dims.diff_end;
+    let pad_half = dims.cut / 2 + dims.pad_side;
+    let mut any_pad = false;
+
+    for (u, _) in plan.units.iter().enumerate() {
+        let placed = Placed::new(plan, u, answer.flipped[u]);
+        let unit = &placed.unit;
+        let p_base = p_bottom(unit, tpl, rules)?;
+        let lane_x = |i: usize| tpl.column_x(placed.start + i as i64);
+        let track_x = |k: usize| tpl.track_x(placed.start + k as i64);
+        let band_y = |p_band: bool, w: i64| if p_band { (p_base, p_base + w) } else { (tpl.ndiff_top - w, tpl.ndiff_top) };
+
+        // diffusion: one rectangle a device, and one a run of blank tracks at the wider of its two devices
         for p_band in [false, true] {
-            let Some(chain) = unit.band(p_band, flipped) else { continue };
-            let bottom = p_bottom(&chain);
-            for (i, device) in chain.devices.iter().enumerate() {
-                let left = tpl.column_x(slot + i as i64);
-                let right = tpl.column_x(slot + i as i64 + 1);
-                let (y0, y1) = if p_band {
-                    (bottom, bottom + device.w)
-                } else {
-                    (tpl.ndiff_top - device.w, tpl.ndiff_top)
+            let device = |k: usize| match &unit.tracks[k] {
+                Track::Device { n, p, .. } => Some(if p_band { p.as_ref() } else { n.as_ref() }),
+                Track::Blank { .. } => None,
+            };
+            for k in 0..unit.tracks.len() {
+                if let Some(dev) = device(k) {
+                    let (y0, y1) = band_y(p_band, dev.w);
+                    let lowest = if dev.model.ends_with("_lvt") { tpl.ndiff_bottom_min.max(lvt_bottom) } else { tpl.ndiff_bottom_min };
+                    let highest = if dev.model.ends_with("_hvt") { tpl.pdiff_top_max.min(hvt_top) } else { tpl.pdiff_top_max };
+                    if p_band && y1 > highest || !p_band && y0 < lowest {
+                        let room = if p_band { highest - p_base } else { tpl.ndiff_top - lowest };
+                        return Err(TechError(format!(
+                            "{}: device {} is {} nm wide, more than the {} nm that its band holds",
+                            cell, dev.name, dev.w, room
+                        )));
+                    }
+                    d.rect("diff", Rect::new(lane_x(k) - reach, y0, lane_x(k + 1) + reach, y1), None);
+                }
+            }
+            let mut k = 0;
+            while k < unit.tracks.len() {
+                if device(k).is_some() {
+                    k += 1;
+                    continue;
+                }
+                let first = k;
+                while k < unit.tracks.len() && device(k).is_none() {
+                    k += 1;
+                }
+                let w = region_width(unit, first, p_band);
+                let left = first.checked_sub(1).and_then(device).map(|dev| dev.w);
+                let right = if k < unit.tracks.len() { device(k).map(|dev| dev.w) } else { None };
+                // the wider region keeps poly.4 from a narrower neighbour's gate
+                let gate_half = devices.iter().map(|d| d.l).max().unwrap_or(0) / 2;
+                let clear = tpl.column_pitch / 2 - gate_half - dims.poly_diff;
+                let x0 = match left {
+                    Some(lw) if lw < w => lane_x(first) - clear,
+                    _ => lane_x(first) - reach,
                 };
-                let lowest = if device.model.ends_with("_lvt") { tpl.ndiff_bottom_min.max(lvt_bottom) } else { tpl.ndiff_bottom_min };
-                let highest = if device.model.ends_with("_hvt") { tpl.pdiff_top_max.min(hvt_top) } else { tpl.pdiff_top_max };
-                if p_band && y1 > highest || !p_band && y0 < lowest {
-                    let room = if p_band { highest - bottom } else { tpl.ndiff_top - lowest };
-                    return Err(TechError(format!(
-                        "{}: device {} is {} nm wide, more than the {} nm that its band holds",
-                        problem.cell, device.name, device.w, room
-                    )));
-                }
-                let reach = half_cut + dims.diff_end;
-                d.rect("diff", Rect::new(left - reach, y0, right + reach, y1), None);
-                uses_lvt |= device.model.ends_with("_lvt") && !device.is_p;
-                uses_hvt |= device.model.ends_with("_hvt");
-                let track = slot + i as i64;
-                let entry = gate_span.entry(track).or_insert((None, None, device.l));
-                if p_band {
-                    entry.1 = Some(y1);
-                } else {
-                    entry.0 = Some(y0);
-                }
-                entry.2 = entry.2.max(device.l);
+                let x1 = match right {
+                    Some(rw) if rw < w => lane_x(k) + clear,
+                    _ => lane_x(k) + reach,
+                };
+                let (y0, y1) = band_y(p_band, w);
+                d.rect("diff", Rect::new(x0, y0, x1, y1), None);
             }
         }
-        for (p_band, column, net) in unit_contacts(unit, slot, flipped, &problem.ports, devices) {
-            let chain = unit.band(p_band, flipped).unwrap();
-            let index = (column - slot) as usize;
-            // the narrowest device beside the node sets the contact's room
-            let mut w = i64::MAX;
-            if index > 0 {
-                w = w.min(chain.devices[index - 1].w);
-            }
-            if index < chain.devices.len() {
-                w = w.min(chain.devices[index].w);
-            }
-            let bottom = p_bottom(&chain);
-            let (y0, y1) = if p_band { (bottom, bottom + w) } else { (tpl.ndiff_top - w, tpl.ndiff_top) };
-            let count = dims.cuts_across(w, dims.diff_side);
-            let span = count * dims.cut + (count - 1) * dims.cut_space;
-            let mut y = (y0 + y1 - span) / 2;
-            y -= y.rem_euclid(tpl.grid);
-            let x = tpl.column_x(column);
-            let mut cuts = Vec::new();
-            for _ in 0..count {
-                cuts.push(Rect::new(x - half_cut, y, x + half_cut, y + dims.cut));
-                y += dims.cut + dims.cut_space;
-            }
-            contacts.entry(net).or_default().push((p_band, column, cuts));
-        }
-    }
 
-    // gate poly, one line a column, with the input pad in the gate band
-    let band_y0 = tpl.gate_licon_y0;
-    let band_y1 = band_y0 + dims.cut;
-    for (&track, &(n_bottom, p_top, length)) in &gate_span {
-        let x = tpl.track_x(track);
-        let bottom = n_bottom.map(|y| y - dims.poly_end).unwrap_or(band_y0 - dims.poly_cut_side);
-        let top = p_top.map(|y| y + dims.poly_end).unwrap_or(band_y1 + dims.poly_cut_side);
-        d.rect("poly", Rect::new(x - half_gate_l(length), bottom, x + half_gate_l(length), top), None);
+        // poly: gates, split halves with their jogs, and pads
+        for (k, track) in unit.tracks.iter().enumerate() {
+            let x = track_x(k);
+            if let Some(net) = track.pad() {
+                any_pad = true;
+                d.rect("poly", Rect::new(x - pad_half, rows.pad_poly.0, x + pad_half, rows.pad_poly.1), None);
+                d.rect("licon1", Rect::new(x - dims.cut / 2, rows.pad.0, x + dims.cut / 2, rows.pad.1), Some(net));
+            }
+            let Track::Device { n, p, n_jog, p_jog, .. } = track else { continue };
+            let half = n.l.max(p.l) / 2;
+            let n_bottom = tpl.ndiff_top - n.w - dims.poly_end;
+            let p_top = p_base + p.w + dims.poly_end;
+            if n.gate == p.gate {
+                d.rect("poly", Rect::new(x - half, n_bottom, x + half, p_top), None);
+                continue;
+            }
+            d.rect("poly", Rect::new(x - half, n_bottom, x + half, rows.low_jog.1), None);
+            d.rect("poly", Rect::new(x - half, rows.high_jog.0, x + half, p_top), None);
+            for (jog, level) in [(*n_jog, rows.low_jog), (*p_jog, rows.high_jog)] {
+                let pad_x = x + jog * tpl.column_pitch;
+                let rect = if jog < 0 {
+                    Rect::new(pad_x - pad_half, level.0, x + half, level.1)
+                } else {
+                    Rect::new(x - half, level.0, pad_x + pad_half, level.1)
+                };
+                d.rect("poly", rect, None);
+            }
+        }
     }
-    let mut inputs = Vec::new();
-    for (net, &track) in &placement.pads {
-        let x = tpl.track_x(track);
-        let pad_half = half_cut + dims.poly_cut;
-        d.rect(
-            "poly",
-            Rect::new(x - pad_half, band_y0 - dims.poly_cut_side, x + pad_half, band_y1 + dims.poly_cut_side),
-            None,
-        );
-        d.rect("licon1", Rect::new(x - half_cut, band_y0, x + half_cut, band_y1), Some(net));
-        let li_half = half_cut + dims.li_cut_side;
-        d.rect("li1", Rect::new(x - li_half, band_y0, x + li_half, band_y1), Some(net));
-        d.rect("li1_pin", Rect::new(x - half_cut, band_y0, x + half_cut, band_y1), Some(net));
-        d.label("li1_label", net, x, (band_y0 + band_y1) / 2);
-        inputs.push(net.clone());
-    }
-    if !placement.pads.is_empty() {
+    if any_pad {
         d.rect("npc", Rect::new(0, tpl.npc_y0, width, tpl.npc_y1), None);
     }
 
-    // diffusion contacts and their li1
-    let mut outputs = Vec::new();
-    for (net, sites) in &contacts {
-        let supply = net == &problem.ground || net == &problem.power;
-        for (_, _, cuts) in sites {
-            for cut in cuts {
-                d.rect("licon1", *cut, Some(net));
+    // li1, contacts and mcons of the items that exist
+    let mut mcons: BTreeMap<(String, usize), Vec<(i64, i64)>> = BTreeMap::new();
+    let mut pin_rects: BTreeMap<String, Rect> = BTreeMap::new();
+    for (item, _) in routing.items.iter().zip(&answer.present).filter(|(_, &p)| p) {
+        for r in &item.li1 {
+            d.rect("li1", *r, Some(&item.net));
+        }
+        if let Some((_, _, cuts)) = &item.contact {
+            for c in cuts {
+                d.rect("licon1", *c, Some(&item.net));
             }
         }
-        if supply {
-            for (p_band, column, cuts) in sites {
-                let x = tpl.column_x(*column);
-                let rect = if *p_band {
-                    let low = cuts.iter().map(|c| c.y0).min().unwrap() - dims.li_cut_side;
-                    Rect::new(x - half_cut, low, x + half_cut, tpl.height + tpl.li1_rail_width / 2)
-                } else {
-                    let high = cuts.iter().map(|c| c.y1).max().unwrap() + dims.li_cut_side;
-                    Rect::new(x - half_cut, -tpl.li1_rail_width / 2, x + half_cut, high)
-                };
-                d.rect("li1", rect, Some(net));
+        for &(x, y, k) in &item.mcons {
+            let list = mcons.entry((item.net.clone(), k)).or_default();
+            if !list.contains(&(x, y)) {
+                list.push((x, y));
+            }
+        }
+        if let Some(pin) = item.pin {
+            let best = pin_rects.entry(item.net.clone()).or_insert(pin);
+            if pin.height() > best.height() {
+                *best = pin;
+            }
+        }
+    }
+    let mut obstructions = Vec::new();
+    for ((net, k), list) in &mcons {
+        let y = rows.tracks[*k];
+        let lo = list.iter().map(|m| m.0).min().unwrap();
+        let hi = list.iter().map(|m| m.0).max().unwrap();
+        let along = dims.mcon / 2 + dims.m1_end;
+        let wire = Rect::new(lo - along, y - dims.m1_width / 2, hi + along, y + dims.m1_width / 2);
+        d.rect("met1", wire, Some(net));
+        obstructions.push(("met1".to_string(), wire));
+        for &(x, y) in list {
+            let half = dims.mcon / 2;
+            d.rect("mcon", Rect::new(x - half, y - half, x + half, y + half), Some(net));
+            let pad = dims.m1_pad(x, y);
+            d.rect("met1", pad, Some(net));
+            obstructions.push(("met1".to_string(), pad));
+        }
+    }
+
+    // pins: the pad of an input, the widest li1 on a track of an output
+    let ports: Vec<&String> = routing.ports.iter().filter(|p| **p != routing.ground && **p != routing.power).collect();
+    let mut pin_inputs = Vec::new();
+    let mut pin_outputs = Vec::new();
+    for net in &ports {
+        let Some(rect) = pin_rects.get(net.as_str()) else {
+            if d.shapes.iter().any(|s| s.net.as_deref() == Some(net.as_str())) {
+                return Err(TechError(format!("{}: port {} has no li1 on a track for its pin", cell, net)));
             }
             continue;
+        };
+        let is_pad = rect.height() == rows.pad.1 - rows.pad.0 && rect.y0 == rows.pad.0;
+        let pin = if is_pad {
+            let (x, _) = rect.centre();
+            Rect::new(x - dims.cut / 2, rows.pad.0, x + dims.cut / 2, rows.pad.1)
+        } else {
+            *rect
+        };
+        d.rect("li1_pin", pin, Some(net));
+        let (x, y) = pin.centre();
+        d.label("li1_label", net, x, y);
+        if inputs.contains(net) {
+            pin_inputs.push((*net).clone());
+        } else {
+            pin_outputs.push((*net).clone());
         }
-        let track = *placement.trunks.get(net).ok_or_else(|| {
-            TechError(format!("{}: output {} has no trunk in the placement", problem.cell, net))
-        })?;
-        let trunk_x = tpl.track_x(track);
-        let mut low = i64::MAX;
-        let mut high = i64::MIN;
-        for (_, column, cuts) in sites {
-            let x = tpl.column_x(*column);
-            let y0 = cuts.iter().map(|c| c.y0).min().unwrap() - dims.li_cut_side;
-            let y1 = cuts.iter().map(|c| c.y1).max().unwrap() + dims.li_cut_side;
-            let pad = Rect::new(x.min(trunk_x) - half_cut, y0, x.max(trunk_x) + half_cut, y1);
-            d.rect("li1", pad, Some(net));
-            low = low.min(y0);
-            high = high.max(y1);
+    }
+    for s in &d.shapes {
+        if s.layer == "li1" && !s.net.as_ref().is_some_and(|n| ports.contains(&n)) && s.net.as_deref() != Some(&routing.ground) && s.net.as_deref() != Some(&routing.power) {
+            obstructions.push(("li1".to_string(), s.rect));
         }
-        let trunk = Rect::new(trunk_x - half_cut, low, trunk_x + half_cut, high);
-        d.rect("li1", trunk, Some(net));
-        d.rect("li1_pin", trunk, Some(net));
-        d.label("li1_label", net, trunk_x, (low + high) / 2);
-        outputs.push(net.clone());
     }
 
     draw_implants(&mut d, width, tpl);
@@ -323,18 +319,18 @@ pub fn draw_logic(
     }
     well_labels(&mut d, width, tpl);
 
-    let mut pins = signal_pins(&d.shapes, &inputs, &outputs);
-    pins.push(supply_pin(&problem.ground, Use::Ground, &d.shapes));
-    pins.push(supply_pin(&problem.power, Use::Power, &d.shapes));
+    let mut pins = signal_pins(&d.shapes, &pin_inputs, &pin_outputs);
+    pins.push(supply_pin(&routing.ground, Use::Ground, &d.shapes));
+    pins.push(supply_pin(&routing.power, Use::Power, &d.shapes));
     Ok(CellLayout {
-        name: problem.cell.clone(),
+        name: cell.to_string(),
         class: CellClass::Core,
         width,
         height: tpl.height,
         shapes: d.shapes,
         labels: d.labels,
         pins,
-        obstructions: Vec::new(),
+        obstructions,
     })
 }
 
@@ -355,7 +351,7 @@ pub fn draw_fill(name: &str, sites: i64, rules: &Rules, tpl: &Template, ground: 
     let dims = Dims::new(rules)?;
     let width = sites * tpl.site_width;
     let mut d = Drawing { shapes: Vec::new(), labels: Vec::new() };
-    draw_frame(&mut d, &dims, width, tpl, ground, power);
+    draw_frame(&mut d, dims.mcon, width, tpl, ground, power);
     draw_implants(&mut d, width, tpl);
     well_labels(&mut d, width, tpl);
     let pins = vec![supply_pin(ground, Use::Ground, &d.shapes), supply_pin(power, Use::Power, &d.shapes)];
@@ -378,7 +374,7 @@ pub fn draw_tap(name: &str, sites: i64, rules: &Rules, tpl: &Template, ground: &
     let dims = Dims::new(rules)?;
     let width = sites * tpl.site_width;
     let mut d = Drawing { shapes: Vec::new(), labels: Vec::new() };
-    draw_frame(&mut d, &dims, width, tpl, ground, power);
+    draw_frame(&mut d, dims.mcon, width, tpl, ground, power);
 
     // implant bands: an edge strip of the row's own implant, the island, and the row's implant again
     let strip = dims.implant_width + rules.margin;
@@ -416,8 +412,8 @@ pub fn draw_tap(name: &str, sites: i64, rules: &Rules, tpl: &Template, ground: &
             x += dims.cut + dims.cut_space;
         }
         let last = x - dims.cut_space;
-        let li_x0 = first - dims.li_cut_side;
-        let li_x1 = last + dims.li_cut_side;
+        let li_x0 = first - dims.li_cut;
+        let li_x1 = last + dims.li_cut;
         let rect = if to_top {
             Rect::new(li_x0, cy, li_x1, tpl.height + tpl.li1_rail_width / 2)
         } else {

@@ -163,6 +163,11 @@ pub struct Template {
     pub gate_offset: i64,
     pub tap_cell: String,
     pub tap_sites: i64,
+    pub met1_count: i64,
+    pub met1_first: i64,
+    pub met1_pitch: i64,
+    pub met1_signal_first: i64,
+    pub met1_signal_last: i64,
 }
 
 impl Template {
@@ -200,6 +205,11 @@ impl Template {
             gate_offset: n("columns.gate_offset_um")?,
             tap_cell: text(&doc, "taps.cell", path)?,
             tap_sites: number(&doc, "taps.sites", path)? as i64,
+            met1_count: number(&doc, "met1_tracks.count", path)? as i64,
+            met1_first: n("met1_tracks.first_um")?,
+            met1_pitch: n("met1_tracks.pitch_um")?,
+            met1_signal_first: number(&doc, "met1_tracks.signal_first", path)? as i64,
+            met1_signal_last: number(&doc, "met1_tracks.signal_last", path)? as i64,
         })
     }
 

@@ -148,3 +148,26 @@ fn multiplier_of_one_and_spaced_parameters() {
     let cell = parse_cdl(text, &PathBuf::from("spaced.cdl")).unwrap();
     assert_eq!((cell.devices[0].w_um, cell.devices[0].l_um), (0.5, 0.15));
 }
+
+#[test]
+fn pin_directions_come_from_pininfo() {
+    let cell = read("pininfo.cdl");
+    assert_eq!(cell.directions[0], ("A".to_string(), 'I'));
+    assert_eq!(cell.directions[1], ("X".to_string(), 'O'));
+    assert_eq!(cell.directions.len(), 6);
+    assert_eq!(ritile::generate::inputs(&cell), ["A"]);
+    // without the line, an input is a port that reaches gates and no diffusion
+    let plain = read("inv.cdl");
+    assert!(plain.directions.is_empty());
+    assert_eq!(ritile::generate::inputs(&plain), ["A"]);
+}
+
+#[test]
+fn a_pininfo_direction_outside_i_o_b_fails() {
+    fails("pininfo_direction.cdl", 3, "X:Q is not PORT:I, PORT:O or PORT:B");
+}
+
+#[test]
+fn a_pininfo_name_that_is_no_port_fails() {
+    fails("pininfo_stranger.cdl", 3, "names Z, which is no port of BUF_T");
+}

@@ -1,8 +1,9 @@
-use std::collections::BTreeMap;
 use std::path::Path;
 
 use ritile::layout::{CellLayout, Rect};
-use ritile::model::{build_units, Placement, Problem, Transistor};
+use ritile::model::Transistor;
+use ritile::plan::plan_cell;
+use ritile::route;
 use ritile::shapes::draw_logic;
 use ritile::tech::{Rules, Template, TechError};
 
@@ -48,22 +49,13 @@ fn sized_long(n_model: &str, n_w: i64, p_model: &str, p_w: i64, l: i64) -> Resul
         },
     ];
     let ports: Vec<String> = "A Y VGND VNB VPB VPWR".split(' ').map(String::from).collect();
-    let problem = Problem {
-        cell: "INV_T".into(),
-        units: build_units(&devices, &ports).unwrap(),
-        ground: "VGND".into(),
-        power: "VPWR".into(),
-        ports,
-        sites: 3,
-    };
-    // unflipped: source at column 1, drain at column 2, trunk on track 2
-    let placement = Placement {
-        units: vec![(1, false)],
-        pads: BTreeMap::from([("A".to_string(), 1)]),
-        trunks: BTreeMap::from([("Y".to_string(), 2)]),
-    };
     let (rules, tpl) = tech();
-    draw_logic(&problem, &placement, &devices, &rules, &tpl)
+    let plan = plan_cell("INV_T", &devices, &ports, "VGND", "VPWR").map_err(|e| TechError(e.0))?;
+    let routing = route::build(&plan, &devices, &ports, "VGND", "VPWR", &rules, &tpl).map_err(|e| TechError(e.0))?;
+    // the constructive answer leaves the unit unflipped: source at column 1, drain at column 2
+    let values = route::construct(&routing, 10_000).values.expect("an inverter routes");
+    let answer = routing.answer(&values);
+    draw_logic(&routing, &answer, &devices, &["A".to_string()], &rules, &tpl)
 }
 
 fn rects(cell: &CellLayout, layer: &str) -> Vec<Rect> {
@@ -158,4 +150,28 @@ fn contacts_double_where_the_diffusion_is_wide_enough() {
     assert_eq!(in_band(1850, 2870), 4);
     // the input pad's licon sits in the gate band
     assert_eq!(in_band(1360, 1530), 1);
+}
+
+#[test]
+fn one_band_takes_one_threshold_type() {
+    // hvtp spans the whole cell, so a standard pfet beside an hvt one would turn hvt as well
+    let (rules, tpl) = tech();
+    let device = |name: &str, d: &str, g: &str, s: &str, is_p: bool, model: &str| Transistor {
+        name: name.into(),
+        drain: d.into(),
+        gate: g.into(),
+        source: s.into(),
+        is_p,
+        model: model.into(),
+        w: 420,
+        l: 150,
+    };
+    let devices = vec![
+        device("MN1", "n", "A", "VGND", false, "sky130_fd_pr__nfet_01v8"),
+        device("MP1", "n", "A", "VPWR", true, "sky130_fd_pr__pfet_01v8_hvt"),
+        device("MN2", "X", "n", "VGND", false, "sky130_fd_pr__nfet_01v8"),
+        device("MP2", "X", "n", "VPWR", true, "sky130_fd_pr__pfet_01v8"),
+    ];
+    let error = ritile::shapes::check_devices("MIXED", &devices, &rules, &tpl).unwrap_err();
+    assert!(error.0.contains("the p band mixes sky130_fd_pr__pfet_01v8 and sky130_fd_pr__pfet_01v8_hvt"), "{error}");
 }

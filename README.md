@@ -5,9 +5,11 @@ against the kit's rules with a fixed yield margin, and will characterise them wi
 four-channel DIGOTA time-domain sensing macro. Every spacing and enclosure carries a margin of 0.020 um over the
 kit's rule, and every node gets two contacts wherever the row has room.
 
-The first cells are INV_1, TAP and FILL_1. Each cell's transistors are placed and routed on li1 tracks by one
-SMT-LIB2 model that z3 solves at the width found by a constructive pass. The answer becomes GDS, LEF and a Magic
-view, and an independent checker (ritile-check) reads the GDS back against the rule table and the row template.
+The first cells are INV_1, DEFF_1 (a dual-edge D flip-flop), TAP and FILL_1. Each cell's transistors are
+paired into gate columns, ordered along Euler trails, and placed and routed on li1 and met1 tracks by one
+SMT-LIB2 model that z3 solves at the width found by a constructive pass, which also routes and so shows that the
+one question at that width is satisfiable. The answer becomes GDS, LEF and a Magic view, and an independent
+checker (ritile-check) reads the GDS back against the rule table and the row template.
 ritile-check then places every pair of cells side by side, above and below across a shared rail and corner to
 corner, completes the two rows with the filler (FILL_1) as a placed block would, and checks the relaxed rules
 across each junction. The filler must be among the cells that it is given.
@@ -24,6 +26,14 @@ Run everything that CI runs (Rust tests, the build, and `signoff run signoff/rit
 
 Both install what they need first: z3 from the z3-solver package (pinned) into build/venv, and the Rust crates
 through cargo. `make bench` prints the time of each step and the core count.
+
+`ritile plan CELL` prints a cell's column plan (gate tracks, pads, poly jogs and the nodes between), and
+`make deff1-sizing` runs DEFF_1's schematic sizing bench at tt and ss (scripts/deff1_sizing.sh, ngspice with one
+thread a run); the Rust tests run it too.
+
+z3 answers each model through its pseudo-Boolean and SAT tactics (`lia2pb`, `pb2bv`, `bit-blast`, `sat`), with a
+fixed seed and an rlimit count. OR-Tools, which the plan allows for a cell that z3 cannot answer, is not needed
+by any cell so far and is not installed.
 
 `make study-diagonal` places every ordered pair of cells corner to corner across a shared rail, completes the
 rows with FILL_1 as a placed block would, and runs the kit's KLayout deck on the array. It is a study and not part
@@ -58,13 +68,15 @@ listed in signoff/pending, and CI prints that list.
 
 | path | content |
 |---|---|
-| crates/ritile | generator: rule table and template, CDL reader, model builder, solver runner, shapes, GDS and LEF writers |
+| crates/ritile | generator: rule table and template, CDL reader, column planner, router and its 0-1 model, solver runner, shapes, GDS and LEF writers |
 | crates/ritile-check | independent layout checker, single cells and the junctions between them |
 | tech/ | rule table with the margin, row template |
 | cells/ | cell netlists (CDL) |
+| benches/ | SPICE benches |
 | lef/ | generated LEF views, committed, changed only by `make views` |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
 | doc/ | design notes and the design review table |
+| scripts/ | bench runner, Magic and KLayout scripts, step timer |
 | tests/cases, tests/faults | own test inputs, planted faults |
 
 GDS, Magic views, models, solver answers and extracted netlists are built into build/ and never committed.

@@ -57,15 +57,15 @@ Every device is at least the 0.42 um of difftap.2.
 
 Gates sit on the li1 tracks (x = 0.24 + 0.48 k) and diffusion contacts on the site edges between them, which
 gives 0.080 um between a contact and its gate against the relaxed 0.075 um of licon.11. A diffusion holds two
-licons in a column when it is at least 0.65 um wide. An input pad is a poly licon on its gate's own track, so
-the input pin lies on a track. An output gets an li1 trunk on the track beside its contacts, and the trunk is
-its pin.
+licons in a column when it is at least 0.65 um wide. An input pad is a poly licon on a gate track, so the
+input pin lies on a track. An output's pin is an li1 line on a track beside its contacts.
 
 ## Cells
 
 | cell | sites | devices | notes |
 |---|---|---|---|
 | INV_1 | 3 | nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.20/0.15 | one licon on the n drain and source, three on each p node |
+| DEFF_1 | 32 | 13 nfet_01v8 and 13 pfet_01v8_hvt, 0.42 to 0.87/0.15 | dual-edge D flip-flop, see below |
 | TAP | 2 | none | two licons on each tap |
 | FILL_1 | 1 | none | rails, nwell and implants |
 
@@ -85,14 +85,143 @@ The well pins VPB and VNB are labelled on the nwell and the substrate in the GDS
 the sky130hs technology LEF that the routed block reads has no well layers. signoff is told the port order of
 each cell for that reason.
 
+## DEFF_1
+
+DEFF_1 takes D at both edges of CLK. It is built from two transparent latches of opposite phase and an output
+multiplexer that shows the latch that is holding, with its own clock buffer pair (ckb = !CLK, ckp = !ckb).
+Latch a (transmission gate MN3/MP3, inverter MN4/MP4, clocked feedback MN5/MN6/MP5/MP6) is open while CLK is
+low and holds the value of the rising edge. Latch b is its mirror and holds the value of the falling edge.
+The multiplexer (MN11/MP11 and MN12/MP12) passes a2 while CLK is high and b2 while it is low, and MN13/MP13
+drive Q. The nfets are nfet_01v8 and the pull-ups pfet_01v8_hvt, as for every DEFF of the plan.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, both edges active |
+| D | input | data, to the two latch inputs |
+| Q | output | D at the last clock edge |
+
+Each latch's input gate closes on two signals. In a plain transmission-gate design both come from the buffer
+pair, so the gate closes only when ckp has switched, two inverter delays after the pin's edge, and D can still
+leak into the latch meanwhile. The schematic bench then gave windows of 86 ps and 97 ps at tt, and sizing alone
+brought them no lower than 55.6 ps at the rising edge and 72.6 ps at the falling edge, where hold with D falling
+was 59 ps of it. So the devices that close at the later phase (MP3 of latch a and MN7 of latch b) take CLK
+itself, and each latch closes one inverter delay after the edge. The cost is two more gate loads on CLK.
+
+The widths come from the sizing bench (benches/deff1_sizing.sp, run by scripts/deff1_sizing.sh on the
+schematic with ngspice 45, CLK and D shaped by two INV_1 each, Q loaded by four INV_1, every diffusion taken as
+0.29 um long and unshared). A trial counts as a capture when Q crosses 50% after the edge, no more than 10% later
+than with D long settled, and ends within 10% of vdd of the new value. Setup and hold are taken between the 50%
+points of CLK and D at the cell pins, and the window of an edge is its worse setup plus its worse hold.
+
+| corner | edge | setup D rise / fall (ps) | hold D rise / fall (ps) | window (ps) | clock-to-Q D rise / fall (ps) |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 25 C | rising | 53.7 / 39.1 | -2.5 / -9.3 | 51.3 | 222.9 / 192.6 |
+| tt | falling | 33.1 / 45.1 | -12.6 / -26.8 | 32.5 | 226.0 / 228.4 |
+| ss, 1.60 V, 100 C | rising | 90.6 / 77.8 | -14.4 / -16.8 | 76.2 | 339.7 / 320.5 |
+| ss | falling | 67.9 / 80.8 | -22.6 / -42.5 | 58.2 | 341.2 / 375.1 |
+
+Both windows are under 60 ps at tt. The wider one is the rising edge, set almost entirely by setup with D
+rising while latch a closes. The likely reason, which no probe run has confirmed, is that MP3 now turns off
+straight from CLK, and until ckb falls only the 0.42 um MN3 passes a rising level into a1. The same bench shows
+a new D captured at a rising and at a falling edge, in both directions, at tt and at ss. The slowest
+clock-to-Q of the two edges differ by 5.5 ps at tt and by 35.4 ps at ss. These are schematic figures. The
+extracted cell is characterised with its Liberty, which comes next.
+
+### Column plan
+
+The row holds one row of gate pads (1.36 to 1.53 um), and a pad's poly is 0.31 um wide, so two pads on
+neighbouring tracks would be 0.17 um apart against the relaxed 0.23 um of poly.2. Every pad therefore has a
+track with no pad on each side. A transmission gate or clocked inverter has its n and p gates on different
+nets in one column (a split column). Its n half rises to a poly jog at 1.225 to 1.375 um, just clear of the n
+diffusion by poly.4, and its p half comes down to a jog at 1.605 to 1.755 um, one relaxed poly.2 higher. The two
+jogs go to pads on the tracks on either side, so a split column needs no pad of its own, and neighbouring split
+columns share the pad between them when that pad's net is on a half of each. On those pad tracks the diffusion
+runs on under the pad, so the nodes there span two or three lanes, and the router may contact them on any of
+their lanes.
+
+| track | devices | gates | pad and jogs | nodes on the lane to the right (n, p) |
+|---|---|---|---|---|
+| 1 | MN2 MP2 | ckb | pad ckb | ckp (VGND, VPWR on its left) |
+| 2, 3 | break | | | |
+| 4 | MN1 MP1 | CLK | pad CLK | VGND, VPWR |
+| 5 | blank | | | VGND, VPWR |
+| 6 | MN10 MP10 | b2 | pad b2 | ga, gb |
+| 7, 8 | blank | | pad ckp on 8 | ga, gb |
+| 9 | MN9 MP9 | n ckb, p ckp | n jog right, p jog left | b1 |
+| 10 | blank | | pad ckb | b1 |
+| 11 | MN7 MP7 | n CLK, p ckb | n jog right, p jog left | D |
+| 12 | blank | | pad CLK | D |
+| 13 | MN3 MP3 | n ckb, p CLK | n jog right, p jog left | a1 |
+| 14 | blank | | pad ckb | a1 |
+| 15 | MN5 MP5 | n ckp, p ckb | n jog right, p jog left | fa, fb |
+| 16, 17 | blank | | pad ckp on 16 | fa, fb |
+| 18 | MN6 MP6 | a2 | pad a2 | VGND, VPWR |
+| 19 | blank | | | VGND, VPWR |
+| 20 | MN4 MP4 | a1 | pad a1 | a2 |
+| 21, 22 | blank | | pad ckb on 22 | a2 |
+| 23 | MN11 MP11 | n ckp, p ckb | n jog right, p jog left | m |
+| 24 | blank | | pad ckp | m |
+| 25 | MN12 MP12 | n ckb, p ckp | n jog right, p jog left | b2 |
+| 26, 27 | blank | | pad ckb on 26 | b2 |
+| 28 | MN8 MP8 | b1 | pad b1 | VGND, VPWR |
+| 29 | blank | | | VGND, VPWR |
+| 30 | MN13 MP13 | m | pad m | Q |
+
+Lane 2 holds ckp and lane 4 ckb, the outputs of the buffer pair. The clock buffer MN2/MP2 is a unit of its own
+at the left, two tracks of broken diffusion away. Nets that join terminals in more than one place take one met1
+track each, and in the answer of the current build (`ritile layout DEFF_1`) these are CLK 1, ckp 2, m 2, a1 3,
+ckb 4, b2 5, D 6, a2 6 and b1 7, where two nets on one track keep their spans apart. Q joins its n and p
+contacts through the gate band on an li1 line that is its pin.
+
+DEFF_1 is 32 sites (15.36 um, 51.1 um2), against the 17 sites of the kit's single-edge
+sky130_fd_sc_hs__dfxtp_1 on the same row, so the aim of 17 sites is missed. What sets it is the single pad
+row. Of the 30 tracks between the edges, 13 hold transistors, 15 hold a pad or keep two pads apart, and two
+break the diffusion. A second pad row below narrow n devices, which would let two pads sit on neighbouring
+tracks, is on the pending list.
+
+Every diffusion contact that is 0.65 um wide or more has two licons. The 0.42 um devices of the latches'
+feedback and of the multiplexer have one, as do the pads (a second poly licon would need a pad 0.53 um wide).
+Every li1 to met1 crossing has one mcon: li1 lines are 0.21 um wide and met1 wires 0.14 um, and they cross at
+right angles, so no crossing has room for a second cut (two mcons need 0.55 um of li1 and met1 along one
+line). The cut report, which will list these sites, is not built yet.
+
 ## Generation
 
-For each cell ritile reads the CDL, groups series devices into chains and pairs an n chain with a p chain of
-the same gates into a unit. A constructive pass lays the units left to right and gives the width. The model
-(build/model/CELL.smt2) places every unit with an orientation, puts each input pad on one of its gate tracks
-and each output trunk beside its contacts, and keeps each track of the gate band to one net. z3 answers one
-sat question at that width (build/model/CELL.answer), and the answer is drawn as rectangles, written as GDS
-and LEF, and read back by ritile-check.
+For each cell ritile reads the CDL and pairs every n transistor with a p transistor that joins the same nodes
+(VGND with VPWR, and the inner nodes of two series stacks with each other). A pair is a gate column, full when
+both gates are one net and split otherwise. The pairs are edges of a graph over the nodes, and Euler trails
+through it, cut at the supply nodes, are the pieces that share diffusion. The constructive pass tries every
+order and orientation of up to six pieces, lays each out with the pad rules above (`ritile plan CELL` prints the
+result), and keeps the one with the fewest nets over any one track position, then the narrowest. That gives the
+width.
+
+The model (build/model/CELL.smt2) then holds placement and routing together. Each unit takes a slot and an
+orientation, each contact a lane of its node, and each terminal (a contact or a pad) one way to its net. A
+terminal reaches its net's met1 track (1 to 7) by an li1 line up or down its own lane or on the free track
+beside it, with one mcon, or an n and a p contact of one net are joined through the gate band on one li1 line.
+Each such option carries its exact li1 rectangles. Two options that would come closer than the relaxed li.3,
+ct.2 or m1.2 (or leave a notch in one net's li1 or met1) exclude each other, and each net's met1 span keeps
+three half pitches (0.72 um) from the next net's on its track, which holds the 0.49 um of finding 11. Every
+choice is a 0-1 variable in linear sums.
+
+The constructive pass also routes. It assigns met1 tracks to nets as a channel router's left-edge pass would,
+nearest to the rows of each net's terminals, and then picks one option for each terminal, the terminal with
+the fewest choices first, within a fixed count of choices. Its answer is checked against every row of the
+model, so the one question that the build asks z3 at that width is satisfiable. Where the pass finds no answer,
+the build adds a blank track beside the terminal that it could not connect and tries again, a fixed number of
+times (three by default), and prints every answer. z3 answers with its rlimit and seed fixed, through its
+pseudo-Boolean and SAT tactics (`lia2pb`, `pb2bv`, `sat`), which answer DEFF_1 in seconds where the default
+arithmetic tactic took minutes. Any answer other than sat stops the build with the cell's name and z3's words.
+Every cell so far uses z3. The answer is drawn as rectangles, written as GDS and LEF, and read back by
+ritile-check.
+
+| cell | sites | model variables | model assertions | layout time |
+|---|---|---|---|---|
+| INV_1 | 3 | 269 | 2,930 | 0.13 s |
+| DEFF_1 | 32 | 12,056 | 143,711 | 6.0 s |
+
+The figures are from `ritile layout INV_1 TAP FILL_1 DEFF_1` on one core of the build machine. `make bench`
+prints the same line for every cell from build/layout_report.txt.
 
 ## Checks
 
@@ -102,5 +231,5 @@ is placed side by side in both flips, and in the rows above and below across the
 every whole-site offset, from the placement where the corners just meet on one side to the one on the other.
 The sites of those two rows that neither cell takes are filled with FILL_1 over the span of the pair, as a
 placed block is filled, so that wells and implants run on as they do on silicon. A violation counts for the
-junction when it is not found in either cell, or in a filler, checked alone in the same place. With 3 cells
-that is 396 placements, which take well under a second.
+junction when it is not found in either cell, or in a filler, checked alone in the same place. With INV_1,
+TAP, FILL_1 and DEFF_1 that is 2,624 placements with 68,864 filler sites, and no violation.
