@@ -230,7 +230,9 @@ lvs, pex, lef, original, abutment and rebuilt.
        corner to corner across VGND and VPWR in rows completed with FILL_1 and
        runs the kit's KLayout deck (sky130A_mr.drc) on the array: the rebuilt
        cells give no item, and the first release's cells, run the same way,
-       gave 8 lvtn.1a and 8 lvtn.2.
+       gave 8 lvtn.1a and 8 lvtn.2. Run again with DEFF_1 among the cells
+       (``make study-diagonal CELLS="INV_1 TAP FILL_1 DEFF_1"``), the array
+       gives no item.
    * - R2
      - ritile-check read one cell at a time, so nothing checked the relaxed
        rules where cells meet, and signoff checks only the kit's values there.
