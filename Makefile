@@ -4,6 +4,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS ?= INV_1 TAP FILL_1 DEFF_1
+# cells with Liberty, Verilog and datasheet views; DEFF_1's sequential views come with its own characterisation
+LIB_CELLS ?= INV_1 TAP FILL_1
 SYSTEM_PYTHON ?= /usr/bin/python3
 Z3_VERSION := 4.13.3.0
 VENV := build/venv
@@ -20,10 +22,10 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag test signoff check steps bench bench-table deff1-sizing study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
 
 all: layouts
-	$(MAKE) --no-print-directory check-layouts mag
+	$(MAKE) --no-print-directory check-layouts mag extract lib
 
 # tools
 $(Z3):
@@ -40,10 +42,22 @@ layouts: tools
 	$(RITILE) layout --z3 $(Z3) $(CELLS)
 	$(RITILE) site
 
+# extracted netlists of every library cell, from signoff's own extraction
+extract:
+	signoff extract signoff/ritile.toml
+
+# Liberty at every corner, Verilog and datasheets, from ngspice on the extracted netlists
+lib: tools
+	$(RITILE) characterise $(LIB_CELLS)
+
 # committed views change only here, so that signoff's rebuilt check compares them with a fresh build
 views: layouts
+	$(MAKE) --no-print-directory extract lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
 	cp build/lef/ritile_site.lef lef/ritile_site.lef
+	mkdir -p lib verilog doc/datasheets
+	cp build/lib/*.lib lib/
+	for cell in $(LIB_CELLS); do cp build/verilog/$$cell.v verilog/; cp build/datasheets/$$cell.md doc/datasheets/; done
 
 check-layouts: tools
 	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) --junctions $(foreach c,$(CELLS),build/gds/$(c).gds)
@@ -57,8 +71,9 @@ mag:
 	  test -s build/mag/$$cell.mag; \
 	done
 
+# the tests read the extracted INV_1 for their second simulation of the Liberty, so layouts and extraction come first
 test:
-	$(MAKE) tools
+	$(MAKE) --no-print-directory layouts extract
 	RITILE_Z3=$(CURDIR)/$(Z3) $(CARGO) test --release --locked --workspace
 
 # sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
@@ -84,17 +99,23 @@ steps:
 	scripts/timed.sh "layouts" $(MAKE) --no-print-directory layouts
 	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
 	scripts/timed.sh "Magic views" $(MAKE) --no-print-directory mag
-	scripts/timed.sh "extraction" signoff extract signoff/ritile.toml
+	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
+	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
 bench-table:
 	echo "cores: $$(nproc)"
 	cat build/bench.txt
 	cat build/layout_report.txt
+	cat build/char/report.txt
 
 # DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss (also run by the Rust tests)
 deff1-sizing:
 	scripts/deff1_sizing.sh
+
+# INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
+inv1-fo4: extract
+	scripts/inv1_fo4.sh
 
 # study: every pair of cells corner to corner in filled rows, through the kit's KLayout deck (not in CI)
 study-diagonal: layouts

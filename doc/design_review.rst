@@ -135,7 +135,12 @@ lvs, pex, lef, original, abutment and rebuilt.
        the other three are held at one grid point. ``make bench`` measures
        every step against its budget line.
      - ``make bench`` in the CI output
-     - Not built yet (characterisation).
+     - The combinational part is built: a cell at a corner is one transient
+       with a copy of the cell for each point of its 7 by 7 tables, and the
+       runs go through a pool with one ngspice thread each. INV_1 takes two
+       runs, 29 s to 45 s of wall time on this machine, printed by
+       ``make bench``. The constraint searches of the DEFF cells and DEFF4_1
+       are not built yet.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
        gates are on different clock nets has no legal pad, and DEFF_1's one

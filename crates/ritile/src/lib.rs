@@ -1,11 +1,16 @@
 pub mod layout;
+pub mod boolean;
 pub mod cdl;
+pub mod characterise;
+pub mod datasheet;
 pub mod solver;
 pub mod gds;
 pub mod generate;
 pub mod lef;
+pub mod liberty;
 pub mod model;
 pub mod plan;
 pub mod route;
 pub mod shapes;
 pub mod tech;
+pub mod verilog;

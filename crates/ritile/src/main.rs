@@ -10,6 +10,7 @@ use ritile::{gds, lef, shapes};
 const USAGE: &str = "usage:
   ritile layout [--z3 PATH] [--rlimit COUNT] [--seed N] [--steps COUNT] [--widen COUNT] CELL ...
   ritile plan CELL ...
+  ritile characterise [--jobs N] [--ngspice PATH] CELL ...
   ritile site";
 
 const RULES: &str = "tech/sky130A_rules.toml";
@@ -133,6 +134,7 @@ fn run(args: &[String]) -> Result<(), Failure> {
             }
             Ok(())
         }
+        Some("characterise") => characterise(&args[1..]),
         Some("site") => {
             std::fs::create_dir_all("build/lef")?;
             lef::write_site_lef(&tpl.site_name, tpl.site_width, tpl.height, Path::new("build/lef/ritile_site.lef"))?;
@@ -140,6 +142,137 @@ fn run(args: &[String]) -> Result<(), Failure> {
         }
         _ => Err(USAGE.into()),
     }
+}
+
+/// Area and sites of a cell from its LEF's SIZE line.
+fn lef_size(cell: &str, site_width: f64) -> Result<(f64, i64), Failure> {
+    let path = format!("build/lef/{}.lef", cell);
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path, e))?;
+    let line = text.lines().find(|l| l.trim_start().starts_with("SIZE ")).ok_or_else(|| format!("{}: no SIZE line", path))?;
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let (w, h): (f64, f64) = match words.as_slice() {
+        ["SIZE", w, "BY", h, ..] => (w.parse()?, h.trim_end_matches(';').parse()?),
+        _ => return Err(format!("{}: unreadable SIZE line {:?}", path, line).into()),
+    };
+    Ok((w * h, (w / site_width).round() as i64))
+}
+
+fn characterise(args: &[String]) -> Result<(), Failure> {
+    use ritile::characterise as ch;
+    let mut jobs_wanted = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let mut ngspice = PathBuf::from("ngspice");
+    let mut cells = Vec::new();
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--jobs" => {
+                jobs_wanted = args.get(i + 1).ok_or("--jobs needs a value")?.parse().map_err(|_| "--jobs takes a whole number")?;
+                i += 1;
+            }
+            "--ngspice" => {
+                ngspice = PathBuf::from(args.get(i + 1).ok_or("--ngspice needs a value")?);
+                i += 1;
+            }
+            flag if flag.starts_with("--") => return Err(format!("unknown option {}", flag).into()),
+            cell => cells.push(cell.to_string()),
+        }
+        i += 1;
+    }
+    if cells.is_empty() {
+        return Err("no cell named".into());
+    }
+    let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
+    let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?;
+    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.is_file() {
+        return Err(format!("no model library at {}", models.display()).into());
+    }
+    let root = std::env::current_dir()?;
+
+    // specs and jobs
+    let mut specs = Vec::new();
+    let mut jobs = Vec::new();
+    for cell in &cells {
+        let netlist = cdl::read_cdl(Path::new(&format!("cells/{}.cdl", cell)))?;
+        let spec = ch::cell_spec(Path::new("cells/functions.toml"), &netlist)?;
+        let extracted = root.join(format!("build/extracted/{}.spice", cell));
+        if !extracted.is_file() {
+            return Err(format!("{}: no extracted netlist at {} (run signoff extract)", cell, extracted.display()).into());
+        }
+        if matches!(spec.role, ch::Role::Logic(_)) {
+            for corner in &corners {
+                let deck = ch::build_deck(&spec, corner, &settings, &extracted, &models)?;
+                jobs.push(ch::Job {
+                    cell: cell.clone(),
+                    corner: corner.name.clone(),
+                    folder: root.join(format!("build/char/{}/{}", cell, corner.name)),
+                    deck,
+                });
+            }
+        }
+        specs.push(spec);
+    }
+
+    // the pool, one ngspice thread a job
+    let start = std::time::Instant::now();
+    let results = ch::run_pool(&jobs, &ngspice, jobs_wanted);
+    let wall = start.elapsed().as_secs_f64();
+    let mut data: std::collections::BTreeMap<(String, String), ch::Characterised> = Default::default();
+    for (job, result) in jobs.iter().zip(results) {
+        let figures = result?;
+        let spec = specs.iter().find(|s| s.name == job.cell).unwrap();
+        let corner = corners.iter().find(|c| c.name == job.corner).unwrap();
+        data.insert((job.cell.clone(), job.corner.clone()), ch::collect(spec, corner, &settings, &figures)?);
+    }
+    let mut report = format!("characterisation of {} jobs on {} workers: {:.1} s\n", jobs.len(), jobs_wanted, wall);
+    for corner in &corners {
+        let count = jobs.iter().filter(|j| j.corner == corner.name).count();
+        report.push_str(&format!("characterisation {}: {} cells simulated\n", corner.name, count));
+    }
+    print!("{}", report);
+    std::fs::create_dir_all("build/char")?;
+    std::fs::write("build/char/report.txt", &report)?;
+
+    // Liberty, Verilog and datasheets
+    std::fs::create_dir_all("build/lib")?;
+    std::fs::create_dir_all("build/verilog")?;
+    std::fs::create_dir_all("build/datasheets")?;
+    let tpl = Template::read(Path::new(TEMPLATE))?;
+    let site = tpl.site_width as f64 / 1000.0;
+    let mut areas = Vec::new();
+    for spec in &specs {
+        areas.push(lef_size(&spec.name, site)?);
+    }
+    let mut tt_text = None;
+    for corner in &corners {
+        let lib_cells: Vec<ritile::liberty::LibCell> = specs
+            .iter()
+            .zip(&areas)
+            .map(|(spec, &(area, _))| ritile::liberty::LibCell { spec, area_um2: area, data: data.get(&(spec.name.clone(), corner.name.clone())) })
+            .collect();
+        let name = corner.lib.file_stem().and_then(|s| s.to_str()).ok_or("a corner's lib has no file name")?.to_string();
+        let text = ritile::liberty::write_library(&name, corner, &settings, &lib_cells)?;
+        let file = corner.lib.file_name().ok_or("a corner's lib has no file name")?;
+        std::fs::write(Path::new("build/lib").join(file), &text)?;
+        if corner.name == "tt" {
+            tt_text = Some((text, file.to_string_lossy().to_string()));
+        }
+    }
+    let (tt, tt_name) = tt_text.ok_or("no corner named tt for the Verilog delays")?;
+    for (spec, &(area, sites)) in specs.iter().zip(&areas) {
+        let v = ritile::verilog::write_cell(spec, &tt, &format!("lib/{}", tt_name), settings.sheet_slew, settings.sheet_load)?;
+        std::fs::write(format!("build/verilog/{}.v", spec.name), v)?;
+        let per: Vec<(&ch::Corner, Option<&ch::Characterised>)> = corners.iter().map(|c| (c, data.get(&(spec.name.clone(), c.name.clone())))).collect();
+        let bench = match spec.role {
+            ch::Role::Tap => Some("tap_supply"),
+            ch::Role::Fill => Some("fill1_supply"),
+            ch::Role::Logic(_) => None,
+        };
+        let sheet = ritile::datasheet::write_sheet(spec, area, sites, &per, &settings, bench)?;
+        std::fs::write(format!("build/datasheets/{}.md", spec.name), sheet)?;
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {

@@ -389,7 +389,7 @@ fn arrange(pairs: &[Pair], order: &[(usize, bool)], segments: &[Segment]) -> Vec
 
 /// The most nets that a track position lies between the outer terminals of, counting nets whose terminals
 /// spread over more than one column; and the sum of those spreads.
-fn congestion(units: &[Unit], ports: &[String], ground: &str, power: &str) -> (usize, i64) {
+fn congestion(units: &[Unit], ground: &str, power: &str) -> (usize, i64) {
     let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     let mut add = |net: &str, h: i64| {
         if net == ground || net == power || net.contains('|') {
@@ -412,7 +412,6 @@ fn congestion(units: &[Unit], ports: &[String], ground: &str, power: &str) -> (u
         }
         start += unit.tracks.len() as i64 + BREAK_TRACKS;
     }
-    let _ = ports;
     let wide: Vec<(i64, i64)> = spans.values().copied().filter(|(a, b)| b - a >= 3).collect();
     let top = wide.iter().map(|&(a, b)| (a..=b).map(|h| wide.iter().filter(|&&(c, d)| c <= h && h <= d).count()).max().unwrap_or(0)).max().unwrap_or(0);
     (top, wide.iter().map(|(a, b)| b - a).sum())
@@ -460,7 +459,7 @@ pub fn plan_cell(cell: &str, devices: &[Transistor], ports: &[String], ground: &
     }
     for order in candidates {
         let units = arrange(&pairs, &order, &segments);
-        let (top, spread) = congestion(&units, ports, ground, power);
+        let (top, spread) = congestion(&units, ground, power);
         let score = (top, units_width(&units), spread);
         if best.as_ref().is_none_or(|(b, _)| score < *b) {
             best = Some((score, units));

@@ -1,0 +1,662 @@
+// Characterisation of the extracted cells with ngspice.
+//
+// A cell at a corner is one ngspice run in a folder of its own. Every point of the delay tables is a copy of the
+// cell with its own input ramp, load and supply, so one transient gives the whole table together with the
+// switching energy; copies with no load give the pin capacitance, and an operating point before the transient
+// gives the leakage of every input state. The runs go through a pool with one ngspice thread each, and every
+// figure that a deck asks for must come back as a finite number.
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::{Arc, Mutex};
+
+use crate::boolean::{self, Expr};
+use crate::cdl::Netlist;
+
+#[derive(Clone, Debug)]
+pub struct CharError(pub String);
+
+impl std::fmt::Display for CharError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for CharError {}
+
+fn fail<T>(message: String) -> Result<T, CharError> {
+    Err(CharError(message))
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    /// the Liberty file of the corner, relative to the project
+    pub lib: PathBuf,
+}
+
+fn toml_file(path: &Path) -> Result<toml::Value, CharError> {
+    let text = std::fs::read_to_string(path).map_err(|e| CharError(format!("{}: {}", path.display(), e)))?;
+    text.parse::<toml::Value>().map_err(|e| CharError(format!("{}: {}", path.display(), e)))
+}
+
+fn number(v: Option<&toml::Value>, what: &str, path: &Path) -> Result<f64, CharError> {
+    match v {
+        Some(toml::Value::Float(f)) => Ok(*f),
+        Some(toml::Value::Integer(i)) => Ok(*i as f64),
+        _ => fail(format!("{}: {} is missing or not a number", path.display(), what)),
+    }
+}
+
+/// The corners of the specification's limits file, each with one Liberty file.
+pub fn read_corners(path: &Path) -> Result<Vec<Corner>, CharError> {
+    let doc = toml_file(path)?;
+    let Some(toml::Value::Array(list)) = doc.get("corner") else {
+        return fail(format!("{}: no [[corner]]", path.display()));
+    };
+    let mut out = Vec::new();
+    for c in list {
+        let text = |key: &str| c.get(key).and_then(|v| v.as_str()).map(String::from).ok_or_else(|| CharError(format!("{}: a corner has no {}", path.display(), key)));
+        let name = text("name")?;
+        let libs = c.get("lib").and_then(|v| v.as_array()).ok_or_else(|| CharError(format!("{}: corner {} has no lib", path.display(), name)))?;
+        let [lib] = libs.as_slice() else {
+            return fail(format!("{}: corner {} has {} lib files, and the characteriser writes one", path.display(), name, libs.len()));
+        };
+        out.push(Corner {
+            process: text("process")?,
+            vdd: number(c.get("vdd"), &format!("vdd of corner {}", name), path)?,
+            temp: number(c.get("temp"), &format!("temp of corner {}", name), path)?,
+            lib: PathBuf::from(lib.as_str().ok_or_else(|| CharError(format!("{}: lib of {} is no text", path.display(), name)))?),
+            name,
+        });
+    }
+    Ok(out)
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Settings {
+    pub delay_pct: f64,
+    pub slew_lower_pct: f64,
+    pub slew_upper_pct: f64,
+    /// ns and pF
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub first_edge: f64,
+    pub second_edge: f64,
+    pub stop: f64,
+    pub capacitance_slew: f64,
+    pub sheet_slew: f64,
+    pub sheet_load: f64,
+}
+
+pub fn read_settings(path: &Path) -> Result<Settings, CharError> {
+    let doc = toml_file(path)?;
+    let get = |table: &str, key: &str| number(doc.get(table).and_then(|t| t.get(key)), &format!("{}.{}", table, key), path);
+    let list = |key: &str| -> Result<Vec<f64>, CharError> {
+        let values = doc.get("grid").and_then(|t| t.get(key)).and_then(|v| v.as_array()).ok_or_else(|| CharError(format!("{}: grid.{} is missing", path.display(), key)))?;
+        let out: Vec<f64> = values.iter().map(|v| number(Some(v), &format!("grid.{}", key), path)).collect::<Result<_, _>>()?;
+        check_index(&out).map_err(|e| CharError(format!("{}: grid.{}: {}", path.display(), key, e)))?;
+        Ok(out)
+    };
+    Ok(Settings {
+        delay_pct: get("thresholds", "delay_pct")?,
+        slew_lower_pct: get("thresholds", "slew_lower_pct")?,
+        slew_upper_pct: get("thresholds", "slew_upper_pct")?,
+        slews: list("slew_ns")?,
+        loads: list("load_pf")?,
+        first_edge: get("transient", "first_edge_ns")?,
+        second_edge: get("transient", "second_edge_ns")?,
+        stop: get("transient", "stop_ns")?,
+        capacitance_slew: get("transient", "capacitance_slew_ns")?,
+        sheet_slew: get("transient", "datasheet_slew_ns")?,
+        sheet_load: get("transient", "datasheet_load_pf")?,
+    })
+}
+
+/// An index must be positive, finite and strictly increasing.
+pub fn check_index(values: &[f64]) -> Result<(), String> {
+    if values.is_empty() {
+        return Err("the index is empty".into());
+    }
+    for (i, v) in values.iter().enumerate() {
+        if !v.is_finite() || *v <= 0.0 {
+            return Err(format!("index value {} is not a positive number", v));
+        }
+        if i > 0 && *v <= values[i - 1] {
+            return Err(format!("index value {} does not increase on {}", v, values[i - 1]));
+        }
+    }
+    Ok(())
+}
+
+/// What a cell is: logic with a function for each output, or a tap or filler with none.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Role {
+    Logic(Vec<(String, String)>),
+    Tap,
+    Fill,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: String,
+    /// the extracted subcircuit's ports, in order
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, Expr, String)>,
+    pub role: Role,
+}
+
+pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+/// A cell's role from the functions file, checked against its netlist's ports.
+pub fn cell_spec(functions: &Path, netlist: &Netlist) -> Result<CellSpec, CharError> {
+    let doc = toml_file(functions)?;
+    let cell = &netlist.name;
+    let Some(entry) = doc.get(cell) else {
+        return fail(format!("{}: {} has no entry", functions.display(), cell));
+    };
+    let role = if let Some(kind) = entry.get("physical") {
+        match kind.as_str() {
+            Some("tap") => Role::Tap,
+            Some("fill") => Role::Fill,
+            _ => return fail(format!("{}: {} is physical {:?}, neither tap nor fill", functions.display(), cell, kind)),
+        }
+    } else if let Some(toml::Value::Table(map)) = entry.get("function") {
+        let mut outs = Vec::new();
+        for (pin, f) in map {
+            let text = f.as_str().ok_or_else(|| CharError(format!("{}: {}.{} is no text", functions.display(), cell, pin)))?;
+            outs.push((pin.clone(), text.to_string()));
+        }
+        Role::Logic(outs)
+    } else {
+        return fail(format!("{}: {} has neither a function nor a physical role", functions.display(), cell));
+    };
+    let signals: Vec<String> = netlist.ports.iter().filter(|p| !SUPPLIES.contains(&p.as_str())).cloned().collect();
+    let mut outputs = Vec::new();
+    if let Role::Logic(list) = &role {
+        for (pin, text) in list {
+            if !signals.contains(pin) {
+                return fail(format!("{}: output {} of {} is no port of its netlist", functions.display(), pin, cell));
+            }
+            let expr = boolean::parse(text).map_err(|e| CharError(format!("{}: {}.{}: {}", functions.display(), cell, pin, e)))?;
+            outputs.push((pin.clone(), expr, text.clone()));
+        }
+    }
+    let inputs: Vec<String> = signals.iter().filter(|p| !outputs.iter().any(|(o, _, _)| o == *p)).cloned().collect();
+    for (pin, expr, _) in &outputs {
+        if let Some(stranger) = expr.pins().into_iter().find(|p| !inputs.contains(p)) {
+            return fail(format!("{}: the function of {}.{} reads {}, which is no input", functions.display(), cell, pin, stranger));
+        }
+    }
+    if matches!(role, Role::Tap | Role::Fill) && !signals.is_empty() {
+        return fail(format!("{}: {} is {:?} but has signal ports {:?}", functions.display(), cell, role, signals));
+    }
+    Ok(CellSpec { name: cell.clone(), ports: netlist.ports.clone(), inputs, outputs, role })
+}
+
+/// One arc: the output, the related input, the side state and whether the output follows the input's sense.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcSpec {
+    pub output: String,
+    pub related: String,
+    pub side: BTreeMap<String, bool>,
+    pub positive: bool,
+}
+
+pub fn arcs(cell: &CellSpec) -> Result<Vec<ArcSpec>, CharError> {
+    let mut out = Vec::new();
+    for (output, expr, _) in &cell.outputs {
+        for related in &cell.inputs {
+            let states = boolean::side_states(expr, &cell.inputs, related).map_err(|e| CharError(format!("{}: {}", cell.name, e)))?;
+            for (side, positive) in states {
+                out.push(ArcSpec { output: output.clone(), related: related.clone(), side, positive });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// A deck and the figures that its log must hold.
+#[derive(Clone, Debug)]
+pub struct Deck {
+    pub text: String,
+    pub expected: Vec<String>,
+    /// what each expected figure is, for messages
+    pub meaning: BTreeMap<String, String>,
+}
+
+fn ramp_ns(slew: f64, s: &Settings) -> f64 {
+    slew / ((s.slew_upper_pct - s.slew_lower_pct) / 100.0)
+}
+
+/// The deck of one cell at one corner.
+pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
+    let vdd = corner.vdd;
+    let mut text = String::new();
+    let mut measures = String::new();
+    let mut expected = Vec::new();
+    let mut meaning = BTreeMap::new();
+    writeln!(text, "* {} characterisation at {}, {} V, {} C", cell.name, corner.name, vdd, corner.temp).unwrap();
+    writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
+    writeln!(text, ".include {}", netlist.display()).unwrap();
+    writeln!(text, ".temp {}", corner.temp).unwrap();
+    writeln!(text, ".options savecurrents=0").unwrap();
+    let arcs = arcs(cell)?;
+    let mut copy = 0usize;
+    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| {
+        let nodes: Vec<String> = cell
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VPWR" | "VPB" => format!("vdd{}", k),
+                "VGND" | "VNB" => "0".to_string(),
+                other => pins.get(other).cloned().unwrap_or_else(|| format!("open{}_{}", k, other)),
+            })
+            .collect();
+        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
+        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
+    };
+    let t1 = s.first_edge;
+    let t2 = s.second_edge;
+    let mid = vdd * s.delay_pct / 100.0;
+    let lo = vdd * s.slew_lower_pct / 100.0;
+    let hi = vdd * s.slew_upper_pct / 100.0;
+
+    // delay, slew and energy copies
+    writeln!(text, "* table copies").unwrap();
+    for (a, arc) in arcs.iter().enumerate() {
+        for (i, &slew) in s.slews.iter().enumerate() {
+            for (j, &load) in s.loads.iter().enumerate() {
+                let k = copy;
+                copy += 1;
+                let ramp = ramp_ns(slew, s);
+                let mut pins = BTreeMap::new();
+                pins.insert(arc.related.clone(), format!("in{}", k));
+                for (p, v) in &arc.side {
+                    pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
+                }
+                for (o, _, _) in &cell.outputs {
+                    pins.insert(o.clone(), format!("out{}_{}", k, o));
+                }
+                instance(&mut text, k, &pins);
+                writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
+                writeln!(text, "cl{} out{}_{} 0 {}p", k, k, arc.output, load).unwrap();
+                let out = format!("v(out{}_{})", k, arc.output);
+                for (edge, start) in [("r", t1), ("f", t2)] {
+                    let input_rise = edge == "r";
+                    let output_rise = input_rise == arc.positive;
+                    let (ins, outs) = (if input_rise { "rise" } else { "fall" }, if output_rise { "rise" } else { "fall" });
+                    let tag = format!("{}_{}_{}_{}", a, i, j, edge);
+                    writeln!(measures, "meas tran d_{} trig v(in{}) val={} {}=1 td={}n targ {} val={} {}=1 td={}n", tag, k, mid, ins, start - 0.5, out, mid, outs, start - 0.5).unwrap();
+                    let (from, to) = if output_rise { (lo, hi) } else { (hi, lo) };
+                    writeln!(measures, "meas tran t_{} trig {} val={} {}=1 td={}n targ {} val={} {}=1 td={}n", tag, out, from, outs, start - 0.5, out, to, outs, start - 0.5).unwrap();
+                    let end = if input_rise { t2 - 0.5 } else { s.stop };
+                    writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", tag, k, start - 0.5, end).unwrap();
+                    let arc_text = format!("{} to {} with {} {}, slew {} ns, load {} pF", arc.related, arc.output, arc.related, if input_rise { "rising" } else { "falling" }, slew, load);
+                    for (prefix, what) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
+                        let key = format!("{}_{}", prefix, tag);
+                        meaning.insert(key.clone(), format!("{} of {}", what, arc_text));
+                        expected.push(key);
+                    }
+                }
+            }
+        }
+    }
+
+    // pin capacitance: each input ramps with no load on the outputs, the others in a state that passes it on
+    writeln!(text, "* capacitance copies").unwrap();
+    for pin in &cell.inputs {
+        let k = copy;
+        copy += 1;
+        let side = arcs.iter().find(|a| &a.related == pin).map(|a| a.side.clone()).unwrap_or_default();
+        let mut pins = BTreeMap::new();
+        pins.insert(pin.clone(), format!("in{}", k));
+        for (p, v) in &side {
+            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
+        }
+        instance(&mut text, k, &pins);
+        let ramp = ramp_ns(s.capacitance_slew, s);
+        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
+        for (edge, start, end) in [("r", t1, t2 - 0.5), ("f", t2, s.stop)] {
+            writeln!(measures, "meas tran qc_{}_{} integ i(vi{}) from={}n to={}n", pin, edge, k, start - 0.5, end).unwrap();
+            let key = format!("qc_{}_{}", pin, edge);
+            meaning.insert(key.clone(), format!("input charge of {} {}", pin, if edge == "r" { "rising" } else { "falling" }));
+            expected.push(key);
+        }
+    }
+
+    // leakage and levels of every input state, at the operating point
+    writeln!(text, "* static copies").unwrap();
+    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
+        let k = copy;
+        copy += 1;
+        let mut pins = BTreeMap::new();
+        for (p, value) in state {
+            pins.insert(p.clone(), if *value { format!("vdd{}", k) } else { "0".into() });
+        }
+        for (o, _, _) in &cell.outputs {
+            pins.insert(o.clone(), format!("out{}_{}", k, o));
+        }
+        instance(&mut text, k, &pins);
+        // the transient's first point is the operating point
+        writeln!(measures, "meas tran lk_{} find i(vs{}) at=0", v, k).unwrap();
+        expected.push(format!("lk_{}", v));
+        meaning.insert(format!("lk_{}", v), format!("leakage at {}", condition(state)));
+        for (o, _, _) in &cell.outputs {
+            writeln!(measures, "meas tran lv_{}_{} find v(out{}_{}) at=0", v, o, k, o).unwrap();
+            expected.push(format!("lv_{}_{}", v, o));
+            meaning.insert(format!("lv_{}_{}", v, o), format!("level of {} at {}", o, condition(state)));
+        }
+    }
+
+    // keep only the vectors that the measurements read, which saves most of the run's memory and time
+    let mut saves = Vec::new();
+    for k in 0..copy {
+        saves.push(format!("i(vs{})", k));
+    }
+    for line in measures.lines() {
+        for word in line.split_whitespace() {
+            if word.starts_with("v(") || word.starts_with("i(vi") {
+                saves.push(word.to_string());
+            }
+        }
+    }
+    saves.sort();
+    saves.dedup();
+    writeln!(text, ".control").unwrap();
+    writeln!(text, "set num_threads=1").unwrap();
+    writeln!(text, "save {}", saves.join(" ")).unwrap();
+    // a 2 ps step at most, so that the fastest slews keep within a picosecond of a finer run
+    writeln!(text, "tran 2p {}n 0 2p", s.stop).unwrap();
+    text.push_str(&measures);
+    writeln!(text, ".endc").unwrap();
+    writeln!(text, ".end").unwrap();
+    Ok(Deck { text, expected, meaning })
+}
+
+/// Reads `name = value` lines from an ngspice log. Every expected name must appear once with a finite number,
+/// and the log must hold no error and no failed measurement.
+pub fn parse_log(log: &str, expected: &[String]) -> Result<BTreeMap<String, f64>, String> {
+    for line in log.lines() {
+        let lower = line.to_ascii_lowercase();
+        if lower.contains("could not find a valid modelname") || lower.contains("unknown model") {
+            return Err(format!("ngspice cannot find a model: {}", line.trim()));
+        }
+        if lower.starts_with("error") || lower.contains("fatal") {
+            return Err(format!("ngspice said: {}", line.trim()));
+        }
+    }
+    let mut found: BTreeMap<String, f64> = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        // ngspice writes measurement names in lower case
+        let name = name.trim();
+        let Some(name) = expected.iter().find(|e| e.eq_ignore_ascii_case(name)) else {
+            continue;
+        };
+        let name = name.as_str();
+        let word = rest.split_whitespace().next().unwrap_or("");
+        if word.eq_ignore_ascii_case("failed") {
+            return Err(format!("measurement {} failed", name));
+        }
+        let value: f64 = word.parse().map_err(|_| format!("measurement {} reads \"{}\", not a number", name, word))?;
+        if !value.is_finite() {
+            return Err(format!("measurement {} is {}", name, value));
+        }
+        if found.insert(name.to_string(), value).is_some() {
+            return Err(format!("measurement {} appears twice", name));
+        }
+    }
+    if let Some(missing) = expected.iter().find(|e| !found.contains_key(*e)) {
+        return Err(format!("measurement {} is missing from the log", missing));
+    }
+    Ok(found)
+}
+
+/// A job: one deck in its own folder.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub cell: String,
+    pub corner: String,
+    pub folder: PathBuf,
+    pub deck: Deck,
+}
+
+/// Runs ngspice on one job's deck; the log is kept beside it.
+pub fn run_job(job: &Job, ngspice: &Path) -> Result<BTreeMap<String, f64>, CharError> {
+    let name = format!("{} at {}", job.cell, job.corner);
+    std::fs::create_dir_all(&job.folder).map_err(|e| CharError(format!("{}: cannot make {}: {}", name, job.folder.display(), e)))?;
+    let deck = job.folder.join("deck.sp");
+    std::fs::write(&deck, &job.deck.text).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+    let output = Command::new(ngspice)
+        .arg("-b")
+        .arg("deck.sp")
+        .current_dir(&job.folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| CharError(format!("{}: cannot run {}: {}", name, ngspice.display(), e)))?;
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(job.folder.join("run.log"), &log).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+    if !output.status.success() {
+        return fail(format!("{}: ngspice exited with {} (log in {})", name, output.status, job.folder.join("run.log").display()));
+    }
+    read_run(job)
+}
+
+/// Reads a finished job's log from its run folder.
+pub fn read_run(job: &Job) -> Result<BTreeMap<String, f64>, CharError> {
+    let name = format!("{} at {}", job.cell, job.corner);
+    let path = job.folder.join("run.log");
+    let log = std::fs::read_to_string(&path).map_err(|e| CharError(format!("{}: cannot read {}: {}", name, path.display(), e)))?;
+    parse_log(&log, &job.deck.expected).map_err(|e| {
+        // name the arc or state that a measurement stands for
+        let said = job.deck.meaning.iter().find(|(key, _)| e.contains(&format!("measurement {} ", key))).map(|(_, m)| format!(", the {}", m)).unwrap_or_default();
+        CharError(format!("{}: {}{} (log in {})", name, e, said, path.display()))
+    })
+}
+
+/// Runs every job, as many at once as `workers`, and returns the results in the jobs' order.
+pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<Result<BTreeMap<String, f64>, CharError>> {
+    let next = Arc::new(Mutex::new(0usize));
+    type Slot = Option<Result<BTreeMap<String, f64>, CharError>>;
+    let results: Arc<Mutex<Vec<Slot>>> = Arc::new(Mutex::new(vec![None; jobs.len()]));
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            let next = Arc::clone(&next);
+            let results = Arc::clone(&results);
+            scope.spawn(move || loop {
+                let k = {
+                    let mut n = next.lock().unwrap();
+                    let k = *n;
+                    *n += 1;
+                    k
+                };
+                if k >= jobs.len() {
+                    break;
+                }
+                let r = run_job(&jobs[k], ngspice);
+                results.lock().unwrap()[k] = Some(r);
+            });
+        }
+    });
+    let results = Arc::try_unwrap(results).unwrap().into_inner().unwrap();
+    results.into_iter().map(|r| r.unwrap_or_else(|| fail("a job did not run".into()))).collect()
+}
+
+/// A two-dimensional table of slews by loads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub values: Vec<Vec<f64>>,
+}
+
+/// One timing arc as it goes into the Liberty, already the slowest over its side states.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcTables {
+    pub output: String,
+    pub related: String,
+    pub positive: bool,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    pub rise_energy: Table,
+    pub fall_energy: Table,
+}
+
+/// Everything that the characteriser measured of one cell at one corner.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Characterised {
+    pub cell: String,
+    pub corner: String,
+    /// pin -> (rise, fall) capacitance in pF
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    /// (input state as a Liberty condition, leakage in nW)
+    pub leakage: Vec<(String, f64)>,
+    pub arcs: Vec<ArcTables>,
+}
+
+fn condition(state: &BTreeMap<String, bool>) -> String {
+    state.iter().map(|(p, v)| if *v { p.clone() } else { format!("!{}", p) }).collect::<Vec<_>>().join("&")
+}
+
+/// Turns one run's figures into tables, checking the cell's function at every static state on the way.
+pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
+    let name = format!("{} at {}", cell.name, corner.name);
+    let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
+    let vdd = corner.vdd;
+    let arcs = arcs(cell)?;
+
+    // levels and leakage
+    let mut leakage = Vec::new();
+    let mut leak_by_state: Vec<f64> = Vec::new();
+    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
+        let current = get(&format!("lk_{}", v))?;
+        let power_nw = -current * vdd * 1e9;
+        if power_nw < 0.0 {
+            return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, condition(state)));
+        }
+        for (o, expr, _) in &cell.outputs {
+            let level = get(&format!("lv_{}_{}", v, o))?;
+            let want = expr.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+            let ok = if want { level > 0.9 * vdd } else { level < 0.1 * vdd };
+            if !ok {
+                return fail(format!("{}: {} is {:.3} V at state {}, but its function {} gives {}", name, o, level, condition(state), cell.outputs.iter().find(|x| &x.0 == o).unwrap().2, want as u8));
+            }
+        }
+        leak_by_state.push(power_nw);
+        leakage.push((condition(state), power_nw));
+    }
+    let mean_leak_w = leak_by_state.iter().sum::<f64>() / leak_by_state.len().max(1) as f64 * 1e-9;
+
+    // capacitance
+    let mut capacitance = BTreeMap::new();
+    for pin in &cell.inputs {
+        let rise = -get(&format!("qc_{}_r", pin))? / vdd * 1e12;
+        let fall = get(&format!("qc_{}_f", pin))? / vdd * 1e12;
+        if rise <= 0.0 || fall <= 0.0 {
+            return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
+        }
+        capacitance.insert(pin.clone(), (rise, fall));
+    }
+
+    // tables of every side state, then the slowest of them point by point
+    let mut groups: BTreeMap<(String, String, bool), Vec<usize>> = BTreeMap::new();
+    for (a, arc) in arcs.iter().enumerate() {
+        groups.entry((arc.output.clone(), arc.related.clone(), arc.positive)).or_default().push(a);
+    }
+    let mut out_arcs = Vec::new();
+    for ((output, related, positive), members) in groups {
+        let mut tables: Vec<[Vec<Vec<f64>>; 6]> = Vec::new();
+        for &a in &members {
+            let mut t: [Vec<Vec<f64>>; 6] = Default::default();
+            for i in 0..s.slews.len() {
+                let mut rows: [Vec<f64>; 6] = Default::default();
+                for (j, &load) in s.loads.iter().enumerate() {
+                    for edge in ["r", "f"] {
+                        let tag = format!("{}_{}_{}_{}", a, i, j, edge);
+                        let arc_get = |key: String| {
+                            get(&key).map_err(|e| CharError(format!("{} ({} to {}, {} {}, slew {} ns, load {} pF)", e.0, related, output, related, if edge == "r" { "rising" } else { "falling" }, s.slews[i], load)))
+                        };
+                        let delay = arc_get(format!("d_{}", tag))? * 1e9;
+                        let slew_out = arc_get(format!("t_{}", tag))? * 1e9;
+                        let q = arc_get(format!("q_{}", tag))?;
+                        let window = if edge == "r" { s.second_edge - s.first_edge } else { s.stop - s.second_edge + 0.5 } * 1e-9;
+                        let input_rise = edge == "r";
+                        let output_rise = input_rise == positive;
+                        // supply energy, less leakage and, where the supply charges the load, the load's CV2
+                        let mut energy = -q * vdd - mean_leak_w * window;
+                        if output_rise {
+                            energy -= load * 1e-12 * vdd * vdd;
+                        }
+                        let energy_pj = energy * 1e12;
+                        // a delay may be negative where a slow input passes the switching point before its
+                        // midpoint, but an output slew never is
+                        if slew_out <= 0.0 {
+                            return fail(format!("{}: slew of {} at slew {} ns and load {} pF from {} is {} ns", name, output, s.slews[i], load, related, slew_out));
+                        }
+                        let (d, tr, e) = if output_rise { (0, 2, 4) } else { (1, 3, 5) };
+                        rows[d].push(delay);
+                        rows[tr].push(slew_out);
+                        rows[e].push(energy_pj);
+                    }
+                }
+                for (k, row) in rows.into_iter().enumerate() {
+                    t[k].push(row);
+                }
+            }
+            tables.push(t);
+        }
+        // pick, at each point and each output edge, the side state with the longest delay
+        let mut chosen: [Vec<Vec<f64>>; 6] = std::array::from_fn(|_| vec![vec![0.0; s.loads.len()]; s.slews.len()]);
+        for i in 0..s.slews.len() {
+            for j in 0..s.loads.len() {
+                for (delay, pair) in [(0usize, [0usize, 2, 4]), (1, [1, 3, 5])] {
+                    let delays: Vec<f64> = tables.iter().map(|t| t[delay][i][j]).collect();
+                    let pick = boolean::slowest(&delays).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+                    for k in pair {
+                        chosen[k][i][j] = tables[pick][k][i][j];
+                    }
+                }
+            }
+        }
+        let [cr, cf, rt, ft, re, fe] = chosen;
+        out_arcs.push(ArcTables {
+            output,
+            related,
+            positive,
+            cell_rise: Table { values: cr },
+            cell_fall: Table { values: cf },
+            rise_transition: Table { values: rt },
+            fall_transition: Table { values: ft },
+            rise_energy: Table { values: re },
+            fall_energy: Table { values: fe },
+        });
+    }
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs })
+}
+
+/// Bilinear interpolation in a table, on the settings' grids; outside the grid the nearest edge cell extends.
+pub fn lookup(table: &Table, s: &Settings, slew: f64, load: f64) -> f64 {
+    let locate = |index: &[f64], x: f64| -> (usize, f64) {
+        let n = index.len();
+        if n == 1 {
+            return (0, 0.0);
+        }
+        let mut k = 0;
+        while k + 2 < n && x > index[k + 1] {
+            k += 1;
+        }
+        (k, (x - index[k]) / (index[k + 1] - index[k]))
+    };
+    let (i, u) = locate(&s.slews, slew);
+    let (j, v) = locate(&s.loads, load);
+    let at = |a: usize, b: usize| table.values[a.min(table.values.len() - 1)][b.min(table.values[0].len() - 1)];
+    let (i1, j1) = ((i + 1).min(s.slews.len() - 1), (j + 1).min(s.loads.len() - 1));
+    at(i, j) * (1.0 - u) * (1.0 - v) + at(i1, j) * u * (1.0 - v) + at(i, j1) * (1.0 - u) * v + at(i1, j1) * u * v
+}

@@ -16,7 +16,8 @@ across each junction. The filler must be among the cells that it is given.
 
 ## Commands
 
-Build the library (layouts, LEF, Magic views and the layout check):
+Build the library (layouts, LEF, Magic views, the layout check, extraction, and the Liberty, Verilog and
+datasheets of the characterised cells):
 
     make
 
@@ -43,8 +44,16 @@ The build writes only into build/. The committed LEF views in lef/ change only t
 
     make views
 
-which builds the layouts and copies their LEF into lef/. signoff's rebuilt check compares lef/ with the LEF that
-the build has just written, so a change to the generator that is not followed by `make views` fails sign-off.
+which builds the layouts, extracts them, characterises them and copies their LEF, Liberty, Verilog and
+datasheets into lef/, lib/, verilog/ and doc/datasheets/. signoff's rebuilt check compares those folders with
+what the build has just written, so a change to the generator or the characteriser that is not followed by
+`make views` fails sign-off.
+
+## Characterisation
+
+`make lib` runs `ritile characterise` on the extracted netlists that `signoff extract` writes, at the tt and
+ss corners of the specification, with one ngspice run a cell and corner in build/char/ and a pool of runs with
+one ngspice thread each. The design note "Characterisation" describes the method and the checks of its figures.
 
 ## LEF
 
@@ -70,12 +79,12 @@ listed in signoff/pending, and CI prints that list.
 |---|---|
 | crates/ritile | generator: rule table and template, CDL reader, column planner, router and its 0-1 model, solver runner, shapes, GDS and LEF writers |
 | crates/ritile-check | independent layout checker, single cells and the junctions between them |
-| tech/ | rule table with the margin, row template |
+| tech/ | rule table with the margin, row template, characterisation grids |
 | cells/ | cell netlists (CDL) |
 | benches/ | SPICE benches |
-| lef/ | generated LEF views, committed, changed only by `make views` |
+| lef/, lib/, verilog/ | generated LEF, Liberty and Verilog views, committed, changed only by `make views` |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, and the generated datasheets in doc/datasheets/ |
 | scripts/ | bench runner, Magic and KLayout scripts, step timer |
 | tests/cases, tests/faults | own test inputs, planted faults |
 
