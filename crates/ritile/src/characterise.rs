@@ -461,10 +461,11 @@ pub fn read_run(job: &Job) -> Result<BTreeMap<String, f64>, CharError> {
     })
 }
 
-/// Runs every job, as many at once as `workers`, and returns the results in the jobs' order.
-pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<Result<BTreeMap<String, f64>, CharError>> {
+/// Runs every job, as many at once as `workers`, and returns the results in the jobs' order, each with the
+/// seconds that its run took.
+pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<(Result<BTreeMap<String, f64>, CharError>, f64)> {
     let next = Arc::new(Mutex::new(0usize));
-    type Slot = Option<Result<BTreeMap<String, f64>, CharError>>;
+    type Slot = Option<(Result<BTreeMap<String, f64>, CharError>, f64)>;
     let results: Arc<Mutex<Vec<Slot>>> = Arc::new(Mutex::new(vec![None; jobs.len()]));
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1) {
@@ -480,13 +481,14 @@ pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<Result<BTre
                 if k >= jobs.len() {
                     break;
                 }
+                let start = std::time::Instant::now();
                 let r = run_job(&jobs[k], ngspice);
-                results.lock().unwrap()[k] = Some(r);
+                results.lock().unwrap()[k] = Some((r, start.elapsed().as_secs_f64()));
             });
         }
     });
     let results = Arc::try_unwrap(results).unwrap().into_inner().unwrap();
-    results.into_iter().map(|r| r.unwrap_or_else(|| fail("a job did not run".into()))).collect()
+    results.into_iter().map(|r| r.unwrap_or_else(|| (fail("a job did not run".into()), 0.0))).collect()
 }
 
 /// A two-dimensional table of slews by loads.

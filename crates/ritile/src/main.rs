@@ -219,7 +219,9 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
     let results = ch::run_pool(&jobs, &ngspice, jobs_wanted);
     let wall = start.elapsed().as_secs_f64();
     let mut data: std::collections::BTreeMap<(String, String), ch::Characterised> = Default::default();
-    for (job, result) in jobs.iter().zip(results) {
+    let mut seconds: std::collections::BTreeMap<String, f64> = Default::default();
+    for (job, (result, took)) in jobs.iter().zip(results) {
+        *seconds.entry(job.corner.clone()).or_default() += took;
         let figures = result?;
         let spec = specs.iter().find(|s| s.name == job.cell).unwrap();
         let corner = corners.iter().find(|c| c.name == job.corner).unwrap();
@@ -228,7 +230,8 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
     let mut report = format!("characterisation of {} jobs on {} workers: {:.1} s\n", jobs.len(), jobs_wanted, wall);
     for corner in &corners {
         let count = jobs.iter().filter(|j| j.corner == corner.name).count();
-        report.push_str(&format!("characterisation {}: {} cells simulated\n", corner.name, count));
+        let took = seconds.get(&corner.name).copied().unwrap_or(0.0);
+        report.push_str(&format!("characterisation {}: {} runs, {:.1} s of ngspice\n", corner.name, count, took));
     }
     print!("{}", report);
     std::fs::create_dir_all("build/char")?;
