@@ -52,15 +52,19 @@ lib: tools
 
 # committed views change only here, so that signoff's rebuilt check compares them with a fresh build
 views: layouts
-	$(MAKE) --no-print-directory extract lib
+	$(MAKE) --no-print-directory check-layouts extract lib
+	mkdir -p reports
+	cp build/reports/cuts.txt reports/cuts.txt
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/$$cell.lef; done
 	cp build/lef/ritile_site.lef lef/ritile_site.lef
 	mkdir -p lib verilog doc/datasheets
 	cp build/lib/*.lib lib/
 	for cell in $(LIB_CELLS); do cp build/verilog/$$cell.v verilog/; cp build/datasheets/$$cell.md doc/datasheets/; done
 
+# relaxed rules, junctions, and the cut report of every single-cut site
 check-layouts: tools
-	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) --junctions $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) --junctions --cuts build/reports/cuts.txt \
+	  $(foreach c,$(CELLS),build/gds/$(c).gds)
 
 mag:
 	mkdir -p build/mag

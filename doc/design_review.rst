@@ -285,8 +285,11 @@ as follows.
        licon.11 value of 0.075 um
      - ritile-check relaxed licon.11, and signoff drc on INV_1
    * - Two cuts need a diffusion at least 0.65 um wide
-     - ritile-check relaxed licon.2 and licon.5a, and signoff drc on INV_1 and
-       TAP (two licons on each tap). The cut report is not built yet.
+     - ritile-check relaxed licon.2 and licon.5a, signoff drc on INV_1 and
+       TAP (two licons on each tap), and the cut report, whose cases hold a
+       0.65 um diffusion with two licons (accepted), the same with one
+       (rejected) and a 0.645 um one with one (listed). The
+       redundant-contact fault is caught by the cut report in CI.
    * - FILL_1's 0.86 um nwell against the 0.84 um width rule
      - ritile-check nwell.1 and the template's 0.19 um nwell overhang, and
        signoff drc on FILL_1

@@ -2,6 +2,7 @@
 // row template. It reads only the GDS, the rule table and the template.
 
 pub mod check;
+pub mod cuts;
 pub mod gds;
 pub mod geom;
 pub mod junction;

@@ -7,13 +7,14 @@ use std::process::ExitCode;
 use ritile_check::{check_cell, check_junctions, Cell, RuleTable, Template};
 
 const USAGE: &str =
-    "usage: ritile-check --rules RULES.toml --template TEMPLATE.toml [--junctions] CELL.gds ...";
+    "usage: ritile-check --rules RULES.toml --template TEMPLATE.toml [--junctions] [--cuts REPORT] CELL.gds ...";
 
 fn main() -> ExitCode {
     // arguments
     let mut rules = None;
     let mut template = None;
     let mut junctions = false;
+    let mut cuts: Option<PathBuf> = None;
     let mut cells = Vec::new();
     let mut args = std::env::args();
     args.next();
@@ -22,6 +23,13 @@ fn main() -> ExitCode {
             "--rules" => rules = args.next().map(PathBuf::from),
             "--template" => template = args.next().map(PathBuf::from),
             "--junctions" => junctions = true,
+            "--cuts" => match args.next() {
+                Some(path) => cuts = Some(PathBuf::from(path)),
+                None => {
+                    eprintln!("ritile-check: --cuts needs a report path\n{USAGE}");
+                    return ExitCode::from(2);
+                }
+            },
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return ExitCode::SUCCESS;
@@ -117,6 +125,34 @@ fn main() -> ExitCode {
             found.filler_sites,
             found.violations.len()
         );
+    }
+
+    // cut sites of every cell, and the report of the single ones
+    if let Some(path) = cuts {
+        if unreadable > 0 {
+            eprintln!("ritile-check: no cut report, because {unreadable} cells are unreadable");
+            return ExitCode::from(2);
+        }
+        let report = ritile_check::cuts::cut_report(&library, &rules);
+        for e in &report.errors {
+            println!("{e}");
+        }
+        if let Some(folder) = path.parent() {
+            let _ = std::fs::create_dir_all(folder);
+        }
+        if let Err(e) = std::fs::write(&path, ritile_check::cuts::report_text(&report)) {
+            eprintln!("ritile-check: cannot write {}: {e}", path.display());
+            return ExitCode::from(2);
+        }
+        let single = report.sites.iter().filter(|s| s.cuts == 1).count();
+        eprintln!(
+            "ritile-check: {} cut sites, {} with one cut, {} errors; report in {}",
+            report.sites.len(),
+            single,
+            report.errors.len(),
+            path.display()
+        );
+        violations += report.errors.len();
     }
 
     if unreadable > 0 {

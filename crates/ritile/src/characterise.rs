@@ -461,11 +461,14 @@ pub fn read_run(job: &Job) -> Result<BTreeMap<String, f64>, CharError> {
     })
 }
 
+/// The figures of one run, or what stopped it.
+pub type JobResult = Result<BTreeMap<String, f64>, CharError>;
+
 /// Runs every job, as many at once as `workers`, and returns the results in the jobs' order, each with the
 /// seconds that its run took.
-pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<(Result<BTreeMap<String, f64>, CharError>, f64)> {
+pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<(JobResult, f64)> {
     let next = Arc::new(Mutex::new(0usize));
-    type Slot = Option<(Result<BTreeMap<String, f64>, CharError>, f64)>;
+    type Slot = Option<(JobResult, f64)>;
     let results: Arc<Mutex<Vec<Slot>>> = Arc::new(Mutex::new(vec![None; jobs.len()]));
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1) {

@@ -12,7 +12,9 @@ one question at that width is satisfiable. The answer becomes GDS, LEF and a Mag
 checker (ritile-check) reads the GDS back against the rule table and the row template.
 ritile-check then places every pair of cells side by side, above and below across a shared rail and corner to
 corner, completes the two rows with the filler (FILL_1) as a placed block would, and checks the relaxed rules
-across each junction. The filler must be among the cells that it is given.
+across each junction. The filler must be among the cells that it is given. Last, it finds every contact and via
+site and writes reports/cuts.txt, the list of single-cut sites; a single cut where the shapes have room for two
+fails the build, because LVS cannot see a missing redundant cut.
 
 ## Commands
 
@@ -82,7 +84,7 @@ listed in signoff/pending, and CI prints that list.
 | tech/ | rule table with the margin, row template, characterisation grids |
 | cells/ | cell netlists (CDL) |
 | benches/ | SPICE benches |
-| lef/, lib/, verilog/ | generated LEF, Liberty and Verilog views, committed, changed only by `make views` |
+| lef/, lib/, verilog/, reports/ | generated LEF, Liberty and Verilog views and the cut report, committed, changed only by `make views` |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
 | doc/ | design notes, the design review table, and the generated datasheets in doc/datasheets/ |
 | scripts/ | bench runner, Magic and KLayout scripts, step timer |

@@ -180,10 +180,10 @@ break the diffusion. A second pad row below narrow n devices, which would let tw
 tracks, is on the pending list.
 
 Every diffusion contact that is 0.65 um wide or more has two licons. The 0.42 um devices of the latches'
-feedback and of the multiplexer have one, as do the pads (a second poly licon would need a pad 0.53 um wide).
-Every li1 to met1 crossing has one mcon: li1 lines are 0.21 um wide and met1 wires 0.14 um, and they cross at
-right angles, so no crossing has room for a second cut (two mcons need 0.55 um of li1 and met1 along one
-line). The cut report, which will list these sites, is not built yet.
+feedback and of the multiplexer have one, as do the pads (two poly licons would need 0.67 um of pad). Every li1
+to met1 crossing has one mcon: li1 lines are 0.21 um wide and met1 wires 0.14 um, and they cross at right
+angles, so no crossing has room for a second cut (two mcons need 0.65 um of li1 and met1 along one line). The
+cut report below lists each of these sites.
 
 ## Generation
 
@@ -222,6 +222,27 @@ ritile-check.
 
 The figures are from `ritile layout INV_1 TAP FILL_1 DEFF_1` on one core of the build machine. `make bench`
 prints the same line for every cell from build/layout_report.txt.
+
+## Cut report
+
+ritile-check finds every contact and via site from the GDS alone. A site is a group of cuts (licon1 on
+diffusion, tap or poly, and mcon) that join the same lower and upper shape, and its net is the label of the
+shapes that it joins, or "unnamed" for an inner net that carries no label. A site has room for two cuts when a
+pair at the relaxed spacing, with each shape's relaxed enclosures on all sides and on either pair of opposite
+sides, fits in a row or a column of the overlap of its two shapes. A single cut where two would fit fails the
+build. Every other single-cut site is a line of reports/cuts.txt, with the longest run of the overlap through
+the cut against the run that two cuts need, and the report ends with the share of doubled sites of each cell.
+
+| cell | sites | doubled | single, with room for one only |
+|---|---|---|---|
+| INV_1 | 7 | 4 (57%) | the 0.42 um n contacts, the input pad |
+| TAP | 4 | 4 (100%) | none |
+| FILL_1 | 2 | 0 | the rail mcons, whose 0.48 um of rail takes one |
+| DEFF_1 | 63 | 16 (25%) | 0.42 um contacts, every pad, every signal mcon |
+
+The figures are those of `make check-layouts` on the current cells. Our generator doubles what its shapes
+have room for, and it does not widen li1 or met1 to make room for a second mcon, which would cost routing
+tracks.
 
 ## Checks
 
