@@ -654,6 +654,16 @@ pub fn build_at(
             model.implies(item.conds[0], track_var[&(item.net.clone(), k)]);
         }
     }
+    // a track carries at least two of its net's mcons, so that no met1 is drawn that joins nothing
+    for ((net, k), &v) in &track_var {
+        let mut terms: Vec<(i64, usize)> = items
+            .iter()
+            .filter(|i| i.option && &i.net == net && i.mcons.iter().any(|m| m.2 == *k))
+            .map(|i| (1, i.conds[0]))
+            .collect();
+        terms.push((-2, v));
+        model.row(terms, Sense::AtLeast, 0);
+    }
 
     // pins of ports that have no pad
     let mut pin_nets = Vec::new();

@@ -169,9 +169,10 @@ their lanes.
 
 Lane 2 holds ckp and lane 4 ckb, the outputs of the buffer pair. The clock buffer MN2/MP2 is a unit of its own
 at the left, two tracks of broken diffusion away. Nets that join terminals in more than one place take one met1
-track each, and in the answer of the current build (`ritile layout DEFF_1`) these are CLK 1, ckp 2, m 2, a1 3,
-ckb 4, b2 5, D 6, a2 6 and b1 7, where two nets on one track keep their spans apart. Q joins its n and p
-contacts through the gate band on an li1 line that is its pin.
+track each, and in the answer of the current build (`ritile layout DEFF_1`) these are b2 1, D 2, a2 2, ckp 3,
+m 3, ckb 4, CLK 6, a1 6 and b1 7, where two nets on one track keep their spans apart. A track carries at least
+two mcons of its net, so no met1 is drawn that joins nothing. Q joins its n and p contacts through the gate
+band on an li1 line that is its pin.
 
 DEFF_1 is 32 sites (15.36 um, 51.1 um2), against the 17 sites of the kit's single-edge
 sky130_fd_sc_hs__dfxtp_1 on the same row, so the aim of 17 sites is missed. What sets it is the single pad
@@ -217,8 +218,8 @@ ritile-check.
 
 | cell | sites | model variables | model assertions | layout time |
 |---|---|---|---|---|
-| INV_1 | 3 | 269 | 2,930 | 0.13 s |
-| DEFF_1 | 32 | 12,056 | 143,711 | 6.0 s |
+| INV_1 | 3 | 269 | 2,944 | 0.14 s |
+| DEFF_1 | 32 | 12,056 | 143,781 | 10.8 s |
 
 The figures are from `ritile layout INV_1 TAP FILL_1 DEFF_1` on one core of the build machine. `make bench`
 prints the same line for every cell from build/layout_report.txt.
