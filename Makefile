@@ -22,10 +22,10 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib block test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
 
 all: layouts
-	$(MAKE) --no-print-directory check-layouts mag extract lib
+	$(MAKE) --no-print-directory check-layouts mag extract lib block
 
 # tools
 $(Z3):
@@ -49,6 +49,12 @@ extract:
 # Liberty at every corner, Verilog and datasheets, from ngspice on the extracted netlists
 lib: tools
 	$(RITILE) characterise $(LIB_CELLS)
+
+# routed block of every row cell, placed and routed by flow/pnr.tcl and streamed by KLayout into build/block,
+# then its taps checked against the template from the DEF
+block: tools
+	scripts/block.sh
+	$(RITILE_CHECK) --rules $(RULES) --template $(TEMPLATE) --taps build/block/final.def build/gds/*.gds
 
 # committed views change only here, so that signoff's rebuilt check compares them with a fresh build
 views: layouts
@@ -103,6 +109,7 @@ steps:
 	scripts/timed.sh "layouts" $(MAKE) --no-print-directory layouts
 	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
 	scripts/timed.sh "Magic views" $(MAKE) --no-print-directory mag
+	scripts/timed.sh "routed block" $(MAKE) --no-print-directory block
 	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
 	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff

@@ -47,7 +47,9 @@ lvs, pex, lef, original, abutment and rebuilt.
        resizer and no clock tree, on the sky130hs technology LEF, tracks, RC
        and PDN settings.
      - signoff routed in CI
-     - Not built yet (routed block).
+     - Covered. ``make block`` places and routes the block of INV_1 and
+       DEFF_1, with TAP and FILL_1, by flow/pnr.tcl, and signoff routed
+       passes on it in CI. C2_1 joins it when it is drawn.
    * - 3
      - At +-20 mV the input C-elements give too small a time difference
        between MUL+ bar and MUL- bar for the flip-flop's setup, and the
@@ -297,8 +299,9 @@ as follows.
      - ritile-check template rules (implants and threshold bands span the cell
        width), and signoff abutment on INV_1, TAP, FILL_1 and DEFF_1
    * - li1 and met1 tracks against sky130hs
-     - the template's tracks, checked by ritile-check. The routed block on the
-       sky130hs platform is not built yet.
+     - the template's tracks, checked by ritile-check, and the routed block on
+       the sky130hs tracks, which routes with no violation and passes signoff
+       routed
    * - The 0.48 um followpin width
      - the template's rails, checked by ritile-check, and signoff abutment and
        drc on INV_1, TAP, FILL_1 and DEFF_1

@@ -7,6 +7,7 @@ pub mod gds;
 pub mod geom;
 pub mod junction;
 pub mod rules;
+pub mod taps;
 pub mod template;
 
 use std::fmt;

@@ -7,7 +7,7 @@ use std::process::ExitCode;
 use ritile_check::{check_cell, check_junctions, Cell, RuleTable, Template};
 
 const USAGE: &str =
-    "usage: ritile-check --rules RULES.toml --template TEMPLATE.toml [--junctions] [--cuts REPORT] CELL.gds ...";
+    "usage: ritile-check --rules RULES.toml --template TEMPLATE.toml [--junctions] [--cuts REPORT] [--taps BLOCK.def] CELL.gds ...";
 
 fn main() -> ExitCode {
     // arguments
@@ -15,6 +15,7 @@ fn main() -> ExitCode {
     let mut template = None;
     let mut junctions = false;
     let mut cuts: Option<PathBuf> = None;
+    let mut taps: Option<PathBuf> = None;
     let mut cells = Vec::new();
     let mut args = std::env::args();
     args.next();
@@ -23,6 +24,13 @@ fn main() -> ExitCode {
             "--rules" => rules = args.next().map(PathBuf::from),
             "--template" => template = args.next().map(PathBuf::from),
             "--junctions" => junctions = true,
+            "--taps" => match args.next() {
+                Some(path) => taps = Some(PathBuf::from(path)),
+                None => {
+                    eprintln!("ritile-check: --taps needs a DEF path\n{USAGE}");
+                    return ExitCode::from(2);
+                }
+            },
             "--cuts" => match args.next() {
                 Some(path) => cuts = Some(PathBuf::from(path)),
                 None => {
@@ -153,6 +161,32 @@ fn main() -> ExitCode {
             path.display()
         );
         violations += report.errors.len();
+    }
+
+    // tap reach of a placed block
+    if let Some(path) = taps {
+        let text = match std::fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(e) => {
+                eprintln!("ritile-check: cannot read {}: {e}", path.display());
+                return ExitCode::from(2);
+            }
+        };
+        let checked = ritile_check::taps::read_def(&text)
+            .and_then(|placed| ritile_check::taps::check_taps(&placed, &library, &rules, &template).map(|f| (placed.len(), f)));
+        match checked {
+            Ok((count, found)) => {
+                for f in &found {
+                    println!("{}: {f}", path.display());
+                }
+                eprintln!("ritile-check: {count} instances of {}, {} beyond a tap's reach", path.display(), found.len());
+                violations += found.len();
+            }
+            Err(e) => {
+                eprintln!("ritile-check: {}: {e}", path.display());
+                return ExitCode::from(2);
+            }
+        }
     }
 
     if unreadable > 0 {

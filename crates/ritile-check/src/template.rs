@@ -25,6 +25,10 @@ pub struct Template {
     pub hvtp_band: (i64, i64),
     pub fill_cell: String,
     pub tap_cell: String,
+    /// the farthest that diffusion may lie from a tap's centre along its row
+    pub tap_reach: i64,
+    /// the most that two taps of a row may stand apart, centre to centre
+    pub tap_pitch: i64,
 }
 
 /// Keys of one parsed template, looked up by dotted name.
@@ -75,6 +79,13 @@ impl Keys<'_> {
         Ok(value)
     }
 
+    /// A whole number.
+    fn integer(&self, key: &str) -> Result<i64, InputError> {
+        self.value(key)?
+            .as_integer()
+            .ok_or_else(|| InputError::new(self.path, format!("key {key} is not a whole number")))
+    }
+
     fn text(&self, key: &str) -> Result<String, InputError> {
         let value = self.value(key)?;
         value
@@ -113,6 +124,8 @@ impl Template {
             hvtp_band: (keys.length("hvtp.y0_um")?, keys.length("hvtp.y1_um")?),
             fill_cell: keys.text("fill.cell")?,
             tap_cell: keys.text("taps.cell")?,
+            tap_reach: keys.length("taps.reach_um")?,
+            tap_pitch: keys.integer("taps.max_pitch_sites")? * keys.length("site.width_um")?,
         })
     }
 }

@@ -60,9 +60,10 @@ fn signal_pins(shapes: &[Shape], inputs: &[String], outputs: &[String]) -> Vec<P
     let mut pins = Vec::new();
     for (names, direction) in [(inputs, Direction::Input), (outputs, Direction::Output)] {
         for name in names {
+            // a port's own met1 belongs to its pin, so that the router may reach it there too
             let ports = shapes
                 .iter()
-                .filter(|s| s.net.as_deref() == Some(name.as_str()) && s.layer == "li1")
+                .filter(|s| s.net.as_deref() == Some(name.as_str()) && (s.layer == "li1" || s.layer == "met1"))
                 .map(|s| (s.layer.clone(), s.rect))
                 .collect();
             pins.push(Pin { name: name.clone(), direction, usage: Use::Signal, ports });
@@ -267,13 +268,18 @@ pub fn draw_logic(
         let along = dims.mcon / 2 + dims.m1_end;
         let wire = Rect::new(lo - along, y - dims.m1_width / 2, hi + along, y + dims.m1_width / 2);
         d.rect("met1", wire, Some(net));
-        obstructions.push(("met1".to_string(), wire));
+        let port = routing.ports.contains(net);
+        if !port {
+            obstructions.push(("met1".to_string(), wire));
+        }
         for &(x, y) in list {
             let half = dims.mcon / 2;
             d.rect("mcon", Rect::new(x - half, y - half, x + half, y + half), Some(net));
             let pad = dims.m1_pad(x, y);
             d.rect("met1", pad, Some(net));
-            obstructions.push(("met1".to_string(), pad));
+            if !port {
+                obstructions.push(("met1".to_string(), pad));
+            }
         }
     }
 

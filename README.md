@@ -30,6 +30,10 @@ Run everything that CI runs (Rust tests, the build, and `signoff run signoff/rit
 Both install what they need first: z3 from the z3-solver package (pinned) into build/venv, and the Rust crates
 through cargo. `make bench` prints the time of each step and the core count.
 
+`make block` places and routes the block of every row cell (flow/block.v) with our own OpenROAD script
+(flow/pnr.tcl) on the sky130hs technology settings, streams its GDS with KLayout into build/block, and checks
+its taps. The design note "Routed block" describes it.
+
 `ritile plan CELL` prints a cell's column plan (gate tracks, pads, poly jogs and the nodes between), and
 `make deff1-sizing` runs DEFF_1's schematic sizing bench at tt and ss (scripts/deff1_sizing.sh, ngspice with one
 thread a run); the Rust tests run it too.
@@ -84,6 +88,7 @@ listed in signoff/pending, and CI prints that list.
 | tech/ | rule table with the margin, row template, characterisation grids |
 | cells/ | cell netlists (CDL) |
 | benches/ | SPICE benches |
+| flow/ | the routed block's netlist and our OpenROAD script |
 | lef/, lib/, verilog/, reports/ | generated LEF, Liberty and Verilog views and the cut report, committed, changed only by `make views` |
 | signoff/ | sign-off configuration, the specification's limits, pending list |
 | doc/ | design notes, the design review table, and the generated datasheets in doc/datasheets/ |
