@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+DESIGN taps_past ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 3 ;
+ - tap_0 TAP + PLACED ( 0 0 ) N ;
+ - u1 INVX + PLACED ( 13985 0 ) N ;
+ - tap_end TAP + PLACED ( 40000 0 ) N ;
+END COMPONENTS
+END DESIGN
