@@ -3,9 +3,9 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
-CELLS ?= INV_1 TAP FILL_1 DEFF_1
+CELLS ?= INV_1 C2_1 TAP FILL_1 DEFF_1
 # cells with Liberty, Verilog and datasheet views; DEFF_1's sequential views come with its own characterisation
-LIB_CELLS ?= INV_1 TAP FILL_1
+LIB_CELLS ?= INV_1 C2_1 TAP FILL_1
 SYSTEM_PYTHON ?= /usr/bin/python3
 Z3_VERSION := 4.13.3.0
 VENV := build/venv
@@ -22,7 +22,7 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib block test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag extract lib block
@@ -112,6 +112,7 @@ steps:
 	scripts/timed.sh "routed block" $(MAKE) --no-print-directory block
 	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
 	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
+	scripts/timed.sh "loop study" $(MAKE) --no-print-directory c2-loop
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
 bench-table:
@@ -119,6 +120,10 @@ bench-table:
 	cat build/bench.txt
 	cat build/layout_report.txt
 	cat build/char/report.txt
+
+# the sign channel's loop of extracted C2_1 and INV_1 at tt and ss: it must oscillate, and its period T0 is printed
+c2-loop:
+	scripts/c2_loop.sh
 
 # DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss (also run by the Rust tests)
 deff1-sizing:

@@ -37,7 +37,13 @@ lvs, pex, lef, original, abutment and rebuilt.
        otherwise. PD is taken straight from the MCswap C2.
      - signoff logic on C2_1 at tt and ss, the routed block simulated to
        oscillate, and ota_step
-     - Not built yet (C2_1, Liberty, Verilog, routed block).
+     - Covered for the cell and the loop. signoff logic passes on C2_1 at tt
+       and ss, with its three-state Liberty and Verilog. The loop of three
+       C2_1 and two INV_1, extracted cell by cell, oscillates in
+       ``make c2-loop`` (T0 0.665 ns at tt, 1.244 ns at ss), and the same loop
+       with an inverter after MCswap latches and fails the bench. The routed
+       block holds that loop; a simulation of its own extraction and
+       ota_step are not built yet.
    * - 2
      - With no buffer, tie or clock buffer cell in the first release, the
        stock resizer and clock tree steps stop (RSZ-0022, RSZ-0110), so no

@@ -1,27 +1,32 @@
-// Front end of one sign channel: DEFF_1 takes MUL+ bar on D and is clocked by MUL- bar.
-// Both reach it through three INV_1 stages of fanout one, so the two paths carry equal
-// loads up to the flip-flop. Supply pins are left to the flow's global connections.
+// One sign channel of the first release, without the OTA output stage. C+ and C- take the inputs and
+// PD, INV+ and INV- turn MUL+ and MUL- into MUL+ bar and MUL- bar, and the MCswap C-element closes the
+// loop by driving PD straight from those two. DEFF_1 takes MUL+ bar on D and is clocked by MUL- bar, so
+// each half period of the loop samples the sign of the input difference, and Q drives an INV_1 to the
+// output. MUL+ bar and MUL- bar each drive one MCswap input and one flip-flop pin, so their loads match.
+// Supply pins are left to the flow's global connections.
 
-module ritile_block (mul_p, mul_n, sign_bar);
-    input mul_p;
-    input mul_n;
+module ritile_block (in_p, in_n, sign_bar);
+    input in_p;
+    input in_n;
     output sign_bar;
 
-    wire data_1, data_2, data_3;
-    wire clock_1, clock_2, clock_3;
+    wire pd;
+    wire mul_p, mul_n;
+    wire mul_p_bar, mul_n_bar;
     wire sign;
 
-    // data chain
-    INV_1 data_stage_1 (.A(mul_p), .Y(data_1));
-    INV_1 data_stage_2 (.A(data_1), .Y(data_2));
-    INV_1 data_stage_3 (.A(data_2), .Y(data_3));
+    // input C-elements
+    C2_1 c_plus (.A(in_p), .B(pd), .Y(mul_p));
+    C2_1 c_minus (.A(in_n), .B(pd), .Y(mul_n));
 
-    // clock chain
-    INV_1 clock_stage_1 (.A(mul_n), .Y(clock_1));
-    INV_1 clock_stage_2 (.A(clock_1), .Y(clock_2));
-    INV_1 clock_stage_3 (.A(clock_2), .Y(clock_3));
+    // voltage-to-time inverters
+    INV_1 inv_plus (.A(mul_p), .Y(mul_p_bar));
+    INV_1 inv_minus (.A(mul_n), .Y(mul_n_bar));
+
+    // common-mode loop
+    C2_1 mcswap (.A(mul_p_bar), .B(mul_n_bar), .Y(pd));
 
     // sign bit
-    DEFF_1 sign_bit (.CLK(clock_3), .D(data_3), .Q(sign));
+    DEFF_1 sign_bit (.CLK(mul_n_bar), .D(mul_p_bar), .Q(sign));
     INV_1 sign_driver (.A(sign), .Y(sign_bar));
 endmodule

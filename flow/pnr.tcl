@@ -6,7 +6,7 @@ set lef_dir [expr {[info exists ::env(RITILE_LEF_DIR)] ? $::env(RITILE_LEF_DIR) 
 set platform build/platform
 set out [expr {[info exists ::env(RITILE_BLOCK_DIR)] ? $::env(RITILE_BLOCK_DIR) : "build/block"}]
 set top ritile_block
-set cells {INV_1 DEFF_1 TAP FILL_1}
+set cells $::env(RITILE_CELLS)
 
 # The platform's met4 straps need a core at least 28.8 um wide (PDN-0185 at 42 sites), and its
 # met5 straps at least nine rows.

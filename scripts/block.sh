@@ -8,12 +8,14 @@ python=${PYTHON_EXE:-/opt/eda/bin/python3}
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 platform=$flow_home/platforms/sky130hs
 out=${RITILE_BLOCK_DIR:-build/block}
-cells="INV_1 DEFF_1 TAP FILL_1"
 
 fail() {
   echo "block: $*" >&2
   exit 1
 }
+
+# every cell of the library, from its LEF
+cells=$(for lef in "$lef_dir"/*.lef; do basename "$lef" .lef; done | grep -v '^ritile_site$' | tr '\n' ' ')
 
 # tools and inputs
 command -v openroad > /dev/null || fail "openroad is not on PATH"
@@ -53,7 +55,7 @@ cp "$platform/lef/sky130_fd_sc_hs.tlef" "$platform/make_tracks.tcl" "$platform/s
 start=$(date +%s)
 
 # place and route
-if ! RITILE_NETLIST=$netlist RITILE_LEF_DIR=$lef_dir RITILE_BLOCK_DIR=$out openroad -no_init -no_splash -exit flow/pnr.tcl > "$out/pnr.log" 2>&1; then
+if ! RITILE_NETLIST=$netlist RITILE_LEF_DIR=$lef_dir RITILE_BLOCK_DIR=$out RITILE_CELLS="$cells" openroad -no_init -no_splash -exit flow/pnr.tcl > "$out/pnr.log" 2>&1; then
   grep -E "ERROR|Error" "$out/pnr.log" >&2 || tail -n 20 "$out/pnr.log" >&2
   fail "place and route of $netlist failed, see $out/pnr.log"
 fi

@@ -149,7 +149,11 @@ pub struct CellSpec {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<(String, Expr, String)>,
+    /// for a three-state output, the condition under which it floats, and its text
+    pub three_state: BTreeMap<String, (Expr, String)>,
     pub role: Role,
+    /// the functions file's words on the cell's design, for its datasheet
+    pub note: Option<String>,
 }
 
 pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
@@ -197,7 +201,22 @@ pub fn cell_spec(functions: &Path, netlist: &Netlist) -> Result<CellSpec, CharEr
     if matches!(role, Role::Tap | Role::Fill) && !signals.is_empty() {
         return fail(format!("{}: {} is {:?} but has signal ports {:?}", functions.display(), cell, role, signals));
     }
-    Ok(CellSpec { name: cell.clone(), ports: netlist.ports.clone(), inputs, outputs, role })
+    let mut three_state = BTreeMap::new();
+    if let Some(toml::Value::Table(map)) = entry.get("three_state") {
+        for (pin, f) in map {
+            let text = f.as_str().ok_or_else(|| CharError(format!("{}: {}.three_state.{} is no text", functions.display(), cell, pin)))?;
+            if !outputs.iter().any(|(o, _, _)| o == pin) {
+                return fail(format!("{}: three_state of {} names {}, which is no output", functions.display(), cell, pin));
+            }
+            let expr = boolean::parse(text).map_err(|e| CharError(format!("{}: {}.three_state.{}: {}", functions.display(), cell, pin, e)))?;
+            if let Some(stranger) = expr.pins().into_iter().find(|p| !inputs.contains(p)) {
+                return fail(format!("{}: the three_state of {}.{} reads {}, which is no input", functions.display(), cell, pin, stranger));
+            }
+            three_state.insert(pin.clone(), (expr, text.to_string()));
+        }
+    }
+    let note = entry.get("note").and_then(|v| v.as_str()).map(String::from);
+    Ok(CellSpec { name: cell.clone(), ports: netlist.ports.clone(), inputs, outputs, three_state, role, note })
 }
 
 /// One arc: the output, the related input, the side state and whether the output follows the input's sense.
@@ -207,6 +226,65 @@ pub struct ArcSpec {
     pub related: String,
     pub side: BTreeMap<String, bool>,
     pub positive: bool,
+}
+
+/// What an input edge does to a three-state output.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Effect {
+    /// from one driven level to the other
+    Combinational,
+    /// from floating to driven
+    Enable,
+    /// from driven to floating
+    Disable,
+}
+
+/// One input edge of a cell with three-state outputs, with the side state that makes it count.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Transition {
+    pub output: String,
+    pub related: String,
+    pub side: BTreeMap<String, bool>,
+    pub input_rises: bool,
+    pub effect: Effect,
+    /// the output's level after the edge (enable, combinational) or before it (disable)
+    pub level: bool,
+}
+
+/// Every input edge that moves a three-state output between its levels and the floating state.
+pub fn transitions(cell: &CellSpec) -> Result<Vec<Transition>, CharError> {
+    let err = |e: String| CharError(format!("{}: {}", cell.name, e));
+    let mut out = Vec::new();
+    for (output, expr, _) in &cell.outputs {
+        let floats = cell.three_state.get(output).map(|t| &t.0);
+        for related in &cell.inputs {
+            let others: Vec<String> = cell.inputs.iter().filter(|p| *p != related).cloned().collect();
+            for side in boolean::assignments(&others) {
+                for input_rises in [true, false] {
+                    let mut before = side.clone();
+                    before.insert(related.clone(), !input_rises);
+                    let mut after = side.clone();
+                    after.insert(related.clone(), input_rises);
+                    let z = |state: &BTreeMap<String, bool>| -> Result<bool, CharError> {
+                        match floats {
+                            Some(f) => f.eval(state).map_err(err),
+                            None => Ok(false),
+                        }
+                    };
+                    let (zb, za) = (z(&before)?, z(&after)?);
+                    let (fb, fa) = (expr.eval(&before).map_err(err)?, expr.eval(&after).map_err(err)?);
+                    let (effect, level) = match (zb, za) {
+                        (false, false) if fb != fa => (Effect::Combinational, fa),
+                        (true, false) => (Effect::Enable, fa),
+                        (false, true) => (Effect::Disable, fb),
+                        _ => continue,
+                    };
+                    out.push(Transition { output: output.clone(), related: related.clone(), side: side.clone(), input_rises, effect, level });
+                }
+            }
+        }
+    }
+    Ok(out)
 }
 
 pub fn arcs(cell: &CellSpec) -> Result<Vec<ArcSpec>, CharError> {
@@ -237,6 +315,9 @@ fn ramp_ns(slew: f64, s: &Settings) -> f64 {
 
 /// The deck of one cell at one corner.
 pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
+    if !cell.three_state.is_empty() {
+        return build_tristate_deck(cell, corner, s, netlist, models);
+    }
     let vdd = corner.vdd;
     let mut text = String::new();
     let mut measures = String::new();
@@ -506,6 +587,10 @@ pub struct ArcTables {
     pub output: String,
     pub related: String,
     pub positive: bool,
+    /// a three-state arc's sense towards the enable (or, for a disable arc, towards floating): Some(true) when
+    /// only a rising input enables (disables), Some(false) when only a falling one does, None when both do
+    pub enable_sense: Option<bool>,
+    pub effect: Effect,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -524,6 +609,8 @@ pub struct Characterised {
     /// (input state as a Liberty condition, leakage in nW)
     pub leakage: Vec<(String, f64)>,
     pub arcs: Vec<ArcTables>,
+    /// a three-state output's capacitance with its driver off, pF
+    pub output_capacitance: BTreeMap<String, f64>,
 }
 
 fn condition(state: &BTreeMap<String, bool>) -> String {
@@ -532,6 +619,9 @@ fn condition(state: &BTreeMap<String, bool>) -> String {
 
 /// Turns one run's figures into tables, checking the cell's function at every static state on the way.
 pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
+    if !cell.three_state.is_empty() {
+        return collect_tristate(cell, corner, s, figures);
+    }
     let name = format!("{} at {}", cell.name, corner.name);
     let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
     let vdd = corner.vdd;
@@ -635,6 +725,8 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             output,
             related,
             positive,
+            enable_sense: None,
+            effect: Effect::Combinational,
             cell_rise: Table { values: cr },
             cell_fall: Table { values: cf },
             rise_transition: Table { values: rt },
@@ -643,7 +735,7 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             fall_energy: Table { values: fe },
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs })
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs, output_capacitance: BTreeMap::new() })
 }
 
 /// Bilinear interpolation in a table, on the settings' grids; outside the grid the nearest edge cell extends.
@@ -664,4 +756,327 @@ pub fn lookup(table: &Table, s: &Settings, slew: f64, load: f64) -> f64 {
     let at = |a: usize, b: usize| table.values[a.min(table.values.len() - 1)][b.min(table.values[0].len() - 1)];
     let (i1, j1) = ((i + 1).min(s.slews.len() - 1), (j + 1).min(s.loads.len() - 1));
     at(i, j) * (1.0 - u) * (1.0 - v) + at(i1, j) * u * (1.0 - v) + at(i, j1) * (1.0 - u) * v + at(i1, j1) * u * v
+}
+
+fn edge_tag(t: &Transition) -> String {
+    let side: String = t.side.iter().map(|(p, v)| format!("{}{}", p, *v as u8)).collect();
+    format!("{}_{}_{}{}", t.output, t.related, side, if t.input_rises { "r" } else { "f" })
+}
+
+/// The deck of a cell with three-state outputs. Every input edge that drives, floats or flips an output is a
+/// copy of its own at every grid point. An enabled output starts at the other rail; a disabled one is held
+/// at mid supply by a source whose current, once the driver turns off, falls to half its value, which marks
+/// the disable delay, so that it does not hang on the load.
+fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
+    let vdd = corner.vdd;
+    let mut text = String::new();
+    let mut measures = String::new();
+    let mut expected = Vec::new();
+    let mut meaning = BTreeMap::new();
+    writeln!(text, "* {} characterisation at {}, {} V, {} C", cell.name, corner.name, vdd, corner.temp).unwrap();
+    writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
+    writeln!(text, ".include {}", netlist.display()).unwrap();
+    writeln!(text, ".temp {}", corner.temp).unwrap();
+    let mut copy = 0usize;
+    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| {
+        let nodes: Vec<String> = cell
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VPWR" | "VPB" => format!("vdd{}", k),
+                "VGND" | "VNB" => "0".to_string(),
+                other => pins.get(other).cloned().unwrap_or_else(|| format!("open{}_{}", k, other)),
+            })
+            .collect();
+        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
+        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
+    };
+    // one edge a copy, so the run ends at the combinational decks' second edge
+    let t1 = s.first_edge;
+    let stop = s.second_edge;
+    let mid = vdd * s.delay_pct / 100.0;
+    let lo = vdd * s.slew_lower_pct / 100.0;
+    let hi = vdd * s.slew_upper_pct / 100.0;
+    let mut controls = String::new();
+
+    writeln!(text, "* edge copies").unwrap();
+    for t in transitions(cell)? {
+        let tag = edge_tag(&t);
+        let (v0, v1) = if t.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+        let ins = if t.input_rises { "rise" } else { "fall" };
+        let what = format!("{} to {} with {} {}", t.related, t.output, t.related, ins.replace("rise", "rising").replace("fall", "falling"));
+        for (i, &slew) in s.slews.iter().enumerate() {
+            let loads: Vec<(usize, f64)> = if t.effect == Effect::Disable { vec![(0, s.loads[0])] } else { s.loads.iter().copied().enumerate().collect() };
+            for (j, load) in loads {
+                let k = copy;
+                copy += 1;
+                let ramp = ramp_ns(slew, s);
+                let mut pins = BTreeMap::new();
+                pins.insert(t.related.clone(), format!("in{}", k));
+                for (p, v) in &t.side {
+                    pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
+                }
+                for (o, _, _) in &cell.outputs {
+                    pins.insert(o.clone(), format!("out{}_{}", k, o));
+                }
+                instance(&mut text, k, &pins);
+                writeln!(text, "vi{} in{} 0 pwl(0 {} {}n {} {}n {})", k, k, v0, t1, v0, t1 + ramp, v1).unwrap();
+                let out = format!("out{}_{}", k, t.output);
+                let key = format!("{}_{}_{}", tag, i, j);
+                match t.effect {
+                    Effect::Disable => {
+                        writeln!(text, "vo{} {} 0 {}", k, out, mid).unwrap();
+                        writeln!(controls, "meas tran i0_{} find i(vo{}) at={}n", key, k, t1 - 0.1).unwrap();
+                        writeln!(controls, "let ih_{} = i0_{} / 2", key, key).unwrap();
+                        writeln!(controls, "meas tran z_{} trig v(in{}) val={} {}=1 targ i(vo{}) val=$&ih_{} cross=1 td={}n", key, k, mid, ins, k, key, t1).unwrap();
+                        meaning.insert(format!("z_{}", key), format!("disable delay of {}, slew {} ns", what, slew));
+                        expected.push(format!("z_{}", key));
+                    }
+                    _ => {
+                        writeln!(text, "cl{} {} 0 {}p", k, out, load).unwrap();
+                        if t.effect == Effect::Enable {
+                            writeln!(text, ".ic v({}) = {}", out, if t.level { 0.0 } else { vdd }).unwrap();
+                        }
+                        let outs = if t.level { "rise" } else { "fall" };
+                        let (from, to) = if t.level { (lo, hi) } else { (hi, lo) };
+                        writeln!(measures, "meas tran d_{} trig v(in{}) val={} {}=1 td={}n targ v({}) val={} {}=1 td={}n", key, k, mid, ins, t1 - 0.5, out, mid, outs, t1 - 0.5).unwrap();
+                        writeln!(measures, "meas tran t_{} trig v({}) val={} {}=1 td={}n targ v({}) val={} {}=1 td={}n", key, out, from, outs, t1 - 0.5, out, to, outs, t1 - 0.5).unwrap();
+                        writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", key, k, t1 - 0.5, stop).unwrap();
+                        for (prefix, name) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
+                            meaning.insert(format!("{}_{}", prefix, key), format!("{} of {}, slew {} ns, load {} pF", name, what, slew, load));
+                            expected.push(format!("{}_{}", prefix, key));
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    // input capacitance: each input ramps with the others in a state where the output follows it
+    writeln!(text, "* capacitance copies").unwrap();
+    for pin in &cell.inputs {
+        let k = copy;
+        copy += 1;
+        let side = transitions(cell)?.into_iter().find(|t| &t.related == pin).map(|t| t.side).unwrap_or_default();
+        let mut pins = BTreeMap::new();
+        pins.insert(pin.clone(), format!("in{}", k));
+        for (p, v) in &side {
+            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
+        }
+        instance(&mut text, k, &pins);
+        let ramp = ramp_ns(s.capacitance_slew, s);
+        let t2 = (t1 + stop) / 2.0;
+        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
+        for (edge, start, end) in [("r", t1, t2 - 0.5), ("f", t2, stop)] {
+            writeln!(measures, "meas tran qc_{}_{} integ i(vi{}) from={}n to={}n", pin, edge, k, start - 0.5, end).unwrap();
+            let key = format!("qc_{}_{}", pin, edge);
+            meaning.insert(key.clone(), format!("input charge of {} {}", pin, if edge == "r" { "rising" } else { "falling" }));
+            expected.push(key);
+        }
+    }
+
+    // output capacitance with the driver off: the output ramps while the inputs float it
+    for (o, _, _) in &cell.outputs {
+        let Some((floats, _)) = cell.three_state.get(o) else { continue };
+        let state = boolean::assignments(&cell.inputs)
+            .into_iter()
+            .find(|st| floats.eval(st).unwrap_or(false))
+            .ok_or_else(|| CharError(format!("{}: output {} never floats", cell.name, o)))?;
+        let k = copy;
+        copy += 1;
+        let mut pins = BTreeMap::new();
+        for (p, v) in &state {
+            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
+        }
+        pins.insert(o.clone(), format!("out{}_{}", k, o));
+        instance(&mut text, k, &pins);
+        let ramp = ramp_ns(s.capacitance_slew, s);
+        writeln!(text, "vo{} out{}_{} 0 pwl(0 0 {}n 0 {}n {})", k, k, o, t1, t1 + ramp, vdd).unwrap();
+        writeln!(measures, "meas tran qo_{} integ i(vo{}) from={}n to={}n", o, k, t1 - 0.5, t1 + ramp + 2.0).unwrap();
+        meaning.insert(format!("qo_{}", o), format!("charge into {} with its driver off", o));
+        expected.push(format!("qo_{}", o));
+    }
+
+    // leakage and levels of every input state
+    writeln!(text, "* static copies").unwrap();
+    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
+        let k = copy;
+        copy += 1;
+        let mut pins = BTreeMap::new();
+        for (p, value) in state {
+            pins.insert(p.clone(), if *value { format!("vdd{}", k) } else { "0".into() });
+        }
+        for (o, _, _) in &cell.outputs {
+            pins.insert(o.clone(), format!("out{}_{}", k, o));
+        }
+        instance(&mut text, k, &pins);
+        writeln!(measures, "meas tran lk_{} find i(vs{}) at=0", v, k).unwrap();
+        expected.push(format!("lk_{}", v));
+        meaning.insert(format!("lk_{}", v), format!("leakage at {}", condition(state)));
+        for (o, _, _) in &cell.outputs {
+            writeln!(measures, "meas tran lv_{}_{} find v(out{}_{}) at=0", v, o, k, o).unwrap();
+            expected.push(format!("lv_{}_{}", v, o));
+            meaning.insert(format!("lv_{}_{}", v, o), format!("level of {} at {}", o, condition(state)));
+        }
+    }
+
+    let mut saves = Vec::new();
+    for k in 0..copy {
+        saves.push(format!("i(vs{})", k));
+    }
+    for line in measures.lines().chain(controls.lines()) {
+        for word in line.split_whitespace() {
+            let word = word.trim_start_matches("val=");
+            if word.starts_with("v(") || word.starts_with("i(vi") || word.starts_with("i(vo") {
+                saves.push(word.to_string());
+            }
+        }
+    }
+    saves.sort();
+    saves.dedup();
+    writeln!(text, ".control").unwrap();
+    writeln!(text, "set num_threads=1").unwrap();
+    writeln!(text, "save {}", saves.join(" ")).unwrap();
+    writeln!(text, "tran 2p {}n 0 2p", stop).unwrap();
+    text.push_str(&measures);
+    text.push_str(&controls);
+    writeln!(text, ".endc").unwrap();
+    writeln!(text, ".end").unwrap();
+    Ok(Deck { text, expected, meaning })
+}
+
+/// Tables of a cell with three-state outputs: enable and combinational edges give delay, slew and energy
+/// tables, disable edges give delays that do not hang on the load.
+fn collect_tristate(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
+    let name = format!("{} at {}", cell.name, corner.name);
+    let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
+    let vdd = corner.vdd;
+
+    // levels and leakage; a floating output has no level to check
+    let mut leakage = Vec::new();
+    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
+        let current = get(&format!("lk_{}", v))?;
+        let power_nw = -current * vdd * 1e9;
+        if power_nw < 0.0 {
+            return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, condition(state)));
+        }
+        for (o, expr, text) in &cell.outputs {
+            if let Some((floats, _)) = cell.three_state.get(o) {
+                if floats.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))? {
+                    continue;
+                }
+            }
+            let level = get(&format!("lv_{}_{}", v, o))?;
+            let want = expr.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+            let ok = if want { level > 0.9 * vdd } else { level < 0.1 * vdd };
+            if !ok {
+                return fail(format!("{}: {} is {:.3} V at state {}, but its function {} gives {}", name, o, level, condition(state), text, want as u8));
+            }
+        }
+        leakage.push((condition(state), power_nw));
+    }
+    let mean_leak_w = leakage.iter().map(|l| l.1).sum::<f64>() / leakage.len().max(1) as f64 * 1e-9;
+
+    let mut capacitance = BTreeMap::new();
+    for pin in &cell.inputs {
+        let rise = -get(&format!("qc_{}_r", pin))? / vdd * 1e12;
+        let fall = get(&format!("qc_{}_f", pin))? / vdd * 1e12;
+        if rise <= 0.0 || fall <= 0.0 {
+            return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
+        }
+        capacitance.insert(pin.clone(), (rise, fall));
+    }
+    let mut output_capacitance = BTreeMap::new();
+    for (o, _, _) in &cell.outputs {
+        if cell.three_state.contains_key(o) {
+            let c = -get(&format!("qo_{}", o))? / vdd * 1e12;
+            if c <= 0.0 {
+                return fail(format!("{}: output {} with its driver off gives {:.4} pF", name, o, c));
+            }
+            output_capacitance.insert(o.clone(), c);
+        }
+    }
+
+    // per output, related pin and effect: the slowest side state at each point, for each output edge
+    let all = transitions(cell)?;
+    let mut groups: BTreeMap<(String, String, Effect), Vec<&Transition>> = BTreeMap::new();
+    for t in &all {
+        groups.entry((t.output.clone(), t.related.clone(), t.effect)).or_default().push(t);
+    }
+    let mut arcs = Vec::new();
+    for ((output, related, effect), members) in groups {
+        let empty = || Table { values: vec![vec![0.0; s.loads.len()]; s.slews.len()] };
+        let (mut cr, mut cf, mut rt, mut ft, mut re, mut fe) = (empty(), empty(), empty(), empty(), empty(), empty());
+        let mut positive = None;
+        for level in [true, false] {
+            let of_level: Vec<&&Transition> = members.iter().filter(|t| t.level == level).collect();
+            if of_level.is_empty() {
+                continue;
+            }
+            // an output that stops driving a low level counts as rising (0 to Z), a high one as falling
+            let out_rises = if effect == Effect::Disable { !level } else { level };
+            let sense = of_level[0].input_rises == out_rises;
+            positive = Some(positive.unwrap_or(sense));
+            for i in 0..s.slews.len() {
+                for (j, &load) in s.loads.iter().enumerate() {
+                    let mut delays = Vec::new();
+                    let mut rest = Vec::new();
+                    for t in &of_level {
+                        let key = format!("{}_{}_{}", edge_tag(t), i, if effect == Effect::Disable { 0 } else { j });
+                        if effect == Effect::Disable {
+                            delays.push(get(&format!("z_{}", key))? * 1e9);
+                            rest.push((0.0, 0.0));
+                            continue;
+                        }
+                        let delay = get(&format!("d_{}", key))? * 1e9;
+                        let slew_out = get(&format!("t_{}", key))? * 1e9;
+                        if slew_out <= 0.0 {
+                            return fail(format!("{}: slew of {} from {} at slew {} ns and load {} pF is {} ns", name, output, related, s.slews[i], load, slew_out));
+                        }
+                        let q = get(&format!("q_{}", key))?;
+                        let window = (s.second_edge - s.first_edge + 0.5) * 1e-9;
+                        let mut energy = -q * vdd - mean_leak_w * window;
+                        if level {
+                            energy -= load * 1e-12 * vdd * vdd;
+                        }
+                        delays.push(delay);
+                        rest.push((slew_out, energy * 1e12));
+                    }
+                    let pick = boolean::slowest(&delays).map_err(|e| CharError(format!("{}: {}", name, e)))?;
+                    let (d, (tr, e)) = (delays[pick], rest[pick]);
+                    if out_rises {
+                        cr.values[i][j] = d;
+                        rt.values[i][j] = tr;
+                        re.values[i][j] = e;
+                    } else {
+                        cf.values[i][j] = d;
+                        ft.values[i][j] = tr;
+                        fe.values[i][j] = e;
+                    }
+                }
+            }
+        }
+        let rising: Vec<bool> = members.iter().map(|t| t.input_rises).collect();
+        let enable_sense = if rising.iter().all(|r| *r) {
+            Some(true)
+        } else if rising.iter().all(|r| !*r) {
+            Some(false)
+        } else {
+            None
+        };
+        arcs.push(ArcTables {
+            output,
+            related,
+            positive: positive.unwrap_or(false),
+            enable_sense,
+            effect,
+            cell_rise: cr,
+            cell_fall: cf,
+            rise_transition: rt,
+            fall_transition: ft,
+            rise_energy: re,
+            fall_energy: fe,
+        });
+    }
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance })
 }

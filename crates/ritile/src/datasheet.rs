@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::characterise::{lookup, CellSpec, Characterised, Corner, Role, Settings};
+use crate::characterise::{lookup, CellSpec, Characterised, Corner, Effect, Role, Settings};
 
 /// The datasheet text. `runs` names, for each corner, the run that made its figures.
 pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corner, Option<&Characterised>)], s: &Settings, bench: Option<&str>) -> Result<String, String> {
@@ -11,13 +11,23 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
     writeln!(out, "# {}\n", spec.name).unwrap();
     match &spec.role {
         Role::Logic(_) => {
-            let functions: Vec<String> = spec.outputs.iter().map(|(o, _, f)| format!("{} = {}", o, f)).collect();
+            let functions: Vec<String> = spec
+                .outputs
+                .iter()
+                .map(|(o, _, f)| match spec.three_state.get(o) {
+                    Some((_, z)) => format!("{} = {} while !({}), and {} floats while {}", o, f, z, o, z),
+                    None => format!("{} = {}", o, f),
+                })
+                .collect();
             writeln!(out, "{} is a logic cell: {}.\n", spec.name, functions.join(", ")).unwrap();
         }
         Role::Tap => writeln!(out, "{} is the well tap: it ties VPB to VPWR and VNB to VGND and has no logic.\n", spec.name).unwrap(),
         Role::Fill => writeln!(out, "{} is a filler: wells, implants and rails, and no devices.\n", spec.name).unwrap(),
     }
     writeln!(out, "Area {:.4} um2, {} sites of 0.48 um on the 3.33 um row.\n", area_um2, sites).unwrap();
+    if let Some(note) = &spec.note {
+        writeln!(out, "{}\n", note).unwrap();
+    }
 
     writeln!(out, "| pin | direction | capacitance, rise / fall (fF) |").unwrap();
     writeln!(out, "|---|---|---|").unwrap();
@@ -29,10 +39,13 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
         } else {
             "supply"
         };
-        let caps: Vec<String> = corners
+        let mut caps: Vec<String> = corners
             .iter()
             .filter_map(|(c, d)| d.and_then(|d| d.capacitance.get(pin)).map(|(r, f)| format!("{} {:.2} / {:.2}", c.name, r * 1e3, f * 1e3)))
             .collect();
+        caps.extend(corners.iter().filter_map(|(c, d)| {
+            d.and_then(|d| d.output_capacitance.get(pin)).map(|v| format!("{} {:.2} with its driver off", c.name, v * 1e3))
+        }));
         writeln!(out, "| {} | {} | {} |", pin, direction, if caps.is_empty() { "-".to_string() } else { caps.join(", ") }).unwrap();
     }
     writeln!(out).unwrap();
@@ -56,12 +69,18 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
                 format!("| {} | {} |", label, cells.join(" | "))
             };
             let path = format!("{} to {}", arc.related, arc.output);
-            writeln!(out, "{}", row(format!("delay {}, {} rising (ps)", path, arc.output), &|t| lookup(&t.cell_rise, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
-            writeln!(out, "{}", row(format!("delay {}, {} falling (ps)", path, arc.output), &|t| lookup(&t.cell_fall, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
-            writeln!(out, "{}", row(format!("slew of {} rising (ps)", arc.output), &|t| lookup(&t.rise_transition, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
-            writeln!(out, "{}", row(format!("slew of {} falling (ps)", arc.output), &|t| lookup(&t.fall_transition, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
-            writeln!(out, "{}", row(format!("internal energy, {} rising (fJ)", arc.output), &|t| lookup(&t.rise_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
-            writeln!(out, "{}", row(format!("internal energy, {} falling (fJ)", arc.output), &|t| lookup(&t.fall_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            if arc.effect == Effect::Disable {
+                writeln!(out, "{}", row(format!("release {}, {} leaving low (ps)", path, arc.output), &|t| lookup(&t.cell_rise, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+                writeln!(out, "{}", row(format!("release {}, {} leaving high (ps)", path, arc.output), &|t| lookup(&t.cell_fall, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+                continue;
+            }
+            let kind = if arc.effect == Effect::Enable { "enable " } else { "" };
+            writeln!(out, "{}", row(format!("{}delay {}, {} rising (ps)", kind, path, arc.output), &|t| lookup(&t.cell_rise, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            writeln!(out, "{}", row(format!("{}delay {}, {} falling (ps)", kind, path, arc.output), &|t| lookup(&t.cell_fall, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            writeln!(out, "{}", row(format!("slew of {} rising from {} (ps)", arc.output, arc.related), &|t| lookup(&t.rise_transition, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            writeln!(out, "{}", row(format!("slew of {} falling from {} (ps)", arc.output, arc.related), &|t| lookup(&t.fall_transition, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            writeln!(out, "{}", row(format!("internal energy, {} rising from {} (fJ)", arc.output, arc.related), &|t| lookup(&t.rise_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
+            writeln!(out, "{}", row(format!("internal energy, {} falling from {} (fJ)", arc.output, arc.related), &|t| lookup(&t.fall_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
         }
         for (k, (state, _)) in data[0].leakage.iter().enumerate() {
             let cells: Vec<String> = data.iter().map(|d| format!("{:.3}", d.leakage[k].1)).collect();

@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::characterise::{check_index, CellSpec, Characterised, Corner, Role, Settings, Table};
+use crate::characterise::{check_index, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
 
 /// A cell as the Liberty holds it.
 pub struct LibCell<'a> {
@@ -167,6 +167,14 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             writeln!(out, "        pin (\"{}\") {{", output).unwrap();
             writeln!(out, "            direction : output;").unwrap();
             writeln!(out, "            function : \"{}\";", liberty_function(text)).unwrap();
+            if let Some((_, floats)) = spec.three_state.get(output) {
+                let c = *data.output_capacitance.get(output).ok_or_else(|| format!("{}: output {} has no capacitance with its driver off", at, output))?;
+                if !c.is_finite() {
+                    return Err(format!("{}: output {} capacitance is not a number", at, output));
+                }
+                writeln!(out, "            three_state : \"{}\";", liberty_function(floats)).unwrap();
+                writeln!(out, "            capacitance : {};", number(c)).unwrap();
+            }
             writeln!(out, "            related_ground_pin : \"VGND\";").unwrap();
             writeln!(out, "            related_power_pin : \"VPWR\";").unwrap();
             writeln!(out, "            max_capacitance : {};", number(*s.loads.last().unwrap())).unwrap();
@@ -176,25 +184,55 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             }
             for arc in arcs {
                 let what = |t: &str| format!("{}: {} of {} to {}", at, t, arc.related, output);
-                for (table, t) in [
-                    (&arc.cell_rise, "cell_rise"),
-                    (&arc.cell_fall, "cell_fall"),
-                    (&arc.rise_transition, "rise_transition"),
-                    (&arc.fall_transition, "fall_transition"),
-                    (&arc.rise_energy, "rise_power"),
-                    (&arc.fall_energy, "fall_power"),
-                ] {
+                let disable = arc.effect == Effect::Disable;
+                let mut tables = vec![(&arc.cell_rise, "cell_rise"), (&arc.cell_fall, "cell_fall")];
+                if !disable {
+                    tables.extend([
+                        (&arc.rise_transition, "rise_transition"),
+                        (&arc.fall_transition, "fall_transition"),
+                        (&arc.rise_energy, "rise_power"),
+                        (&arc.fall_energy, "fall_power"),
+                    ]);
+                }
+                for (table, t) in tables {
                     check_table(table, s, &what(t))?;
                 }
+                let kind = match arc.effect {
+                    Effect::Combinational => "combinational",
+                    Effect::Enable => "three_state_enable",
+                    Effect::Disable => "three_state_disable",
+                };
                 writeln!(out, "            timing () {{").unwrap();
                 writeln!(out, "                related_pin : \"{}\";", arc.related).unwrap();
-                writeln!(out, "                timing_sense : {};", if arc.positive { "positive_unate" } else { "negative_unate" }).unwrap();
-                writeln!(out, "                timing_type : combinational;").unwrap();
+                // a three-state arc's sense is that of the related pin towards the enable or the floating state
+                let sense = match arc.effect {
+                    Effect::Combinational => Some(arc.positive),
+                    _ => arc.enable_sense,
+                };
+                let sense = match sense {
+                    Some(true) => "positive_unate",
+                    Some(false) => "negative_unate",
+                    None => "non_unate",
+                };
+                writeln!(out, "                timing_sense : {};", sense).unwrap();
+                writeln!(out, "                timing_type : {};", kind).unwrap();
                 write_table(&mut out, "cell_rise", &arc.cell_rise, s);
-                write_table(&mut out, "rise_transition", &arc.rise_transition, s);
                 write_table(&mut out, "cell_fall", &arc.cell_fall, s);
-                write_table(&mut out, "fall_transition", &arc.fall_transition, s);
+                if disable {
+                    // a floating output has no slew
+                    for t in ["rise_transition", "fall_transition"] {
+                        writeln!(out, "                {} (\"scalar\") {{", t).unwrap();
+                        writeln!(out, "                    values (\"0\");").unwrap();
+                        writeln!(out, "                }}").unwrap();
+                    }
+                } else {
+                    write_table(&mut out, "rise_transition", &arc.rise_transition, s);
+                    write_table(&mut out, "fall_transition", &arc.fall_transition, s);
+                }
                 writeln!(out, "            }}").unwrap();
+                if disable {
+                    continue;
+                }
                 writeln!(out, "            internal_power () {{").unwrap();
                 writeln!(out, "                related_pin : \"{}\";", arc.related).unwrap();
                 write_table(&mut out, "rise_power", &arc.rise_energy, s);
@@ -243,6 +281,14 @@ pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
             output = quoted(trimmed).first().ok_or("a pin with no name")?.to_string();
         } else if trimmed.starts_with("related_pin") {
             related = quoted(trimmed).first().ok_or("a related_pin with no name")?.to_string();
+        } else if trimmed.contains("(\"scalar\")") {
+            // a scalar table, such as a floating output's slew, has no grid to read
+            for inner in lines.by_ref() {
+                depth += inner.matches('{').count() as i32 - inner.matches('}').count() as i32;
+                if inner.trim() == "}" {
+                    break;
+                }
+            }
         } else if ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().any(|k| trimmed.starts_with(&format!("{} (", k))) {
             let kind = trimmed.split_whitespace().next().unwrap().to_string();
             let mut index_1 = Vec::new();

@@ -55,7 +55,10 @@ pub fn write_cell(spec: &CellSpec, liberty_tt: &str, lib_name: &str, slew: f64, 
     if let Role::Logic(_) = spec.role {
         let tables = read_tables(liberty_tt, &spec.name)?;
         for (p, expr, _) in &spec.outputs {
-            writeln!(out, "    assign {} = {};", p, verilog_expr(expr)).unwrap();
+            match spec.three_state.get(p) {
+                Some((floats, _)) => writeln!(out, "    assign {} = {} ? 1'bz : {};", p, verilog_expr(floats), verilog_expr(expr)).unwrap(),
+                None => writeln!(out, "    assign {} = {};", p, verilog_expr(expr)).unwrap(),
+            }
         }
         writeln!(out, "    specify").unwrap();
         for (p, _, _) in &spec.outputs {

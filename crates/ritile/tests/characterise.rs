@@ -38,10 +38,13 @@ fn fake(s: &Settings) -> Characterised {
         corner: "tt".into(),
         capacitance: BTreeMap::from([("A".to_string(), (0.002, 0.0021))]),
         leakage: vec![("!A".into(), 0.005), ("A".into(), 0.5)],
+        output_capacitance: BTreeMap::new(),
         arcs: vec![ch::ArcTables {
             output: "Y".into(),
             related: "A".into(),
             positive: false,
+            enable_sense: None,
+            effect: ch::Effect::Combinational,
             cell_rise: table(0.02),
             cell_fall: table(0.01),
             rise_transition: table(0.015),
@@ -248,7 +251,7 @@ fn inv1_delay_at_tt_agrees_with_a_deck_written_by_hand() {
 #[test]
 fn the_committed_verilog_compiles() {
     let dir = scratch("verilog");
-    for cell in ["INV_1", "TAP", "FILL_1"] {
+    for cell in ["INV_1", "C2_1", "TAP", "FILL_1"] {
         let file = root().join(format!("verilog/{cell}.v"));
         for define in [None, Some("-DUSE_POWER_PINS")] {
             let mut command = Command::new("iverilog");
@@ -260,4 +263,59 @@ fn the_committed_verilog_compiles() {
             assert!(output.status.success(), "{cell}: {}", String::from_utf8_lossy(&output.stderr));
         }
     }
+}
+
+// the C-element
+
+fn c_element() -> CellSpec {
+    let netlist = read_cdl(&root().join("cells/C2_1.cdl")).unwrap();
+    ch::cell_spec(&root().join("cells/functions.toml"), &netlist).unwrap()
+}
+
+/// Y's level at a state, or None where it floats.
+fn c_output(spec: &CellSpec, a: bool, b: bool) -> Option<bool> {
+    let state: BTreeMap<String, bool> = [("A".to_string(), a), ("B".to_string(), b)].into();
+    let (_, function, _) = &spec.outputs[0];
+    let (floats, _) = &spec.three_state["Y"];
+    if floats.eval(&state).unwrap() {
+        None
+    } else {
+        Some(function.eval(&state).unwrap())
+    }
+}
+
+#[test]
+fn the_c_element_inverts_when_its_inputs_agree_and_floats_otherwise() {
+    let spec = c_element();
+    assert_eq!(c_output(&spec, true, true), Some(false));
+    assert_eq!(c_output(&spec, false, false), Some(true));
+    assert_eq!(c_output(&spec, true, false), None);
+    assert_eq!(c_output(&spec, false, true), None);
+}
+
+#[test]
+fn the_c_element_inputs_are_interchangeable() {
+    let spec = c_element();
+    for (a, b) in [(false, false), (false, true), (true, false), (true, true)] {
+        assert_eq!(c_output(&spec, a, b), c_output(&spec, b, a));
+    }
+    // every edge of A has its twin on B, with the same effect and level
+    let edges = ch::transitions(&spec).unwrap();
+    let of = |pin: &str| {
+        let mut list: Vec<(ch::Effect, bool, bool)> = edges.iter().filter(|t| t.related == pin).map(|t| (t.effect, t.input_rises, t.level)).collect();
+        list.sort();
+        list
+    };
+    assert_eq!(of("A"), of("B"));
+    assert_eq!(of("A").len(), 4);
+    assert!(edges.iter().all(|t| t.effect != ch::Effect::Combinational), "a C-element never flips between driven levels on one input");
+}
+
+#[test]
+fn three_state_arcs_take_their_sense_towards_the_enable() {
+    // A rises to enable when B is high and falls to enable when B is low, so the enable arc is non-unate
+    let spec = c_element();
+    let edges = ch::transitions(&spec).unwrap();
+    let enabling: Vec<bool> = edges.iter().filter(|t| t.related == "A" && t.effect == ch::Effect::Enable).map(|t| t.input_rises).collect();
+    assert!(enabling.contains(&true) && enabling.contains(&false));
 }

@@ -5,7 +5,8 @@ against the kit's rules with a fixed yield margin, and will characterise them wi
 four-channel DIGOTA time-domain sensing macro. Every spacing and enclosure carries a margin of 0.020 um over the
 kit's rule, and every node gets two contacts wherever the row has room.
 
-The first cells are INV_1, DEFF_1 (a dual-edge D flip-flop), TAP and FILL_1. Each cell's transistors are
+The first cells are INV_1, C2_1 (the DIGOTA's inverting C-element), DEFF_1 (a dual-edge D flip-flop), TAP and
+FILL_1. Each cell's transistors are
 paired into gate columns, ordered along Euler trails, and placed and routed on li1 and met1 tracks by one
 SMT-LIB2 model that z3 solves at the width found by a constructive pass, which also routes and so shows that the
 one question at that width is satisfiable. The answer becomes GDS, LEF and a Magic view, and an independent

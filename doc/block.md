@@ -1,15 +1,16 @@
 # Routed block
 
-The routed block shows that the row cells abut and route in a real placement. It is the front end of one
-sign channel: the input mul_p passes three INV_1 into DEFF_1's D, so that D sees MUL+ bar, and mul_n passes
-three INV_1 into its CLK, so that it is clocked by MUL- bar. Every stage drives one input, so the two paths
-carry equal loads up to the flip-flop, and Q drives an INV_1 to the output sign_bar. The block grows with each
-new row cell, and with C2_1 it gains the channel's loop.
+The routed block shows that the row cells abut and route in a real placement. It is one sign channel of the
+first release without the OTA's output stage. C+ and C- take the inputs and PD, INV+ and INV- turn MUL+ and
+MUL- into MUL+ bar and MUL- bar, and the MCswap C2_1 drives PD straight from those two, which closes the loop.
+DEFF_1 takes MUL+ bar on D and is clocked by MUL- bar, so each half period of the loop samples the sign of the
+input difference, and Q drives an INV_1 to the output. MUL+ bar and MUL- bar each drive one MCswap input and
+one flip-flop pin, so their loads match. The block grows with each new row cell.
 
 | pin | direction | meaning |
 |---|---|---|
-| mul_p | input | the loop's MUL+ node |
-| mul_n | input | the loop's MUL- node |
+| in_p | input | vIN+ of the channel |
+| in_n | input | vIN- of the channel |
 | sign_bar | output | the inverse of the sign that DEFF_1 holds |
 
 ## Flow
@@ -37,8 +38,8 @@ within 14.5 um of a tap's centre along its row.
 
 ## Result
 
-In the run of `make block` on the current cells the die is 40.32 by 43.29 um, with 7 INV_1, one DEFF_1,
-29 TAP and 465 FILL_1, and detailed routing leaves no violation. signoff's routed check passes on it: the
+In the run of `make block` on the current cells the die is 40.32 by 43.29 um, with 3 C2_1, 3 INV_1, one
+DEFF_1, 29 TAP and 462 FILL_1, and detailed routing leaves no violation. signoff's routed check passes on it: the
 block uses every row cell as now drawn, and its GDS is clean in Magic's and the kit's KLayout deck and matches
 its netlist in LVS. The block takes a few seconds, and `make bench` prints its step time.
 

@@ -65,6 +65,7 @@ input pin lies on a track. An output's pin is an li1 line on a track beside its 
 | cell | sites | devices | notes |
 |---|---|---|---|
 | INV_1 | 3 | nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.20/0.15 | one licon on the n drain and source, three on each p node |
+| C2_1 | 5 | 2 nfet_01v8_lvt 0.42/0.15 in series, 2 pfet_01v8 1.205/0.15 in series | inverting Muller C-element, see below |
 | DEFF_1 | 32 | 13 nfet_01v8 and 13 pfet_01v8_hvt, 0.42 to 0.87/0.15 | dual-edge D flip-flop, see below |
 | TAP | 2 | none | two licons on each tap |
 | FILL_1 | 1 | none | rails, nwell and implants |
@@ -84,6 +85,31 @@ row's implant in the cell beside, because the island ends at the cell edge.
 The well pins VPB and VNB are labelled on the nwell and the substrate in the GDS and are not LEF pins, because
 the sky130hs technology LEF that the routed block reads has no well layers. signoff is told the port order of
 each cell for that reason.
+
+## C2_1
+
+C2_1 is the DIGOTA's input and MCswap cell: an open-drain NAND pull-down merged with an open-drain NOR pull-up,
+with no keeper. Y is driven low when A and B are both high, high when both are low, and floats while they
+differ, so the cell inverts. Its Liberty therefore says `function : "(!A)"` and `three_state : "(A^B)"`, and its
+Verilog drives ~A while A == B and z otherwise. The two inputs are interchangeable.
+
+| pin | direction | function |
+|---|---|---|
+| A, B | input | the C-element's inputs |
+| Y | output | !A while A == B, floating while A != B |
+
+The devices are lvt nfets of 0.42 um and standard pfets of 1.205 um, each pair in series, in 5 sites: B's column,
+a blank track that keeps the two pads apart with the stack nodes under it, and A's column, with Y at the right.
+With both inputs at VDD/2 in the sign channel's loop, a pfet gives about a fifth of an lvt nfet's current per
+um at tt, so the pull-up is the weaker stack even at the row's widest pfet, and at ss the imbalance turns round,
+because the lvt nfet loses more of its current. The widths at the row's limits give the longest shorter half
+period and the least imbalance over both corners in a schematic sweep of the loop. Balancing further needs
+added C_MUL or series stacks, as the plan says, not wider devices.
+
+benches/c2_loop.sp simulates the loop of the first-release channel on the extracted cells (C+ and C- with
+their inputs at VDD/2, INV+ and INV-, and MCswap driving PD with no inverter after it) from power-up. In the
+run of `make c2-loop` it oscillates with a period T0 of 0.665 ns at tt and 1.244 ns at ss. The same loop with an
+inverter after MCswap (tests/cases/loop/c2_loop_inverted.sp) latches, and the script reports it so and fails.
 
 ## DEFF_1
 

@@ -9,9 +9,10 @@ the specification.
 | tt | tt | 1.80 V | 25 C | lib/ritile__tt_025C_1v80.lib |
 | ss | ss | 1.60 V | 100 C | lib/ritile__ss_100C_1v60.lib |
 
-`make lib` runs `ritile characterise` on the cells with Liberty views (INV_1, TAP and FILL_1 so far), and
+`make lib` runs `ritile characterise` on the cells with Liberty views (INV_1, C2_1, TAP and FILL_1 so far), and
 `make views` copies the Liberty, the Verilog models and the datasheets into lib/, verilog/ and doc/datasheets/.
-The function of each cell is written by hand in cells/functions.toml, as its CDL is, and the grids and
+The function of each cell, with the floating condition of a three-state output and a note for its datasheet,
+is written by hand in cells/functions.toml, as its CDL is, and the grids and
 windows are in tech/characterisation.toml.
 
 ## Method
@@ -35,6 +36,22 @@ The runs go through a pool with as many jobs as the machine has cores, one ngspi
 that a deck asks for must come back from the log as a finite number. A missing or failed measurement, an
 ngspice error, a missing model or a run folder without a log stops the characterisation with the cell,
 corner and arc named. `make bench` prints the step time and build/char/report.txt.
+
+## Three-state cells
+
+C2_1's output floats while its inputs differ (`three_state : "(A^B)"`), so no single input edge moves it from
+one driven level to the other. Every input edge is then one of two kinds. An enabling edge drives the
+floating output (A rising while B is high drives Y low, for example), and its copy starts the output at the
+other rail, as signoff's arcs check does. Its delay, slew and energy tables are measured as for a
+combinational arc. A releasing edge lets a driven output float. Its copy holds the output at mid supply with a
+source, and the delay runs from the input's 50% point to the moment that the source's current falls to half,
+when the driver has turned off. That delay does not depend on the load, so each row of the table repeats it,
+and the slews of a floating output are written as zero. It can be negative, because a series device turns off
+before its gate reaches the midpoint (C2_1's A releases Y 36 ps before A's 50% point at tt). Each arc's timing_sense is that of the related pin
+towards the enable, as Liberty defines it for three-state arcs, so C2_1's arcs are non-unate (A enables the
+output rising when B is high and falling when B is low). The output's capacitance is measured with its driver
+off, by a ramp on the floating output. signoff's arcs check simulates the enable arcs again and leaves the
+release arcs out, as its notes say.
 
 ## Checks of the figures
 

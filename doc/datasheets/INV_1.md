@@ -20,10 +20,10 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 |---|---|---|
 | delay A to Y, Y rising (ps) | 102.6 | 120.0 |
 | delay A to Y, Y falling (ps) | 93.1 | 133.7 |
-| slew of Y rising (ps) | 83.2 | 99.6 |
-| slew of Y falling (ps) | 73.4 | 106.1 |
-| internal energy, Y rising (fJ) | 6.9 | 5.5 |
-| internal energy, Y falling (fJ) | -1.0 | -0.6 |
+| slew of Y rising from A (ps) | 83.2 | 99.6 |
+| slew of Y falling from A (ps) | 73.4 | 106.1 |
+| internal energy, Y rising from A (fJ) | 6.9 | 5.5 |
+| internal energy, Y falling from A (fJ) | -1.0 | -0.6 |
 | leakage at !A (nW) | 0.005 | 0.013 |
 | leakage at A (nW) | 0.539 | 2.841 |
 
