@@ -4,8 +4,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 
 CELLS ?= INV_1 C2_1 TAP FILL_1 DEFF_1
-# cells with Liberty, Verilog and datasheet views; DEFF_1's sequential views come with its own characterisation
-LIB_CELLS ?= INV_1 C2_1 TAP FILL_1
+# cells with Liberty, Verilog and datasheet views
+LIB_CELLS ?= INV_1 C2_1 TAP FILL_1 DEFF_1
 SYSTEM_PYTHON ?= /usr/bin/python3
 Z3_VERSION := 4.13.3.0
 VENV := build/venv
@@ -22,7 +22,7 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing inv1-fo4 study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq inv1-fo4 study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag extract lib block
@@ -131,7 +131,11 @@ deff1-sizing:
 
 # INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
 inv1-fo4: extract
-	scripts/inv1_fo4.sh
+	scripts/hand_deck.sh inv1_fo4 INV_1 tpd_fall_ns tpd_rise_ns
+
+# second simulation: DEFF_1 clock to Q on each edge at tt, a deck written by hand
+deff1-clkq: extract
+	scripts/hand_deck.sh deff1_clkq DEFF_1 tcq_rising_edge_q_rise_ns tcq_rising_edge_q_fall_ns tcq_falling_edge_q_rise_ns tcq_falling_edge_q_fall_ns
 
 # study: every pair of cells corner to corner in filled rows, through the kit's KLayout deck (not in CI)
 study-diagonal: layouts

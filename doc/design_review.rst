@@ -12,10 +12,10 @@ blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them. A row marked "no
 exist before the case can be tested, and every such part is a row in
 signoff/pending.
 
-The library so far holds INV_1, TAP, FILL_1 and DEFF_1 with their GDS, LEF
-and Magic views, the row template, the relaxed rule table and ritile-check
-with its junction check. CI runs `signoff run` on these four cells for drc,
-lvs, pex, lef, original, abutment and rebuilt.
+The library so far holds INV_1, C2_1, TAP, FILL_1 and DEFF_1 with their GDS,
+LEF and Magic views, Liberty at tt and ss, Verilog models and datasheets, the
+row template, the relaxed rule table and ritile-check with its junction and
+cut checks. CI runs `signoff run` on these five cells and the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,14 @@ lvs, pex, lef, original, abutment and rebuilt.
        less than the simulation resolves, the fault is a listed miss, and the
        design is not skewed to expose it.
      - the exchanged-edge fault entry, or its miss row
-     - Not built yet (DEFF_1, Liberty, edge check).
+     - Not built yet (edge check and fault). DEFF_1's Liberty now holds both
+       edges (characterisation run of ``make views``). At the datasheet
+       point at tt, Q falls 300.7 ps after a rising edge and 411.7 ps after
+       a falling edge, 37% apart, while Q rises 377.9 ps and 370.4 ps after
+       them, 2% apart. An exchange of the edges would move the cell_fall
+       tables far past signoff's 5%, but the cell_rise tables only by about
+       2% at that point. The deck written by hand (``make deff1-clkq``)
+       agrees with all four figures within 1%.
    * - 6
      - A fault that lowers one spacing in the model builder changes no shape,
        because the li1 and met1 tracks and the contacted gate pitch hold the
@@ -147,8 +154,14 @@ lvs, pex, lef, original, abutment and rebuilt.
        with a copy of the cell for each point of its 7 by 7 tables, and the
        runs go through a pool with one ngspice thread each. INV_1 takes two
        runs, 29 s to 45 s of wall time on this machine, printed by
-       ``make bench``. The constraint searches of the DEFF cells and DEFF4_1
-       are not built yet.
+       ``make bench``. DEFF_1's clock-to-Q part is built: five runs a corner
+       (four transients of 49 copies, one for each clock edge and direction
+       of Q, and one static run). In the run of ``make views`` on this
+       8-core machine they took 1175 s of ngspice at tt and 1180 s at ss,
+       the longest run 296 s and 301 s, and the whole characterisation of
+       five cells at two corners 459 s of wall time; build/char/report.txt,
+       printed by ``make bench``, gives each cell and corner. The constraint
+       searches of the DEFF cells and DEFF4_1 are not built yet.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
        gates are on different clock nets has no legal pad, and DEFF_1's one

@@ -26,7 +26,7 @@ impl std::fmt::Display for CharError {
 
 impl std::error::Error for CharError {}
 
-fn fail<T>(message: String) -> Result<T, CharError> {
+pub(crate) fn fail<T>(message: String) -> Result<T, CharError> {
     Err(CharError(message))
 }
 
@@ -40,12 +40,12 @@ pub struct Corner {
     pub lib: PathBuf,
 }
 
-fn toml_file(path: &Path) -> Result<toml::Value, CharError> {
+pub(crate) fn toml_file(path: &Path) -> Result<toml::Value, CharError> {
     let text = std::fs::read_to_string(path).map_err(|e| CharError(format!("{}: {}", path.display(), e)))?;
     text.parse::<toml::Value>().map_err(|e| CharError(format!("{}: {}", path.display(), e)))
 }
 
-fn number(v: Option<&toml::Value>, what: &str, path: &Path) -> Result<f64, CharError> {
+pub(crate) fn number(v: Option<&toml::Value>, what: &str, path: &Path) -> Result<f64, CharError> {
     match v {
         Some(toml::Value::Float(f)) => Ok(*f),
         Some(toml::Value::Integer(i)) => Ok(*i as f64),
@@ -154,6 +154,16 @@ pub struct CellSpec {
     pub role: Role,
     /// the functions file's words on the cell's design, for its datasheet
     pub note: Option<String>,
+    /// a flip-flop's clock pin and whether it takes D at both edges
+    pub flip_flop: Option<FlipFlop>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct FlipFlop {
+    pub clock: String,
+    pub data: String,
+    pub output: String,
+    pub both_edges: bool,
 }
 
 pub const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
@@ -171,6 +181,11 @@ pub fn cell_spec(functions: &Path, netlist: &Netlist) -> Result<CellSpec, CharEr
             Some("fill") => Role::Fill,
             _ => return fail(format!("{}: {} is physical {:?}, neither tap nor fill", functions.display(), cell, kind)),
         }
+    } else if let Some(toml::Value::Table(ff)) = entry.get("flip_flop") {
+        let field = |key: &str| {
+            ff.get(key).and_then(|v| v.as_str()).map(String::from).ok_or_else(|| CharError(format!("{}: {}.flip_flop has no {}", functions.display(), cell, key)))
+        };
+        Role::Logic(vec![(field("output")?, field("next_state")?)])
     } else if let Some(toml::Value::Table(map)) = entry.get("function") {
         let mut outs = Vec::new();
         for (pin, f) in map {
@@ -216,7 +231,23 @@ pub fn cell_spec(functions: &Path, netlist: &Netlist) -> Result<CellSpec, CharEr
         }
     }
     let note = entry.get("note").and_then(|v| v.as_str()).map(String::from);
-    Ok(CellSpec { name: cell.clone(), ports: netlist.ports.clone(), inputs, outputs, three_state, role, note })
+    let flip_flop = match entry.get("flip_flop") {
+        Some(toml::Value::Table(ff)) => {
+            let text = |key: &str| ff.get(key).and_then(|v| v.as_str()).unwrap_or("").to_string();
+            let clock = text("clock");
+            let edges = text("edges");
+            if !inputs.contains(&clock) {
+                return fail(format!("{}: the clock {} of {} is no input", functions.display(), clock, cell));
+            }
+            if edges != "both" && edges != "rising" {
+                return fail(format!("{}: {}.flip_flop.edges is {:?}, not both or rising", functions.display(), cell, edges));
+            }
+            let data = text("next_state");
+            Some(FlipFlop { clock, data, output: text("output"), both_edges: edges == "both" })
+        }
+        _ => None,
+    };
+    Ok(CellSpec { name: cell.clone(), ports: netlist.ports.clone(), inputs, outputs, three_state, role, note, flip_flop })
 }
 
 /// One arc: the output, the related input, the side state and whether the output follows the input's sense.
@@ -237,6 +268,10 @@ pub enum Effect {
     Enable,
     /// from driven to floating
     Disable,
+    /// a flip-flop's output after a rising clock edge
+    RisingEdge,
+    /// a flip-flop's output after a falling clock edge
+    FallingEdge,
 }
 
 /// One input edge of a cell with three-state outputs, with the side state that makes it count.
@@ -307,10 +342,21 @@ pub struct Deck {
     pub expected: Vec<String>,
     /// what each expected figure is, for messages
     pub meaning: BTreeMap<String, String>,
+    /// expected figures whose measurement may fail, such as the crossing of an output that a search expects
+    /// not to move; they are left out of the figures
+    pub may_fail: Vec<String>,
 }
 
-fn ramp_ns(slew: f64, s: &Settings) -> f64 {
+pub(crate) fn ramp_ns(slew: f64, s: &Settings) -> f64 {
     slew / ((s.slew_upper_pct - s.slew_lower_pct) / 100.0)
+}
+
+/// The decks of one cell at one corner, each with the name of its part.
+pub fn build_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Vec<(String, Deck)>, CharError> {
+    if cell.flip_flop.is_some() {
+        return build_flop_decks(cell, corner, s, netlist, models);
+    }
+    Ok(vec![("all".to_string(), build_deck(cell, corner, s, netlist, models)?)])
 }
 
 /// The deck of one cell at one corner.
@@ -458,16 +504,28 @@ pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path
     text.push_str(&measures);
     writeln!(text, ".endc").unwrap();
     writeln!(text, ".end").unwrap();
-    Ok(Deck { text, expected, meaning })
+    Ok(Deck { text, expected, meaning, may_fail: Vec::new() })
 }
 
 /// Reads `name = value` lines from an ngspice log. Every expected name must appear once with a finite number,
 /// and the log must hold no error and no failed measurement.
 pub fn parse_log(log: &str, expected: &[String]) -> Result<BTreeMap<String, f64>, String> {
+    parse_log_with(log, expected, &[])
+}
+
+/// As parse_log, where the measurements named in `may_fail` may fail and are then left out.
+pub fn parse_log_with(log: &str, expected: &[String], may_fail: &[String]) -> Result<BTreeMap<String, f64>, String> {
+    let allowed = |name: &str| may_fail.iter().any(|m| m.eq_ignore_ascii_case(name));
     for line in log.lines() {
         let lower = line.to_ascii_lowercase();
         if lower.contains("could not find a valid modelname") || lower.contains("unknown model") {
             return Err(format!("ngspice cannot find a model: {}", line.trim()));
+        }
+        // a measurement that may fail reports "Error: measure  NAME  ..."
+        if let Some(rest) = lower.strip_prefix("error: measure") {
+            if rest.split_whitespace().next().is_some_and(allowed) {
+                continue;
+            }
         }
         if lower.starts_with("error") || lower.contains("fatal") {
             return Err(format!("ngspice said: {}", line.trim()));
@@ -484,6 +542,9 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<BTreeMap<String, f64>
         let name = name.as_str();
         let word = rest.split_whitespace().next().unwrap_or("");
         if word.eq_ignore_ascii_case("failed") {
+            if allowed(name) {
+                continue;
+            }
             return Err(format!("measurement {} failed", name));
         }
         let value: f64 = word.parse().map_err(|_| format!("measurement {} reads \"{}\", not a number", name, word))?;
@@ -494,7 +555,7 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<BTreeMap<String, f64>
             return Err(format!("measurement {} appears twice", name));
         }
     }
-    if let Some(missing) = expected.iter().find(|e| !found.contains_key(*e)) {
+    if let Some(missing) = expected.iter().find(|e| !found.contains_key(*e) && !allowed(e)) {
         return Err(format!("measurement {} is missing from the log", missing));
     }
     Ok(found)
@@ -535,7 +596,7 @@ pub fn read_run(job: &Job) -> Result<BTreeMap<String, f64>, CharError> {
     let name = format!("{} at {}", job.cell, job.corner);
     let path = job.folder.join("run.log");
     let log = std::fs::read_to_string(&path).map_err(|e| CharError(format!("{}: cannot read {}: {}", name, path.display(), e)))?;
-    parse_log(&log, &job.deck.expected).map_err(|e| {
+    parse_log_with(&log, &job.deck.expected, &job.deck.may_fail).map_err(|e| {
         // name the arc or state that a measurement stands for
         let said = job.deck.meaning.iter().find(|(key, _)| e.contains(&format!("measurement {} ", key))).map(|(_, m)| format!(", the {}", m)).unwrap_or_default();
         CharError(format!("{}: {}{} (log in {})", name, e, said, path.display()))
@@ -611,6 +672,8 @@ pub struct Characterised {
     pub arcs: Vec<ArcTables>,
     /// a three-state output's capacitance with its driver off, pF
     pub output_capacitance: BTreeMap<String, f64>,
+    /// setup and hold of a flip-flop
+    pub constraints: Vec<crate::constraint::ConstraintTables>,
 }
 
 fn condition(state: &BTreeMap<String, bool>) -> String {
@@ -619,6 +682,9 @@ fn condition(state: &BTreeMap<String, bool>) -> String {
 
 /// Turns one run's figures into tables, checking the cell's function at every static state on the way.
 pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
+    if cell.flip_flop.is_some() {
+        return collect_flop(cell, corner, s, figures);
+    }
     if !cell.three_state.is_empty() {
         return collect_tristate(cell, corner, s, figures);
     }
@@ -735,7 +801,7 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             fall_energy: Table { values: fe },
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs, output_capacitance: BTreeMap::new() })
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new() })
 }
 
 /// Bilinear interpolation in a table, on the settings' grids; outside the grid the nearest edge cell extends.
@@ -942,7 +1008,7 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
     text.push_str(&controls);
     writeln!(text, ".endc").unwrap();
     writeln!(text, ".end").unwrap();
-    Ok(Deck { text, expected, meaning })
+    Ok(Deck { text, expected, meaning, may_fail: Vec::new() })
 }
 
 /// Tables of a cell with three-state outputs: enable and combinational edges give delay, slew and energy
@@ -1078,5 +1144,276 @@ fn collect_tristate(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BT
             fall_energy: fe,
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance })
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance, constraints: Vec::new() })
+}
+
+/// Times of a flip-flop copy, in ns: two clock edges that set the state, the data edge, the measured clock
+/// edge and the end of the run, far enough apart for the slowest clock ramp of the grid.
+struct FlopTimes {
+    first: f64,
+    second: f64,
+    data: f64,
+    edge: f64,
+    stop: f64,
+}
+
+fn flop_times(s: &Settings) -> FlopTimes {
+    let ramp = ramp_ns(*s.slews.last().unwrap_or(&1.0), s);
+    let first = s.first_edge;
+    let edge = first + ramp + 2.5;
+    FlopTimes { first, second: first + ramp + 1.0, data: edge - 1.5, edge, stop: edge + ramp + 4.0 }
+}
+
+/// The decks of a flip-flop at one corner: one for each clock edge and output direction, with a copy at every
+/// point of the grid, and one for pin capacitance and leakage. Each copy sets its state with two clock edges,
+/// changes D well before the measured edge, and the measured edge then moves Q.
+pub fn build_flop_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Vec<(String, Deck)>, CharError> {
+    let ff = cell.flip_flop.as_ref().ok_or_else(|| CharError(format!("{}: no flip-flop in the functions file", cell.name)))?;
+    let vdd = corner.vdd;
+    let mid = vdd * s.delay_pct / 100.0;
+    let lo = vdd * s.slew_lower_pct / 100.0;
+    let hi = vdd * s.slew_upper_pct / 100.0;
+    let t = flop_times(s);
+    let header = |text: &mut String, part: &str| {
+        writeln!(text, "* {} characterisation at {}, {} V, {} C: {}", cell.name, corner.name, vdd, corner.temp, part).unwrap();
+        writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
+        writeln!(text, ".include {}", netlist.display()).unwrap();
+        writeln!(text, ".temp {}", corner.temp).unwrap();
+    };
+    let instance = |text: &mut String, k: usize, clock: &str, data: &str| {
+        let nodes: Vec<String> = cell
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VPWR" | "VPB" => format!("vdd{}", k),
+                "VGND" | "VNB" => "0".to_string(),
+                p if p == ff.clock => clock.to_string(),
+                p if p == ff.data => data.to_string(),
+                p if p == ff.output => format!("q{}", k),
+                other => format!("open{}_{}", k, other),
+            })
+            .collect();
+        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
+        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
+    };
+    // `before` holds analyses and measures that run ahead of the transient
+    let finish = |text: &mut String, before: &str, measures: &str, stop: f64| {
+        let mut saves = Vec::new();
+        for line in before.lines().chain(measures.lines()) {
+            for word in line.split_whitespace() {
+                if word.starts_with("v(") || word.starts_with("i(") {
+                    saves.push(word.to_string());
+                }
+            }
+        }
+        saves.sort();
+        saves.dedup();
+        writeln!(text, ".control").unwrap();
+        writeln!(text, "set num_threads=1").unwrap();
+        writeln!(text, "save {}", saves.join(" ")).unwrap();
+        text.push_str(before);
+        writeln!(text, "tran 2p {}n 0 2p", stop).unwrap();
+        text.push_str(measures);
+        writeln!(text, ".endc").unwrap();
+        writeln!(text, ".end").unwrap();
+    };
+    let edges: Vec<bool> = if ff.both_edges { vec![true, false] } else { vec![true] };
+    let data_ramp = ramp_ns(s.slews[0], s);
+    let mut decks = Vec::new();
+    for &clock_rises in &edges {
+        for q_rises in [true, false] {
+            let part = format!("{}{}", if clock_rises { "r" } else { "f" }, if q_rises { "r" } else { "f" });
+            let mut text = String::new();
+            let mut measures = String::new();
+            let mut expected = Vec::new();
+            let mut meaning = BTreeMap::new();
+            header(&mut text, &part);
+            let mut k = 0;
+            for (i, &slew) in s.slews.iter().enumerate() {
+                for (j, &load) in s.loads.iter().enumerate() {
+                    let ramp = ramp_ns(slew, s);
+                    // the clock starts at the measured edge's far level, so that its first edge, the other kind,
+                    // sets Q from the first D
+                    let (c0, c1) = if clock_rises { (0.0, vdd) } else { (vdd, 0.0) };
+                    let (d0, d1) = if q_rises { (0.0, vdd) } else { (vdd, 0.0) };
+                    instance(&mut text, k, &format!("ck{}", k), &format!("d{}", k));
+                    writeln!(
+                        text,
+                        "vc{} ck{} 0 pwl(0 {} {}n {} {}n {} {}n {} {}n {})",
+                        k, k, c1, t.first, c1, t.first + ramp, c0, t.edge, c0, t.edge + ramp, c1
+                    )
+                    .unwrap();
+                    writeln!(text, "vd{} d{} 0 pwl(0 {} {}n {} {}n {})", k, k, d0, t.data, d0, t.data + data_ramp, d1).unwrap();
+                    writeln!(text, "cl{} q{} 0 {}p", k, k, load).unwrap();
+                    let (cks, qs) = (if clock_rises { "rise" } else { "fall" }, if q_rises { "rise" } else { "fall" });
+                    let key = format!("{}_{}_{}", part, i, j);
+                    let td = t.edge - 0.5;
+                    writeln!(measures, "meas tran d_{} trig v(ck{}) val={} {}=1 td={}n targ v(q{}) val={} {}=1 td={}n", key, k, mid, cks, td, k, mid, qs, td).unwrap();
+                    let (from, to) = if q_rises { (lo, hi) } else { (hi, lo) };
+                    writeln!(measures, "meas tran t_{} trig v(q{}) val={} {}=1 td={}n targ v(q{}) val={} {}=1 td={}n", key, k, from, qs, td, k, to, qs, td).unwrap();
+                    writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", key, k, td, t.stop).unwrap();
+                    let what = format!("CLK {} to Q {}, slew {} ns, load {} pF", cks, qs, slew, load);
+                    for (prefix, name) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
+                        meaning.insert(format!("{}_{}", prefix, key), format!("{} of {}", name, what));
+                        expected.push(format!("{}_{}", prefix, key));
+                    }
+                    k += 1;
+                }
+            }
+            finish(&mut text, "", &measures, t.stop);
+            decks.push((part, Deck { text, expected, meaning, may_fail: Vec::new() }));
+        }
+    }
+
+    // pin capacitance and leakage
+    let mut text = String::new();
+    let mut measures = String::new();
+    let mut expected = Vec::new();
+    let mut meaning = BTreeMap::new();
+    header(&mut text, "capacitance and leakage");
+    let ramp = ramp_ns(s.capacitance_slew, s);
+    // each input with the other one low and high: D sees the latch that is open, which the clock chooses
+    let copies = [(0, &ff.clock, "lo"), (1, &ff.data, "lo"), (6, &ff.clock, "hi"), (7, &ff.data, "hi")];
+    for (k, pin, other) in copies {
+        let level = if other == "hi" { "vdd_d".to_string() } else { "0".to_string() };
+        let (clock, data) = if pin == &ff.clock { (format!("in{}", k), level) } else { (level, format!("in{}", k)) };
+        instance(&mut text, k, &clock, &data);
+        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t.first, t.first + ramp, vdd, t.second, vdd, t.second + ramp).unwrap();
+        for (edge, start, end) in [("r", t.first, t.second - 0.5), ("f", t.second, t.edge)] {
+            let key = format!("qc_{}_{}_{}", pin, other, edge);
+            writeln!(measures, "meas tran {} integ i(vi{}) from={}n to={}n", key, k, start - 0.5, end).unwrap();
+            let state = if other == "hi" { "high" } else { "low" };
+            meaning.insert(key.clone(), format!("input charge of {} {} with the other input {}", pin, if edge == "r" { "rising" } else { "falling" }, state));
+            expected.push(key);
+        }
+    }
+    // Leakage at the operating point, where every node has settled: the stack nodes between a clocked and a
+    // data device would still drift by leakage nanoseconds after a transient edge. A flop has no unique
+    // operating point, so the clock moves through a fine DC sweep, each point starting from the last: the latch
+    // that is open at the start follows D, holds it as the clock passes, and Q ends at D's level.
+    let mut dc = String::new();
+    for clock_ends_high in [true, false] {
+        let (from, to, step) = if clock_ends_high { (0.0, vdd, 0.01) } else { (vdd, 0.0, -0.01) };
+        writeln!(dc, "dc vckdc {} {} {}", from, to, step).unwrap();
+        for (v, c) in [false, false, true, true].iter().enumerate() {
+            if *c != clock_ends_high {
+                continue;
+            }
+            let k = 2 + v;
+            writeln!(dc, "meas dc lk_{} find i(vs{}) at={}", v, k, to).unwrap();
+            writeln!(dc, "meas dc lv_{} find v(q{}) at={}", v, k, to).unwrap();
+        }
+    }
+    for (v, (c, d)) in [(false, false), (false, true), (true, false), (true, true)].iter().enumerate() {
+        let k = 2 + v;
+        instance(&mut text, k, "ckdc", if *d { "vdd_d" } else { "0" });
+        let state = format!("{}{}&{}{}", if *c { "" } else { "!" }, ff.clock, if *d { "" } else { "!" }, ff.data);
+        meaning.insert(format!("lk_{}", v), format!("leakage at {}", state));
+        meaning.insert(format!("lv_{}", v), format!("level of Q at {}", state));
+        expected.push(format!("lk_{}", v));
+        expected.push(format!("lv_{}", v));
+    }
+    writeln!(text, "vdd_d vdd_d 0 {}", vdd).unwrap();
+    writeln!(text, "vckdc ckdc 0 0").unwrap();
+    // the operating points come first, then the transient of the capacitance copies
+    finish(&mut text, &dc, &measures, t.edge + 0.5);
+    decks.push(("static".to_string(), Deck { text, expected, meaning, may_fail: Vec::new() }));
+    Ok(decks)
+}
+
+/// The (rise, fall) pin capacitance of the state whose mean is the greatest, which a driver must be sized for;
+/// of equal means, the first.
+pub fn greatest_capacitance(states: &[(f64, f64)]) -> (f64, f64) {
+    let mut best = states[0];
+    for &state in &states[1..] {
+        if state.0 + state.1 > best.0 + best.1 {
+            best = state;
+        }
+    }
+    best
+}
+
+/// Tables of a flip-flop from its decks' figures, merged into one map.
+pub fn collect_flop(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
+    let ff = cell.flip_flop.as_ref().ok_or_else(|| CharError(format!("{}: no flip-flop in the functions file", cell.name)))?;
+    let name = format!("{} at {}", cell.name, corner.name);
+    let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
+    let vdd = corner.vdd;
+    let t = flop_times(s);
+
+    let mut leakage = Vec::new();
+    for (v, (c, d)) in [(false, false), (false, true), (true, false), (true, true)].iter().enumerate() {
+        let current = get(&format!("lk_{}", v))?;
+        let power_nw = -current * vdd * 1e9;
+        let state = format!("{}{}&{}{}", if *c { "" } else { "!" }, ff.clock, if *d { "" } else { "!" }, ff.data);
+        if power_nw < 0.0 {
+            return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, state));
+        }
+        // after the quasi-static clock edge Q holds D
+        let level = get(&format!("lv_{}", v))?;
+        let wanted = if *d { vdd } else { 0.0 };
+        if (level - wanted).abs() > 0.1 * vdd {
+            return fail(format!("{}: Q is {:.3} V at the operating point of state {}, not D's level", name, level, state));
+        }
+        leakage.push((state, power_nw));
+    }
+    let mean_leak_w = leakage.iter().map(|l| l.1).sum::<f64>() / leakage.len() as f64 * 1e-9;
+
+    let mut capacitance = BTreeMap::new();
+    for pin in [&ff.clock, &ff.data] {
+        let mut states = Vec::new();
+        for other in ["lo", "hi"] {
+            let rise = -get(&format!("qc_{}_{}_r", pin, other))? / vdd * 1e12;
+            let fall = get(&format!("qc_{}_{}_f", pin, other))? / vdd * 1e12;
+            if rise <= 0.0 || fall <= 0.0 {
+                return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
+            }
+            states.push((rise, fall));
+        }
+        capacitance.insert(pin.clone(), greatest_capacitance(&states));
+    }
+
+    let edges: Vec<bool> = if ff.both_edges { vec![true, false] } else { vec![true] };
+    let mut arcs = Vec::new();
+    for clock_rises in edges {
+        let empty = || Table { values: vec![vec![0.0; s.loads.len()]; s.slews.len()] };
+        let (mut cr, mut cf, mut rt, mut ft, mut re, mut fe) = (empty(), empty(), empty(), empty(), empty(), empty());
+        for q_rises in [true, false] {
+            let part = format!("{}{}", if clock_rises { "r" } else { "f" }, if q_rises { "r" } else { "f" });
+            for i in 0..s.slews.len() {
+                for (j, &load) in s.loads.iter().enumerate() {
+                    let key = format!("{}_{}_{}", part, i, j);
+                    let delay = get(&format!("d_{}", key))? * 1e9;
+                    let slew_out = get(&format!("t_{}", key))? * 1e9;
+                    if slew_out <= 0.0 || delay <= 0.0 {
+                        return fail(format!("{}: CLK to Q at slew {} ns and load {} pF gives delay {} ns and slew {} ns", name, s.slews[i], load, delay, slew_out));
+                    }
+                    let q = get(&format!("q_{}", key))?;
+                    let window = (t.stop - t.edge + 0.5) * 1e-9;
+                    let mut energy = -q * vdd - mean_leak_w * window;
+                    if q_rises {
+                        energy -= load * 1e-12 * vdd * vdd;
+                    }
+                    let (d, tr, e) = if q_rises { (&mut cr, &mut rt, &mut re) } else { (&mut cf, &mut ft, &mut fe) };
+                    d.values[i][j] = delay;
+                    tr.values[i][j] = slew_out;
+                    e.values[i][j] = energy * 1e12;
+                }
+            }
+        }
+        arcs.push(ArcTables {
+            output: ff.output.clone(),
+            related: ff.clock.clone(),
+            positive: true,
+            enable_sense: None,
+            effect: if clock_rises { Effect::RisingEdge } else { Effect::FallingEdge },
+            cell_rise: cr,
+            cell_fall: cf,
+            rise_transition: rt,
+            fall_transition: ft,
+            rise_energy: re,
+            fall_energy: fe,
+        });
+    }
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new() })
 }

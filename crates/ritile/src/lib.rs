@@ -2,6 +2,7 @@ pub mod layout;
 pub mod boolean;
 pub mod cdl;
 pub mod characterise;
+pub mod constraint;
 pub mod datasheet;
 pub mod solver;
 pub mod gds;

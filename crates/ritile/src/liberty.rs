@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::characterise::{check_index, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
+use crate::characterise::{check_index, ArcTables, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
 
 /// A cell as the Liberty holds it.
 pub struct LibCell<'a> {
@@ -148,6 +148,15 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             writeln!(out, "    }}").unwrap();
             continue;
         };
+        if let Some(ff) = &spec.flip_flop {
+            writeln!(out, "        ff (\"IQ\", \"IQN\") {{").unwrap();
+            writeln!(out, "            clocked_on : \"{}\";", ff.clock).unwrap();
+            if ff.both_edges {
+                writeln!(out, "            clocked_on_also : \"!{}\";", ff.clock).unwrap();
+            }
+            writeln!(out, "            next_state : \"{}\";", ff.data).unwrap();
+            writeln!(out, "        }}").unwrap();
+        }
         for pin in &spec.inputs {
             let (rise, fall) = *data.capacitance.get(pin).ok_or_else(|| format!("{}: pin {} has no capacitance", at, pin))?;
             if !(rise.is_finite() && fall.is_finite()) {
@@ -155,6 +164,9 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             }
             writeln!(out, "        pin (\"{}\") {{", pin).unwrap();
             writeln!(out, "            direction : input;").unwrap();
+            if spec.flip_flop.as_ref().is_some_and(|ff| &ff.clock == pin) {
+                writeln!(out, "            clock : true;").unwrap();
+            }
             writeln!(out, "            related_ground_pin : \"VGND\";").unwrap();
             writeln!(out, "            related_power_pin : \"VPWR\";").unwrap();
             writeln!(out, "            capacitance : {};", number((rise + fall) / 2.0)).unwrap();
@@ -166,7 +178,8 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
         for (output, _, text) in &spec.outputs {
             writeln!(out, "        pin (\"{}\") {{", output).unwrap();
             writeln!(out, "            direction : output;").unwrap();
-            writeln!(out, "            function : \"{}\";", liberty_function(text)).unwrap();
+            let function = if spec.flip_flop.is_some() { "IQ".to_string() } else { liberty_function(text) };
+            writeln!(out, "            function : \"{}\";", function).unwrap();
             if let Some((_, floats)) = spec.three_state.get(output) {
                 let c = *data.output_capacitance.get(output).ok_or_else(|| format!("{}: output {} has no capacitance with its driver off", at, output))?;
                 if !c.is_finite() {
@@ -182,7 +195,7 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             if arcs.is_empty() {
                 return Err(format!("{}: output {} has no timing arc", at, output));
             }
-            for arc in arcs {
+            for arc in &arcs {
                 let what = |t: &str| format!("{}: {} of {} to {}", at, t, arc.related, output);
                 let disable = arc.effect == Effect::Disable;
                 let mut tables = vec![(&arc.cell_rise, "cell_rise"), (&arc.cell_fall, "cell_fall")];
@@ -201,6 +214,8 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
                     Effect::Combinational => "combinational",
                     Effect::Enable => "three_state_enable",
                     Effect::Disable => "three_state_disable",
+                    Effect::RisingEdge => "rising_edge",
+                    Effect::FallingEdge => "falling_edge",
                 };
                 writeln!(out, "            timing () {{").unwrap();
                 writeln!(out, "                related_pin : \"{}\";", arc.related).unwrap();
@@ -214,7 +229,10 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
                     Some(false) => "negative_unate",
                     None => "non_unate",
                 };
-                writeln!(out, "                timing_sense : {};", sense).unwrap();
+                // a clock edge's arc takes its sense from the edge itself
+                if !matches!(arc.effect, Effect::RisingEdge | Effect::FallingEdge) {
+                    writeln!(out, "                timing_sense : {};", sense).unwrap();
+                }
                 writeln!(out, "                timing_type : {};", kind).unwrap();
                 write_table(&mut out, "cell_rise", &arc.cell_rise, s);
                 write_table(&mut out, "cell_fall", &arc.cell_fall, s);
@@ -230,13 +248,39 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
                     write_table(&mut out, "fall_transition", &arc.fall_transition, s);
                 }
                 writeln!(out, "            }}").unwrap();
-                if disable {
+                if disable || matches!(arc.effect, Effect::RisingEdge | Effect::FallingEdge) {
                     continue;
                 }
                 writeln!(out, "            internal_power () {{").unwrap();
                 writeln!(out, "                related_pin : \"{}\";", arc.related).unwrap();
                 write_table(&mut out, "rise_power", &arc.rise_energy, s);
                 write_table(&mut out, "fall_power", &arc.fall_energy, s);
+                writeln!(out, "            }}").unwrap();
+            }
+            // internal power has no edge of its own: a clock's arcs give one group, the energy of a Q rise or
+            // fall averaged over the clock edges that make it
+            let edges: Vec<&&ArcTables> = arcs.iter().filter(|a| matches!(a.effect, Effect::RisingEdge | Effect::FallingEdge)).collect();
+            if let Some(first) = edges.first() {
+                let mean = |pick: fn(&ArcTables) -> &Table| {
+                    let mut values = pick(first).values.clone();
+                    for arc in &edges[1..] {
+                        for (row, other) in values.iter_mut().zip(&pick(arc).values) {
+                            for (v, o) in row.iter_mut().zip(other) {
+                                *v += o;
+                            }
+                        }
+                    }
+                    for row in values.iter_mut() {
+                        for v in row.iter_mut() {
+                            *v /= edges.len() as f64;
+                        }
+                    }
+                    Table { values }
+                };
+                writeln!(out, "            internal_power () {{").unwrap();
+                writeln!(out, "                related_pin : \"{}\";", first.related).unwrap();
+                write_table(&mut out, "rise_power", &mean(|a| &a.rise_energy), s);
+                write_table(&mut out, "fall_power", &mean(|a| &a.fall_energy), s);
                 writeln!(out, "            }}").unwrap();
             }
             writeln!(out, "        }}").unwrap();
@@ -253,6 +297,8 @@ pub struct ReadTable {
     pub output: String,
     pub related: String,
     pub kind: String,
+    /// the timing group's timing_type, or "combinational" where it states none
+    pub timing_type: String,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub values: Vec<Vec<f64>>,
@@ -272,6 +318,7 @@ pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
     let mut out = Vec::new();
     let mut output = String::new();
     let mut related = String::new();
+    let mut timing_type = String::from("combinational");
     let mut depth = 0i32;
     let mut lines = text[start..].lines();
     while let Some(line) = lines.next() {
@@ -281,6 +328,13 @@ pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
             output = quoted(trimmed).first().ok_or("a pin with no name")?.to_string();
         } else if trimmed.starts_with("related_pin") {
             related = quoted(trimmed).first().ok_or("a related_pin with no name")?.to_string();
+        } else if trimmed.starts_with("timing ()") {
+            timing_type = String::from("combinational");
+        } else if let Some(rest) = trimmed.strip_prefix("timing_type") {
+            timing_type = rest.trim_start_matches([' ', ':']).trim_end_matches(';').trim().to_string();
+            if timing_type.is_empty() || timing_type.contains(' ') {
+                return Err(format!("an unreadable timing_type line: {}", trimmed));
+            }
         } else if trimmed.contains("(\"scalar\")") {
             // a scalar table, such as a floating output's slew, has no grid to read
             for inner in lines.by_ref() {
@@ -312,7 +366,7 @@ pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
             if values.len() != index_1.len() || values.iter().any(|r| r.len() != index_2.len()) {
                 return Err(format!("{} of {} to {}: the table does not fit its indices", kind, related, output));
             }
-            out.push(ReadTable { output: output.clone(), related: related.clone(), kind, index_1, index_2, values });
+            out.push(ReadTable { output: output.clone(), related: related.clone(), kind, timing_type: timing_type.clone(), index_1, index_2, values });
         }
         if depth <= 0 {
             break;

@@ -202,13 +202,14 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
         }
         if matches!(spec.role, ch::Role::Logic(_)) {
             for corner in &corners {
-                let deck = ch::build_deck(&spec, corner, &settings, &extracted, &models)?;
-                jobs.push(ch::Job {
-                    cell: cell.clone(),
-                    corner: corner.name.clone(),
-                    folder: root.join(format!("build/char/{}/{}", cell, corner.name)),
-                    deck,
-                });
+                for (part, deck) in ch::build_decks(&spec, corner, &settings, &extracted, &models)? {
+                    let folder = if part == "all" {
+                        root.join(format!("build/char/{}/{}", cell, corner.name))
+                    } else {
+                        root.join(format!("build/char/{}/{}/{}", cell, corner.name, part))
+                    };
+                    jobs.push(ch::Job { cell: cell.clone(), corner: corner.name.clone(), folder, deck });
+                }
             }
         }
         specs.push(spec);
@@ -220,18 +221,29 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
     let wall = start.elapsed().as_secs_f64();
     let mut data: std::collections::BTreeMap<(String, String), ch::Characterised> = Default::default();
     let mut seconds: std::collections::BTreeMap<String, f64> = Default::default();
+    // the figures of every part of a cell and corner, merged
+    let mut merged: std::collections::BTreeMap<(String, String), std::collections::BTreeMap<String, f64>> = Default::default();
+    // runs, ngspice seconds and the longest run of each cell and corner
+    let mut per_cell: std::collections::BTreeMap<(String, String), (usize, f64, f64)> = Default::default();
     for (job, (result, took)) in jobs.iter().zip(results) {
         *seconds.entry(job.corner.clone()).or_default() += took;
-        let figures = result?;
-        let spec = specs.iter().find(|s| s.name == job.cell).unwrap();
-        let corner = corners.iter().find(|c| c.name == job.corner).unwrap();
-        data.insert((job.cell.clone(), job.corner.clone()), ch::collect(spec, corner, &settings, &figures)?);
+        let entry = per_cell.entry((job.cell.clone(), job.corner.clone())).or_default();
+        *entry = (entry.0 + 1, entry.1 + took, entry.2.max(took));
+        merged.entry((job.cell.clone(), job.corner.clone())).or_default().extend(result?);
+    }
+    for ((cell, corner_name), figures) in merged {
+        let spec = specs.iter().find(|s| s.name == cell).unwrap();
+        let corner = corners.iter().find(|c| c.name == corner_name).unwrap();
+        data.insert((cell, corner_name), ch::collect(spec, corner, &settings, &figures)?);
     }
     let mut report = format!("characterisation of {} jobs on {} workers: {:.1} s\n", jobs.len(), jobs_wanted, wall);
     for corner in &corners {
         let count = jobs.iter().filter(|j| j.corner == corner.name).count();
         let took = seconds.get(&corner.name).copied().unwrap_or(0.0);
         report.push_str(&format!("characterisation {}: {} runs, {:.1} s of ngspice\n", corner.name, count, took));
+    }
+    for ((cell, corner), (count, took, longest)) in &per_cell {
+        report.push_str(&format!("characterisation {} {}: {} run{}, {:.1} s of ngspice, longest run {:.1} s\n", cell, corner, count, if *count == 1 { "" } else { "s" }, took, longest));
     }
     print!("{}", report);
     std::fs::create_dir_all("build/char")?;

@@ -52,7 +52,28 @@ pub fn write_cell(spec: &CellSpec, liberty_tt: &str, lib_name: &str, slew: f64, 
         writeln!(out, "    inout {};", p).unwrap();
     }
     writeln!(out, "`endif").unwrap();
-    if let Role::Logic(_) = spec.role {
+    if let (Some(ff), Role::Logic(_)) = (&spec.flip_flop, &spec.role) {
+        let tables = read_tables(liberty_tt, &spec.name)?;
+        writeln!(out, "    reg state;").unwrap();
+        let events = if ff.both_edges { format!("posedge {} or negedge {}", ff.clock, ff.clock) } else { format!("posedge {}", ff.clock) };
+        writeln!(out, "    always @({}) state <= {};", events, ff.data).unwrap();
+        writeln!(out, "    assign {} = state;", ff.output).unwrap();
+        writeln!(out, "    specify").unwrap();
+        let edges: Vec<(&str, &str)> =
+            if ff.both_edges { vec![("posedge", "rising_edge"), ("negedge", "falling_edge")] } else { vec![("posedge", "rising_edge")] };
+        for (edge, timing_type) in edges {
+            let pick = |kind: &str| -> Result<f64, String> {
+                let found: Vec<_> = tables.iter().filter(|t| t.kind == kind && t.timing_type == timing_type && t.output == ff.output).collect();
+                match found.as_slice() {
+                    [one] => Ok(interpolate(one, slew, load)),
+                    _ => Err(format!("{}: the Liberty has {} {} tables of timing_type {}, wanted one", spec.name, found.len(), kind, timing_type)),
+                }
+            };
+            let (r, f) = (pick("cell_rise")?, pick("cell_fall")?);
+            writeln!(out, "        ({} {} => ({} +: {})) = ({:.4}, {:.4});", edge, ff.clock, ff.output, ff.data, r, f).unwrap();
+        }
+        writeln!(out, "    endspecify").unwrap();
+    } else if let Role::Logic(_) = spec.role {
         let tables = read_tables(liberty_tt, &spec.name)?;
         for (p, expr, _) in &spec.outputs {
             match spec.three_state.get(p) {

@@ -39,6 +39,7 @@ fn fake(s: &Settings) -> Characterised {
         capacitance: BTreeMap::from([("A".to_string(), (0.002, 0.0021))]),
         leakage: vec![("!A".into(), 0.005), ("A".into(), 0.5)],
         output_capacitance: BTreeMap::new(),
+        constraints: Vec::new(),
         arcs: vec![ch::ArcTables {
             output: "Y".into(),
             related: "A".into(),
@@ -140,7 +141,21 @@ fn deck_of(names: &[&str]) -> Deck {
         text: String::new(),
         expected: names.iter().map(|n| n.to_string()).collect(),
         meaning: names.iter().map(|n| (n.to_string(), format!("figure {}", n))).collect(),
+        may_fail: Vec::new(),
     }
+}
+
+#[test]
+fn only_a_measurement_that_may_fail_is_left_out() {
+    let expected = vec!["c_1".to_string(), "l_1".to_string()];
+    let log = "Error: measure  c_1  trig(TARG) : out of interval\n meas tran c_1 trig v(a) failed!\nl_1 = 1.8\n";
+    let found = ch::parse_log_with(log, &expected, &["c_1".to_string()]).unwrap();
+    assert_eq!(found.len(), 1);
+    assert!(ch::parse_log_with(log, &expected, &[]).unwrap_err().contains("ngspice said"));
+    // one that may fail must still be a number when it is there, and the others must all be there
+    assert!(ch::parse_log_with("c_1 = nan\nl_1 = 1.8\n", &expected, &["c_1".to_string()]).is_err());
+    assert!(ch::parse_log_with("c_1 = 1e-10\n", &expected, &["c_1".to_string()]).unwrap_err().contains("l_1 is missing"));
+    assert!(ch::parse_log_with("c_1 = failed\nl_1 = 1.8\n", &expected, &["c_1".to_string()]).is_ok());
 }
 
 #[test]
@@ -228,16 +243,68 @@ fn a_cell_without_an_entry_or_with_a_stranger_pin_is_refused() {
 
 // a second simulation of one committed figure
 
-#[test]
-fn inv1_delay_at_tt_agrees_with_a_deck_written_by_hand() {
-    let output = Command::new("bash").arg(root().join("scripts/inv1_fo4.sh")).current_dir(root()).output().expect("bash runs");
+/// Runs scripts/hand_deck.sh with `args` and returns its `name = value` results; a failed run fails the test.
+fn hand_deck(args: &[&str]) -> BTreeMap<String, f64> {
+    let output = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(args).current_dir(root()).output().expect("bash runs");
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "{text}");
-    let value = |name: &str| -> f64 {
-        let line = text.lines().find(|l| l.trim_start().starts_with(name)).unwrap_or_else(|| panic!("no {name} in {text}"));
-        line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap()
+    let mut found = BTreeMap::new();
+    for name in &args[2..] {
+        let line = text.lines().find(|l| l.split('=').next().map(str::trim) == Some(*name)).unwrap_or_else(|| panic!("no {name} in {text}"));
+        let value: f64 = line.split('=').nth(1).unwrap().trim().parse().unwrap_or_else(|_| panic!("{line} is no number"));
+        found.insert(name.to_string(), value);
+    }
+    found
+}
+
+#[test]
+fn the_hand_deck_runner_fails_on_a_missing_deck_or_result() {
+    let missing = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["nodeck", "INV_1", "x"]).current_dir(root()).output().unwrap();
+    assert!(!missing.status.success());
+    assert!(String::from_utf8_lossy(&missing.stderr).contains("benches/nodeck.sp is missing"));
+    let unknown = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "INV_1", "tpd_fall_ns", "tpd_both_ns"]).current_dir(root()).output().unwrap();
+    assert!(!unknown.status.success());
+    assert!(String::from_utf8_lossy(&unknown.stderr).contains("0 numeric tpd_both_ns lines"));
+    let bare = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "INV_1"]).current_dir(root()).output().unwrap();
+    assert_eq!(bare.status.code(), Some(2));
+}
+
+#[test]
+fn deff1_clock_to_q_at_tt_agrees_with_a_deck_written_by_hand() {
+    let found = hand_deck(&[
+        "deff1_clkq",
+        "DEFF_1",
+        "tcq_rising_edge_q_rise_ns",
+        "tcq_rising_edge_q_fall_ns",
+        "tcq_falling_edge_q_rise_ns",
+        "tcq_falling_edge_q_fall_ns",
+    ]);
+    let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
+    let tables = read_tables(&liberty, "DEFF_1").unwrap();
+    let at = |timing_type: &str, kind: &str| {
+        let found: Vec<_> = tables.iter().filter(|t| t.timing_type == timing_type && t.kind == kind).collect();
+        assert_eq!(found.len(), 1, "{timing_type} {kind}");
+        interpolate(found[0], 0.1224745, 0.0095206)
     };
-    let (hand_rise, hand_fall) = (value("tpd_rise_ns"), value("tpd_fall_ns"));
+    for (timing_type, kind, hand) in [
+        ("rising_edge", "cell_rise", "tcq_rising_edge_q_rise_ns"),
+        ("rising_edge", "cell_fall", "tcq_rising_edge_q_fall_ns"),
+        ("falling_edge", "cell_rise", "tcq_falling_edge_q_rise_ns"),
+        ("falling_edge", "cell_fall", "tcq_falling_edge_q_fall_ns"),
+    ] {
+        let (table, hand) = (at(timing_type, kind), found[hand]);
+        // within 1%: the two edges' Q-fall delays are 37% apart and their Q-rise delays 2% apart, so a swapped
+        // edge, a swapped rise and fall or a factor of 2 would each break it
+        assert!((table - hand).abs() <= 0.01 * hand, "{timing_type} {kind}: {table} ns against {hand} ns by hand");
+    }
+    let (rise_r, rise_f) = (found["tcq_rising_edge_q_rise_ns"], found["tcq_falling_edge_q_rise_ns"]);
+    assert!((rise_r - rise_f).abs() > 0.01 * rise_f.min(rise_r), "the Q-rise delays of the two edges are too close to tell apart");
+}
+
+#[test]
+fn inv1_delay_at_tt_agrees_with_a_deck_written_by_hand() {
+    let found = hand_deck(&["inv1_fo4", "INV_1", "tpd_fall_ns", "tpd_rise_ns"]);
+    let (hand_rise, hand_fall) = (found["tpd_rise_ns"], found["tpd_fall_ns"]);
     let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
     let tables = read_tables(&liberty, "INV_1").unwrap();
     let at = |kind: &str| interpolate(tables.iter().find(|t| t.kind == kind).unwrap(), 0.1224745, 0.0095206);
@@ -318,4 +385,135 @@ fn three_state_arcs_take_their_sense_towards_the_enable() {
     let edges = ch::transitions(&spec).unwrap();
     let enabling: Vec<bool> = edges.iter().filter(|t| t.related == "A" && t.effect == ch::Effect::Enable).map(|t| t.input_rises).collect();
     assert!(enabling.contains(&true) && enabling.contains(&false));
+}
+
+// the dual-edge flip-flop
+
+fn flop() -> CellSpec {
+    let netlist = read_cdl(&root().join("cells/DEFF_1.cdl")).unwrap();
+    ch::cell_spec(&root().join("cells/functions.toml"), &netlist).unwrap()
+}
+
+fn flop_decks() -> Vec<(String, Deck)> {
+    ch::build_flop_decks(&flop(), &corners()[0], &settings(), Path::new("DEFF_1.spice"), Path::new("models.lib")).unwrap()
+}
+
+/// A full set of made-up figures for the flop's decks: every delay 0.3 ns, every rising-edge copy's supply
+/// charge `rising` and every falling-edge copy's `falling` (in C), and Q at D's level at every static state.
+fn flop_figures(rising: f64, falling: f64) -> BTreeMap<String, f64> {
+    let mut figures = BTreeMap::new();
+    for (_, deck) in flop_decks() {
+        for key in &deck.expected {
+            let value = match &key[..2] {
+                "d_" => 3e-10,
+                "t_" => 1e-10,
+                "q_" if key.starts_with("q_r") => rising,
+                "q_" => falling,
+                "lk" => -4e-11,
+                // states 1 and 3 have D high
+                "lv" => if key.ends_with('1') || key.ends_with('3') { 1.8 } else { 0.0 },
+                // D is larger with CLK high, where the larger latch is open
+                "qc" if key == "qc_D_hi_r" => -2e-14,
+                "qc" if key == "qc_D_hi_f" => 2e-14,
+                "qc" if key.ends_with("_r") => -1e-14,
+                "qc" => 1e-14,
+                other => panic!("no made-up figure for {other}: {key}"),
+            };
+            figures.insert(key.clone(), value);
+        }
+    }
+    figures
+}
+
+#[test]
+fn the_flop_decks_cover_both_edges_and_both_directions() {
+    let decks = flop_decks();
+    let parts: Vec<&str> = decks.iter().map(|(p, _)| p.as_str()).collect();
+    assert_eq!(parts, ["rr", "rf", "fr", "ff", "static"]);
+    let (_, stat) = &decks[4];
+    // the clock sweeps up for the states that end high and down for those that end low, before the transient
+    let up = stat.text.find("dc vckdc 0 1.8 0.01").expect("a rising sweep");
+    let down = stat.text.find("dc vckdc 1.8 0 -0.01").expect("a falling sweep");
+    let tran = stat.text.find("\ntran ").expect("a transient");
+    assert!(up < down && down < tran);
+    assert!(stat.text[up..down].contains("meas dc lk_2 find i(vs4) at=1.8"));
+    assert!(stat.text[down..tran].contains("meas dc lk_0 find i(vs2) at=0"));
+}
+
+#[test]
+fn flop_figures_make_one_edge_arc_each() {
+    let s = settings();
+    let data = ch::collect_flop(&flop(), &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
+    let effects: Vec<ch::Effect> = data.arcs.iter().map(|a| a.effect).collect();
+    assert_eq!(effects, [ch::Effect::RisingEdge, ch::Effect::FallingEdge]);
+    assert_eq!(data.leakage.len(), 4);
+}
+
+#[test]
+fn a_missing_flop_measurement_fails_with_cell_and_corner() {
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.remove("d_fr_0_0");
+    let error = ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
+    assert!(error.contains("DEFF_1 at tt: measurement d_fr_0_0 is missing"), "{error}");
+}
+
+#[test]
+fn a_static_state_whose_q_is_not_d_fails() {
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("lv_3".into(), 0.9);
+    let error = ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
+    assert!(error.contains("not D's level"), "{error}");
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("lv_0".into(), 1.8);
+    assert!(ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).is_err());
+}
+
+#[test]
+fn a_flop_writes_one_internal_power_group_with_the_mean_of_its_edges() {
+    let s = settings();
+    let spec = flop();
+    let energy = |text: &str| -> Vec<f64> {
+        let at = text.find("internal_power ()").unwrap();
+        assert_eq!(text.matches("internal_power ()").count(), 1, "one group for Q");
+        let rise = &text[at..][text[at..].find("rise_power").unwrap()..];
+        let values = &rise[rise.find("values (").unwrap() + 8..];
+        values[..values.find(");").unwrap()].replace(['"', '\\', '\n', ' '], "").split(',').map(|v| v.parse().unwrap()).collect()
+    };
+    // unequal edges in both orders give the same mean
+    let mut means = Vec::new();
+    for (rising, falling) in [(-1e-13, -3e-13), (-3e-13, -1e-13)] {
+        let data = ch::collect_flop(&spec, &corners()[0], &s, &flop_figures(rising, falling)).unwrap();
+        let text = write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&data) }]).unwrap();
+        assert!(text.contains("clocked_on : \"CLK\";") && text.contains("clocked_on_also : \"!CLK\";"));
+        assert_eq!(text.matches("timing_type : rising_edge;").count(), 1);
+        assert_eq!(text.matches("timing_type : falling_edge;").count(), 1);
+        let rise = energy(&text);
+        let (r, f) = (&data.arcs[0].rise_energy.values[0][0], &data.arcs[1].rise_energy.values[0][0]);
+        assert!((rise[0] - (r + f) / 2.0).abs() < 1e-6, "{} against the mean of {r} and {f}", rise[0]);
+        means.push(rise);
+    }
+    assert_eq!(means[0], means[1]);
+}
+
+#[test]
+fn tables_read_back_with_their_timing_type() {
+    let s = settings();
+    let spec = flop();
+    let data = ch::collect_flop(&spec, &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
+    let text = write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&data) }]).unwrap();
+    let tables = read_tables(&text, "DEFF_1").unwrap();
+    assert_eq!(tables.iter().filter(|t| t.timing_type == "rising_edge").count(), 4);
+    assert_eq!(tables.iter().filter(|t| t.timing_type == "falling_edge").count(), 4);
+    let garbled = text.replace("timing_type : falling_edge;", "timing_type : falling edge;");
+    assert!(read_tables(&garbled, "DEFF_1").unwrap_err().contains("unreadable timing_type"));
+}
+
+#[test]
+fn the_greatest_capacitance_is_picked_in_either_order() {
+    let (small, large) = ((0.008, 0.0085), (0.0105, 0.0106));
+    assert_eq!(ch::greatest_capacitance(&[small, large]), large);
+    assert_eq!(ch::greatest_capacitance(&[large, small]), large);
+    let data = ch::collect_flop(&flop(), &corners()[0], &settings(), &flop_figures(-1e-13, -1e-13)).unwrap();
+    let (rise, _) = data.capacitance["D"];
+    assert!((rise - 2e-14 / 1.8 * 1e12).abs() < 1e-9, "D takes the state with CLK high: {rise}");
 }

@@ -37,7 +37,9 @@ its taps. The design note "Routed block" describes it.
 
 `ritile plan CELL` prints a cell's column plan (gate tracks, pads, poly jogs and the nodes between), and
 `make deff1-sizing` runs DEFF_1's schematic sizing bench at tt and ss (scripts/deff1_sizing.sh, ngspice with one
-thread a run); the Rust tests run it too.
+thread a run); the Rust tests run it too. `make inv1-fo4` and `make deff1-clkq` run the decks written by hand
+that the Rust tests compare with the Liberty at one grid point (INV_1's delays, DEFF_1's clock-to-Q at each
+edge), and a Rust test runs DEFF_1's Verilog model against a reference sequence in Icarus Verilog.
 
 z3 answers each model through its pseudo-Boolean and SAT tactics (`lia2pb`, `pb2bv`, `bit-blast`, `sat`), with a
 fixed seed and an rlimit count. OR-Tools, which the plan allows for a cell that z3 cannot answer, is not needed
