@@ -22,7 +22,7 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq inv1-fo4 study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq edge-check inv1-fo4 kit-compare study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag extract lib block
@@ -112,6 +112,7 @@ steps:
 	scripts/timed.sh "routed block" $(MAKE) --no-print-directory block
 	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
 	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
+	scripts/timed.sh "edge check" $(MAKE) --no-print-directory edge-check
 	scripts/timed.sh "loop study" $(MAKE) --no-print-directory c2-loop
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
@@ -132,6 +133,15 @@ deff1-sizing:
 # INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
 inv1-fo4: extract
 	scripts/hand_deck.sh inv1_fo4 INV_1 tpd_fall_ns tpd_rise_ns
+
+# INV_1 and DEFF_1 against the kit's inv_1 and dfxtp_1 at tt on equal loads, all extracted; reported, not gated
+kit-compare: extract
+	scripts/kit_extract.py sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
+	scripts/kit_compare.py
+
+# the edge check of DEFF_1's Liberty in build/lib at every corner; it reads what `make lib` wrote
+edge-check: tools
+	$(RITILE) edge-check DEFF_1
 
 # second simulation: DEFF_1 clock to Q on each edge at tt, a deck written by hand
 deff1-clkq: extract

@@ -95,14 +95,15 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        less than the simulation resolves, the fault is a listed miss, and the
        design is not skewed to expose it.
      - the exchanged-edge fault entry, or its miss row
-     - Not built yet (edge check and fault). DEFF_1's Liberty now holds both
-       edges (characterisation run of ``make views``). At the datasheet
-       point at tt, Q falls 300.7 ps after a rising edge and 411.7 ps after
-       a falling edge, 37% apart, while Q rises 377.9 ps and 370.4 ps after
-       them, 2% apart. An exchange of the edges would move the cell_fall
-       tables far past signoff's 5%, but the cell_rise tables only by about
-       2% at that point. The deck written by hand (``make deff1-clkq``)
-       agrees with all four figures within 1%.
+     - Covered for DEFF_1. At the datasheet point at tt, Q falls 300.7 ps
+       after a rising edge and 411.7 ps after a falling edge, 37% apart,
+       while Q rises 377.9 ps and 370.4 ps after them, 2% apart. The edge
+       check compares each clock-to-Q table with both edges' simulations
+       at one grid point, and the exchanged-edge fault (a script that swaps
+       the timing types in the built Liberty) is caught by it, in signoff's
+       faults check. In the clean run every table lay nearer its own edge,
+       the Q-rise tables by 0.2 ps against 7.6 ps. The deck written by hand
+       (``make deff1-clkq``) agrees with all four figures within 1%.
    * - 6
      - A fault that lowers one spacing in the model builder changes no shape,
        because the li1 and met1 tracks and the contacted gate pitch hold the
@@ -140,7 +141,12 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        10 ps. A failure is a wrong Q or a clock-to-Q pushout beyond the
        characterisation's threshold.
      - edge-check tests with a negative and a zero constraint
-     - Not built yet (edge check).
+     - Covered. The edge check moves D by the larger of 30% of the value and
+       10 ps, and its tests hold a negative (-80 ps), a zero and a positive
+       (125 ps) constraint, each with the true boundary just inside and just
+       past the table value and the moved offset. DEFF_1's tables have
+       negative holds (-21.7 to -108.7 ps at the middle point), and in
+       ``make edge-check`` each passes at its value and fails when moved.
    * - 9
      - Characterising DEFF4_1 with one transient for each bisection step takes
        about 52 minutes on two cores, which breaks the CI time budget.
@@ -161,7 +167,14 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        the longest run 296 s and 301 s, and the whole characterisation of
        five cells at two corners 459 s of wall time; build/char/report.txt,
        printed by ``make bench``, gives each cell and corner. The constraint
-       searches of the DEFF cells and DEFF4_1 are not built yet.
+       searches are built for DEFF_1: a deck a grid point with a
+       reference and sixteen copies, two rounds, on a 3 by 3 grid, which is
+       288 runs for both corners. In the ``make views`` run that wrote the
+       committed Liberty (302 jobs on 8 workers, sharing the machine with
+       other runs) the characterisation took 1536 s, DEFF_1 6016 s of
+       ngspice at tt and 5634 s at ss. On an idle machine one constraint run
+       takes 20 to 24 s, of which 8.6 s is ngspice reading the kit's models.
+       DEFF4_1 is not built yet, so its one-bit rule is not in use.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
        gates are on different clock nets has no legal pad, and DEFF_1's one

@@ -27,6 +27,8 @@ module DEFF_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.3779, 0.3007);
         (negedge CLK => (Q +: D)) = (0.3704, 0.4117);
+        $setuphold(posedge CLK, D, 0.1285, 0.0771);
+        $setuphold(negedge CLK, D, 0.1245, -0.0257);
     endspecify
 endmodule
 `endcelldefine

@@ -298,7 +298,8 @@ pub fn build_point_deck(
     writeln!(text, "set num_threads=1").unwrap();
     let saves: Vec<String> = (0..=offsets.len()).flat_map(|k| [format!("v(ck{})", k), format!("v(q{})", k)]).collect();
     writeln!(text, "save {}", saves.join(" ")).unwrap();
-    writeln!(text, "tran {}p {}n 0 {}p", cs.max_step_ps, t.stop, cs.max_step_ps).unwrap();
+    // the run goes a little past the final reading, which ngspice refuses at the last point
+    writeln!(text, "tran {}p {}n 0 {}p", cs.max_step_ps, t.stop + 0.1, cs.max_step_ps).unwrap();
     text.push_str(&measures);
     writeln!(text, ".endc").unwrap();
     writeln!(text, ".end").unwrap();

@@ -103,6 +103,29 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
             writeln!(out, "{}", row(format!("internal energy, {} rising from {} (fJ)", arc.output, from), &|t| lookup(&t.rise_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
             writeln!(out, "{}", row(format!("internal energy, {} falling from {} (fJ)", arc.output, from), &|t| lookup(&t.fall_energy, s, s.sheet_slew, s.sheet_load) * 1e3)).unwrap();
         }
+        // setup and hold at the datasheet's slew on D and the clock
+        for (k, t) in data[0].constraints.iter().enumerate() {
+            for (d_rises, label) in [(true, "rising"), (false, "falling")] {
+                let cells: Vec<String> = data
+                    .iter()
+                    .map(|d| {
+                        let t = &d.constraints[k];
+                        let table = crate::liberty::ReadTable {
+                            output: t.pin.clone(),
+                            related: t.related.clone(),
+                            kind: String::new(),
+                            timing_type: t.timing_type.clone(),
+                            index_1: t.d_slews.clone(),
+                            index_2: t.clock_slews.clone(),
+                            values: if d_rises { t.rise.clone() } else { t.fall.clone() },
+                        };
+                        format!("{:.1}", crate::liberty::interpolate(&table, s.sheet_slew, s.sheet_slew) * 1e3)
+                    })
+                    .collect();
+                let (kind, edge) = t.timing_type.split_once('_').unwrap_or((&t.timing_type, ""));
+                writeln!(out, "| {} of {} to the {} edge of {}, {} {} (ps) | {} |", kind, t.pin, edge, t.related, t.pin, label, cells.join(" | ")).unwrap();
+            }
+        }
         for (k, (state, _)) in data[0].leakage.iter().enumerate() {
             let cells: Vec<String> = data.iter().map(|d| format!("{:.3}", d.leakage[k].1)).collect();
             writeln!(out, "| leakage at {} (nW) | {} |", state, cells.join(" | ")).unwrap();

@@ -4,6 +4,7 @@ pub mod cdl;
 pub mod characterise;
 pub mod constraint;
 pub mod datasheet;
+pub mod edgecheck;
 pub mod solver;
 pub mod gds;
 pub mod generate;

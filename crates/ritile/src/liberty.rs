@@ -2,6 +2,7 @@
 
 use std::fmt::Write;
 
+use crate::constraint::ConstraintTables;
 use crate::characterise::{check_index, ArcTables, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
 
 /// A cell as the Liberty holds it.
@@ -41,6 +42,35 @@ fn write_table(out: &mut String, kind: &str, table: &Table, s: &Settings) {
     let rows: Vec<String> = table.values.iter().map(|r| format!("\"{}\"", r.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))).collect();
     writeln!(out, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
     writeln!(out, "                }}").unwrap();
+}
+
+/// One timing group of setup or hold, with its tables for D rising and falling.
+fn write_constraint(out: &mut String, t: &ConstraintTables, grid: Option<&(Vec<f64>, Vec<f64>)>, at: &str) -> Result<(), String> {
+    let what = format!("{}: {} of {} to {}", at, t.timing_type, t.related, t.pin);
+    if grid != Some(&(t.d_slews.clone(), t.clock_slews.clone())) {
+        return Err(format!("{}: the table's grid differs from the library's constraint template", what));
+    }
+    check_index(&t.d_slews).map_err(|e| format!("{}: D slew index: {}", what, e))?;
+    check_index(&t.clock_slews).map_err(|e| format!("{}: clock slew index: {}", what, e))?;
+    writeln!(out, "            timing () {{").unwrap();
+    writeln!(out, "                related_pin : \"{}\";", t.related).unwrap();
+    writeln!(out, "                timing_type : {};", t.timing_type).unwrap();
+    for (kind, values) in [("rise_constraint", &t.rise), ("fall_constraint", &t.fall)] {
+        if values.len() != t.d_slews.len() || values.iter().any(|r| r.len() != t.clock_slews.len()) {
+            return Err(format!("{}: {} does not fit its indices", what, kind));
+        }
+        if values.iter().flatten().any(|v| !v.is_finite()) {
+            return Err(format!("{}: {} holds a value that is not a number", what, kind));
+        }
+        writeln!(out, "                {} (\"constraint_{}_{}\") {{", kind, t.d_slews.len(), t.clock_slews.len()).unwrap();
+        writeln!(out, "                    index_1 (\"{}\");", index(&t.d_slews)).unwrap();
+        writeln!(out, "                    index_2 (\"{}\");", index(&t.clock_slews)).unwrap();
+        let rows: Vec<String> = values.iter().map(|r| format!("\"{}\"", r.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))).collect();
+        writeln!(out, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
+        writeln!(out, "                }}").unwrap();
+    }
+    writeln!(out, "            }}").unwrap();
+    Ok(())
 }
 
 fn liberty_function(text: &str) -> String {
@@ -104,6 +134,16 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
     writeln!(out, "        index_1 (\"{}\");", index(&s.slews)).unwrap();
     writeln!(out, "        index_2 (\"{}\");", index(&s.loads)).unwrap();
     writeln!(out, "    }}").unwrap();
+    // one template for every constraint table of the library
+    let constraint_grid = cells.iter().filter_map(|c| c.data).flat_map(|d| d.constraints.iter()).map(|t| (t.d_slews.clone(), t.clock_slews.clone())).next();
+    if let Some((d_slews, clock_slews)) = &constraint_grid {
+        writeln!(out, "    lu_table_template (\"constraint_{}_{}\") {{", d_slews.len(), clock_slews.len()).unwrap();
+        writeln!(out, "        variable_1 : constrained_pin_transition;").unwrap();
+        writeln!(out, "        variable_2 : related_pin_transition;").unwrap();
+        writeln!(out, "        index_1 (\"{}\");", index(d_slews)).unwrap();
+        writeln!(out, "        index_2 (\"{}\");", index(clock_slews)).unwrap();
+        writeln!(out, "    }}").unwrap();
+    }
 
     for cell in cells {
         let spec = cell.spec;
@@ -173,6 +213,9 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             writeln!(out, "            rise_capacitance : {};", number(rise)).unwrap();
             writeln!(out, "            fall_capacitance : {};", number(fall)).unwrap();
             writeln!(out, "            max_transition : {};", number(*s.slews.last().unwrap())).unwrap();
+            for table in data.constraints.iter().filter(|t| &t.pin == pin) {
+                write_constraint(&mut out, table, constraint_grid.as_ref(), &at)?;
+            }
             writeln!(out, "        }}").unwrap();
         }
         for (output, _, text) in &spec.outputs {
@@ -343,7 +386,7 @@ pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
                     break;
                 }
             }
-        } else if ["cell_rise", "cell_fall", "rise_transition", "fall_transition"].iter().any(|k| trimmed.starts_with(&format!("{} (", k))) {
+        } else if ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"].iter().any(|k| trimmed.starts_with(&format!("{} (", k))) {
             let kind = trimmed.split_whitespace().next().unwrap().to_string();
             let mut index_1 = Vec::new();
             let mut index_2 = Vec::new();

@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use ritile::cdl;
+use ritile::constraint;
 use ritile::generate::{self, Report};
 use ritile::layout::CellLayout;
 use ritile::tech::{Rules, Template};
@@ -11,6 +12,7 @@ const USAGE: &str = "usage:
   ritile layout [--z3 PATH] [--rlimit COUNT] [--seed N] [--steps COUNT] [--widen COUNT] CELL ...
   ritile plan CELL ...
   ritile characterise [--jobs N] [--ngspice PATH] CELL ...
+  ritile edge-check [--lib-dir DIR] [--jobs N] [--ngspice PATH] CELL ...
   ritile site";
 
 const RULES: &str = "tech/sky130A_rules.toml";
@@ -135,6 +137,7 @@ fn run(args: &[String]) -> Result<(), Failure> {
             Ok(())
         }
         Some("characterise") => characterise(&args[1..]),
+        Some("edge-check") => edge_check(&args[1..]),
         Some("site") => {
             std::fs::create_dir_all("build/lef")?;
             lef::write_site_lef(&tpl.site_name, tpl.site_width, tpl.height, Path::new("build/lef/ritile_site.lef"))?;
@@ -142,6 +145,98 @@ fn run(args: &[String]) -> Result<(), Failure> {
         }
         _ => Err(USAGE.into()),
     }
+}
+
+/// The edge check of each named flip-flop at every corner, on the Liberty in `--lib-dir` (build/lib by
+/// default); the report goes to build/reports/edge_check.txt.
+fn edge_check(args: &[String]) -> Result<(), Failure> {
+    use ritile::characterise as ch;
+    use ritile::edgecheck;
+    let mut jobs_wanted = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let mut ngspice = PathBuf::from("ngspice");
+    let mut lib_dir = PathBuf::from("build/lib");
+    let mut cells = Vec::new();
+    let mut i = 0;
+    while i < args.len() {
+        let value = |i: usize| args.get(i + 1).cloned().ok_or_else(|| format!("{} needs a value", args[i]));
+        match args[i].as_str() {
+            "--jobs" => {
+                jobs_wanted = value(i)?.parse().map_err(|_| "--jobs takes a whole number")?;
+                i += 1;
+            }
+            "--ngspice" => {
+                ngspice = PathBuf::from(value(i)?);
+                i += 1;
+            }
+            "--lib-dir" => {
+                lib_dir = PathBuf::from(value(i)?);
+                i += 1;
+            }
+            flag if flag.starts_with("--") => return Err(format!("unknown option {}", flag).into()),
+            cell => cells.push(cell.to_string()),
+        }
+        i += 1;
+    }
+    if cells.is_empty() {
+        return Err("no cell named".into());
+    }
+    let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
+    let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
+    let cs = constraint::read_constraint_settings(Path::new("tech/characterisation.toml"))?;
+    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?;
+    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.is_file() {
+        return Err(format!("no model library at {}", models.display()).into());
+    }
+    let root = std::env::current_dir()?;
+
+    let mut checks = Vec::new();
+    let mut jobs = Vec::new();
+    for cell in &cells {
+        let netlist = cdl::read_cdl(Path::new(&format!("cells/{}.cdl", cell)))?;
+        let spec = ch::cell_spec(Path::new("cells/functions.toml"), &netlist)?;
+        let ff = spec.flip_flop.clone().ok_or_else(|| format!("{}: not a flip-flop, so it has no edges to check", cell))?;
+        let extracted = root.join(format!("build/extracted/{}.spice", cell));
+        if !extracted.is_file() {
+            return Err(format!("{}: no extracted netlist at {} (run signoff extract)", cell, extracted.display()).into());
+        }
+        for corner in &corners {
+            let file = corner.lib.file_name().ok_or("a corner's Liberty has no file name")?;
+            let path = lib_dir.join(file);
+            let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
+            let tables = edgecheck::read_edge_tables(&text, &spec, &ff).map_err(|e| format!("{} at {}: {}", path.display(), corner.name, e))?;
+            let decks = edgecheck::build_check_decks(&spec, corner, &settings, &cs, &tables, &extracted, &models).map_err(|e| format!("{} at {}: {}", cell, corner.name, e))?;
+            let first = jobs.len();
+            for d in &decks {
+                let folder = root.join(format!("build/edge/{}/{}/{}", cell, corner.name, d.search.tag()));
+                jobs.push(ch::Job { cell: cell.clone(), corner: corner.name.clone(), folder, deck: d.deck.clone() });
+            }
+            checks.push((cell.clone(), corner.clone(), tables, decks, first));
+        }
+    }
+
+    let results = ch::run_pool(&jobs, &ngspice, jobs_wanted);
+    let mut report = String::new();
+    let mut failures = Vec::new();
+    for (cell, corner, tables, decks, first) in &checks {
+        let mut figures = Vec::new();
+        for (result, _) in &results[*first..*first + decks.len()] {
+            figures.push(result.as_ref().map_err(|e| e.clone())?.clone());
+        }
+        let (lines, failed) = edgecheck::evaluate(corner, &cs, tables, decks, &figures).map_err(|e| format!("{} at {}: {}", cell, corner.name, e))?;
+        for line in lines {
+            report.push_str(&format!("{} {}\n", cell, line));
+        }
+        failures.extend(failed.into_iter().map(|f| format!("{} {}", cell, f)));
+    }
+    print!("{}", report);
+    std::fs::create_dir_all("build/reports")?;
+    std::fs::write("build/reports/edge_check.txt", &report)?;
+    if !failures.is_empty() {
+        return Err(format!("edge check failed:\n  {}", failures.join("\n  ")).into());
+    }
+    println!("edge check: {} runs on {} at {} corners, every capture and edge as expected", jobs.len(), cells.join(" "), corners.len());
+    Ok(())
 }
 
 /// Area and sites of a cell from its LEF's SIZE line.
@@ -215,26 +310,103 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
         specs.push(spec);
     }
 
+    // the first round of every flip-flop's constraint searches, one job a grid point
+    let cs = constraint::read_constraint_settings(Path::new("tech/characterisation.toml"))?;
+    let mut points = Vec::new();
+    for spec in &specs {
+        let Some(ff) = &spec.flip_flop else { continue };
+        let extracted = root.join(format!("build/extracted/{}.spice", spec.name));
+        for corner in &corners {
+            for search in constraint::searches(ff) {
+                for (i, &d_slew) in cs.d_slews.iter().enumerate() {
+                    for (j, &clock_slew) in cs.clock_slews.iter().enumerate() {
+                        let offsets = constraint::first_offsets(&cs, constraint::span(&cs, &settings, d_slew, clock_slew));
+                        let deck = constraint::build_point_deck(spec, corner, &settings, &cs, &search, d_slew, clock_slew, &offsets, &extracted, &models)?;
+                        let folder = root.join(format!("build/char/{}/{}/c1_{}_{}_{}", spec.name, corner.name, search.tag(), i, j));
+                        points.push((spec.name.clone(), corner.clone(), search, i, j, offsets));
+                        jobs.push(ch::Job { cell: spec.name.clone(), corner: corner.name.clone(), folder, deck });
+                    }
+                }
+            }
+        }
+    }
+    let table_jobs = jobs.len() - points.len();
+
     // the pool, one ngspice thread a job
     let start = std::time::Instant::now();
-    let results = ch::run_pool(&jobs, &ngspice, jobs_wanted);
+    let mut results = ch::run_pool(&jobs, &ngspice, jobs_wanted);
+    let round_one: Vec<_> = results.split_off(table_jobs);
+
+    // the second round, inside each point's bracket
+    let mut second_jobs = Vec::new();
+    let mut brackets = Vec::new();
+    for ((cell, corner, search, i, j, offsets), (result, _)) in points.iter().zip(&round_one) {
+        let at = format!("{} at {}: {} at D slew {} ns and clock slew {} ns", cell, corner.name, search.tag(), cs.d_slews[*i], cs.clock_slews[*j]);
+        let figures = result.as_ref().map_err(|e| e.clone())?;
+        let (_, passes) = constraint::judge(search, corner, &cs, offsets.len(), figures).map_err(|e| format!("{}: {}", at, e))?;
+        let bracket = constraint::first_bracket(offsets, &passes).map_err(|e| format!("{}: {}", at, e))?;
+        let spec = specs.iter().find(|s| &s.name == cell).unwrap();
+        let second = constraint::second_offsets(&cs, bracket.0, bracket.1);
+        let extracted = root.join(format!("build/extracted/{}.spice", cell));
+        let deck = constraint::build_point_deck(spec, corner, &settings, &cs, search, cs.d_slews[*i], cs.clock_slews[*j], &second, &extracted, &models)?;
+        let folder = root.join(format!("build/char/{}/{}/c2_{}_{}_{}", cell, corner.name, search.tag(), i, j));
+        second_jobs.push(ch::Job { cell: cell.clone(), corner: corner.name.clone(), folder, deck });
+        brackets.push((bracket, second));
+    }
+    let round_two = ch::run_pool(&second_jobs, &ngspice, jobs_wanted);
     let wall = start.elapsed().as_secs_f64();
+
+    // each point's constraint, gathered into a table for each cell, corner and timing type
+    let mut constraint_values: std::collections::BTreeMap<(String, String, &'static str), (Vec<Vec<f64>>, Vec<Vec<f64>>)> = Default::default();
+    for (((cell, corner, search, i, j, _), (bracket, second)), (result, _)) in points.iter().zip(&brackets).zip(&round_two) {
+        let at = format!("{} at {}: {} at D slew {} ns and clock slew {} ns", cell, corner.name, search.tag(), cs.d_slews[*i], cs.clock_slews[*j]);
+        let figures = result.as_ref().map_err(|e| e.clone())?;
+        let (_, passes) = constraint::judge(search, corner, &cs, second.len(), figures).map_err(|e| format!("{}: second round: {}", at, e))?;
+        let value = constraint::second_value(*bracket, second, &passes).map_err(|e| format!("{}: second round: {}", at, e))?;
+        let empty = || vec![vec![f64::NAN; cs.clock_slews.len()]; cs.d_slews.len()];
+        let entry = constraint_values.entry((cell.clone(), corner.name.clone(), search.timing_type())).or_insert_with(|| (empty(), empty()));
+        let table = if search.d_rises { &mut entry.0 } else { &mut entry.1 };
+        table[*i][*j] = value;
+    }
+    let mut jobs = jobs;
+    jobs.extend(second_jobs);
+    results.extend(round_one);
+    results.extend(round_two);
     let mut data: std::collections::BTreeMap<(String, String), ch::Characterised> = Default::default();
     let mut seconds: std::collections::BTreeMap<String, f64> = Default::default();
     // the figures of every part of a cell and corner, merged
     let mut merged: std::collections::BTreeMap<(String, String), std::collections::BTreeMap<String, f64>> = Default::default();
     // runs, ngspice seconds and the longest run of each cell and corner
     let mut per_cell: std::collections::BTreeMap<(String, String), (usize, f64, f64)> = Default::default();
-    for (job, (result, took)) in jobs.iter().zip(results) {
+    for (k, (job, (result, took))) in jobs.iter().zip(results).enumerate() {
         *seconds.entry(job.corner.clone()).or_default() += took;
         let entry = per_cell.entry((job.cell.clone(), job.corner.clone())).or_default();
         *entry = (entry.0 + 1, entry.1 + took, entry.2.max(took));
-        merged.entry((job.cell.clone(), job.corner.clone())).or_default().extend(result?);
+        // the constraint searches' figures were read above
+        if k < table_jobs {
+            merged.entry((job.cell.clone(), job.corner.clone())).or_default().extend(result?);
+        }
     }
     for ((cell, corner_name), figures) in merged {
         let spec = specs.iter().find(|s| s.name == cell).unwrap();
         let corner = corners.iter().find(|c| c.name == corner_name).unwrap();
-        data.insert((cell, corner_name), ch::collect(spec, corner, &settings, &figures)?);
+        let mut characterised = ch::collect(spec, corner, &settings, &figures)?;
+        if let Some(ff) = &spec.flip_flop {
+            for ((c, k, timing_type), (rise, fall)) in &constraint_values {
+                if c == &cell && k == &corner_name {
+                    characterised.constraints.push(constraint::ConstraintTables {
+                        pin: ff.data.clone(),
+                        related: ff.clock.clone(),
+                        timing_type: timing_type.to_string(),
+                        d_slews: cs.d_slews.clone(),
+                        clock_slews: cs.clock_slews.clone(),
+                        rise: rise.clone(),
+                        fall: fall.clone(),
+                    });
+                }
+            }
+        }
+        data.insert((cell, corner_name), characterised);
     }
     let mut report = format!("characterisation of {} jobs on {} workers: {:.1} s\n", jobs.len(), jobs_wanted, wall);
     for corner in &corners {

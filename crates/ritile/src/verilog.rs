@@ -72,6 +72,23 @@ pub fn write_cell(spec: &CellSpec, liberty_tt: &str, lib_name: &str, slew: f64, 
             let (r, f) = (pick("cell_rise")?, pick("cell_fall")?);
             writeln!(out, "        ({} {} => ({} +: {})) = ({:.4}, {:.4});", edge, ff.clock, ff.output, ff.data, r, f).unwrap();
         }
+        // setup and hold of each edge: the larger of D rising and falling, with both slews at the same point
+        let constrained: Vec<(&str, &str)> = if ff.both_edges { vec![("posedge", "rising"), ("negedge", "falling")] } else { vec![("posedge", "rising")] };
+        for (edge, name) in constrained {
+            let limit = |kind: &str| -> Result<Option<f64>, String> {
+                let found: Vec<_> = tables.iter().filter(|t| t.timing_type == format!("{}_{}", kind, name) && t.output == ff.data && t.related == ff.clock).collect();
+                if found.is_empty() {
+                    return Ok(None);
+                }
+                if found.len() != 2 {
+                    return Err(format!("{}: the Liberty has {} tables of {}_{}, wanted a rise and a fall constraint", spec.name, found.len(), kind, name));
+                }
+                Ok(Some(found.iter().map(|t| interpolate(t, slew, slew)).fold(f64::MIN, f64::max)))
+            };
+            if let (Some(setup), Some(hold)) = (limit("setup")?, limit("hold")?) {
+                writeln!(out, "        $setuphold({} {}, {}, {:.4}, {:.4});", edge, ff.clock, ff.data, setup, hold).unwrap();
+            }
+        }
         writeln!(out, "    endspecify").unwrap();
     } else if let Role::Logic(_) = spec.role {
         let tables = read_tables(liberty_tt, &spec.name)?;

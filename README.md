@@ -40,6 +40,9 @@ its taps. The design note "Routed block" describes it.
 thread a run); the Rust tests run it too. `make inv1-fo4` and `make deff1-clkq` run the decks written by hand
 that the Rust tests compare with the Liberty at one grid point (INV_1's delays, DEFF_1's clock-to-Q at each
 edge), and a Rust test runs DEFF_1's Verilog model against a reference sequence in Icarus Verilog.
+`make edge-check` runs our own check of DEFF_1's two clock edges and their setup and hold on the Liberty in
+build/lib, which signoff does not simulate for a dual-edge cell; `make check` runs it after the
+characterisation.
 
 z3 answers each model through its pseudo-Boolean and SAT tactics (`lia2pb`, `pb2bv`, `bit-blast`, `sat`), with a
 fixed seed and an rlimit count. OR-Tools, which the plan allows for a cell that z3 cannot answer, is not needed

@@ -80,8 +80,8 @@ and each tool said:
 - signoff's arcs check simulates both edges' delay and slew tables again; its help (`signoff help models`)
   says that with `clocked_on_also` constraints are not simulated.
 
-So DEFF_1 keeps `clocked_on_also` with no `vectors`. Setup and hold are not in the Liberty yet; they come
-with the edge check (signoff/pending).
+So DEFF_1 keeps `clocked_on_also` with no `vectors`. Since signoff does not simulate the constraints of
+such a cell, our own edge check holds them (below).
 
 **Runs.** A corner is five runs, one a part, in build/char/DEFF_1/CORNER/PART: `rr`, `rf`, `fr` and `ff`
 (clock edge, then the direction of Q), each a transient with one copy of the cell for every point of the 7 by
@@ -100,11 +100,58 @@ between clocked and data devices still drift by tens of picoamperes for microsec
 the clock moves through a DC sweep in 10 mV steps, each point starting from the last: the latch that is open
 at the start follows D, holds it as the clock passes, and at the sweep's end Q must be within 10% of D's
 level, or the run fails. Each of the four states (CLK and D low or high) is read at the end of a sweep that
-leaves the clock at its level.
+leaves the clock at its level. Only that last point counts. In a probe of the static deck with
+ngspice-45, Q jumped between the rails and a metastable 0.8 V from one 10 mV step to the next along the
+sweep, so the method leans on the check at its end: there the holding latch shows on Q, which must be at
+D's level, and the other latch is open and follows D. A run whose last point lands elsewhere fails rather
+than giving a figure.
 
 **Internal power.** An internal_power group has no timing_type, so Q has one group from CLK whose rise_power
 and fall_power are the mean of the two edges' energies. Two groups, one an edge, made signoff's energy item
 count both (227.5 fJ against 100 to 126 fJ from ngspice). The datasheet gives each edge's own energy.
+
+## Setup and hold
+
+DEFF_1's Liberty has setup_rising, hold_rising, setup_falling and hold_falling groups on D, related to CLK,
+each with a rise_constraint (D rising) and a fall_constraint (D falling) on a 3 by 3 grid of D's slew and
+CLK's slew (0.01, 0.122 and 0.651 ns), with Q loaded by 9.52 fF. The grid and the criterion are in the
+[constraint] table of the characterisation settings.
+
+A capture passes when Q ends within 10% of the supply of the value that the edge stores and its clock-to-Q
+is at most 10% longer than a reference copy's, whose D moves far from the edge. Setup is the least offset of
+D's 50% point before the clock's 50% point at which a capture passes, with every larger offset passing too.
+Hold is the least offset of D's move after the clock's 50% point at which the captured value survives, Q
+having moved to it at that edge. Both may be negative.
+
+Each grid point of a search is a deck of its own with the reference copy and sixteen copies, each moving D
+at its own offset. The first round spreads the offsets over a span of 0.3 ns plus half of each ramp on either
+side of the edge, and the run fails if no copy passes or if all do, since the boundary would then lie outside
+the span. The second round spreads sixteen copies inside the step in which the first round went from failing
+to passing, so a value is resolved to a seventeenth of that step (3.95 ps at the middle point). A copy whose
+Q never crosses fails its clock-to-Q measurement, and only those measurements may fail in these runs.
+At one corner this is 8 searches by 9 points by 2 rounds, 144 runs of 17 copies.
+
+As a second simulation, benches/deff1_setup.sp is a deck written by hand with one D offset a run, and
+scripts/deff1_setup_bisect.sh bisects the setup of the rising edge for D rising at the middle point at tt
+in eleven runs, each in its own folder, to a bracket of 0.4 ps. It gave 125.0 ps with a reference
+clock-to-Q of 378.0 ps, and the Liberty gives 128.5 ps, within the second round's step of 3.95 ps, which a
+Rust test holds. With D falling it gave 57.0 ps against the Liberty's 57.3 ps. The rising-D failure is sharp:
+below 114 ps Q does not capture at all, and between 114 and 124 ps it captures with a clock-to-Q of up to
+0.64 ns.
+
+## The edge check
+
+`ritile edge-check DEFF_1` (`make edge-check`, a step of `make check`) reads the Liberty in build/lib at
+each corner and simulates the extracted cell at the middle grid point. Every setup and hold is tried at its
+table value, where the capture must pass, and with D moved towards less margin by the larger of 30% of the
+value and 10 ps, where it must fail. The larger of the two keeps the move meaningful for a negative or zero
+constraint. The clock-to-Q of each edge and direction of Q, from the setup searches' reference copies, must
+lie nearer that edge's table than the other edge's. A missing edge or constraint, a table that does not fit
+its indices, or a missing run fails the check. It writes build/reports/edge_check.txt.
+
+Two faults are planted on a copy of the project by scripts in tests/faults that change the built Liberty
+as a broken build step would: one deletes the falling-edge groups, and one exchanges the two edges' timing
+types. Both are caught by the edge check.
 
 ## Checks of the figures
 
@@ -170,3 +217,101 @@ the VNB and VPB ports, so the bench sees only the series path between the rails.
 wells on the rails, as in a tapped row, give 0.310 fF. The 0.0745 fF agrees with a hand calculation of the
 extracted network. TAP's own extraction does not show its well ties either, which signoff judges in the
 routed block instead.
+
+## Comparison with the kit's cells
+
+We compare INV_1 with the kit's sky130_fd_sc_hd__inv_1 and DEFF_1 with sky130_fd_sc_hd__dfxtp_1, all four
+extracted, at tt (1.8 V, 25 C) on equal stimuli. The figures are reported, not gated. `make kit-compare` first
+extracts the kit's two cells with Magic from the kit's GDS into build/kit, with the settings that `signoff
+extract` uses for ours: devices with their junction areas and perimeters, the wiring's capacitance between
+nets and to the substrate, and no wire resistance. The kit's port order is kept, and the run fails unless
+every extracted device matches the kit's own SPICE netlist of the cell in model, width and length. The bench then runs eight
+ngspice decks (a transient and a leakage deck for each cell), each in its own folder under
+build/bench/kit_compare, and writes the table to build/reports/kit_compare.txt. A missing tool or file, an
+ngspice error, a failed measurement, or a Q that does not reach the level it should after a clock edge fails
+the run.
+
+Inputs are straight ramps with a 20% to 80% time of 0.122 ns, and every output drives 9.52 fF. Delays are
+taken at 50% of the supply and slews between 20% and 80%. Energy is the energy drawn from VPWR, less the
+leakage over the window and less the energy that the supply spends on the load. The input sources are ideal,
+so the energy that a driver would spend on the A or CLK pin is not in these figures, and the pin capacitance
+is given instead (the charge that the source delivers over an edge, divided by the supply, as the mean of
+both edges).
+
+**Inverters.** A rises at 1 ns and falls at 5 ns. The energy of one input cycle is taken from 0.5 ns to
+8.5 ns, less the load's CV2 (30.8 fJ). Leakage is read at the operating point with A low and with A high.
+
+**Flip-flops.** CLK has a period of 10 ns, and D moves midway between clock edges, 2.5 ns before the edge that
+takes it. Clock-to-Q and Q's slew are measured at one edge of each kind and each direction of Q. dfxtp_1 takes
+D only at a rising edge, so DEFF_1's falling-edge figures are set against its rising-edge ones. One DEFF_1 edge
+does the work of one dfxtp_1 clock period, so we compare energy per captured bit. In a sequence where Q
+toggles at every capture, the supply energy over whole clock periods (four captures in two periods for DEFF_1,
+twice over, and four captures in four periods for dfxtp_1) is divided by the captures, less CV2/2 of the load
+for each capture, since half of them charge it. The clock energy is taken over two clock periods with D held
+low, and again held high, so that Q does not move.
+
+A DC sweep of the clock, each point starting from the last, was tried first for the flip-flops' leakage, but
+in this ngspice it did not carry the latches' state from point to point: with D held low, DEFF_1's Q jumped
+between the rails and its metastable level from one 10 mV step to the next, even with CLK above 1.4 V. So each
+of the four states (CLK and D low or high) is set by clock edges in a transient with Gear integration, which
+runs on for 200 us, and the supply current is read at its end. It must agree within 2% with the current at
+100 us, and Q must be at D's level. Leakage is given at ngspice's default gmin, as in our Liberty, and at a
+gmin of 1e-15 S, which leaves the devices' own leakage (see Checks of the figures). DEFF_1's four figures at
+the default gmin agree within 0.2% with those of its Liberty at tt.
+
+The table below was made by running the kit extraction and the bench directly, the two steps of `make
+kit-compare` after `extract`, on the netlists in build/extracted that `signoff extract` had last written
+and the cells' LEF in lef/. The eight ngspice runs took 68 s, two at a time with one thread each, and the kit
+extraction 10 s. The ratio is ours over the kit's.
+
+| figure | INV_1 | inv_1 | ratio |
+|---|---|---|---|
+| area (um2) | 4.795 | 3.754 | 1.28 |
+| delay, A rise to Y fall (ps) | 93.12 | 84.21 | 1.11 |
+| delay, A fall to Y rise (ps) | 102.6 | 143.8 | 0.71 |
+| slew, Y fall (ps) | 73.36 | 59.36 | 1.24 |
+| slew, Y rise (ps) | 83.15 | 115.7 | 0.72 |
+| energy per input cycle, less load CV2 (fJ) | 5.919 | 5.979 | 0.99 |
+| A capacitance (fF) | 2.285 | 2.423 | 0.94 |
+| leakage, A low (pW) | 4.735 | 3.445 | 1.37 |
+| leakage, A high (pW) | 538.9 | 5.948 | 90.6 |
+| leakage, A low, gmin 1e-15 S (pW) | 1.498 | 0.2082 | 7.20 |
+| leakage, A high, gmin 1e-15 S (pW) | 535.7 | 2.711 | 197.6 |
+
+| figure | DEFF_1 | dfxtp_1 | ratio |
+|---|---|---|---|
+| area (um2) | 51.15 | 20.02 | 2.55 |
+| clock-to-Q, CLK rise, Q rise (ps) | 377.7 | 383.6 | 0.98 |
+| clock-to-Q, CLK rise, Q fall (ps) | 300.7 | 368.2 | 0.82 |
+| clock-to-Q, CLK fall, Q rise (kit: CLK rise) (ps) | 370.4 | 383.6 | 0.97 |
+| clock-to-Q, CLK fall, Q fall (kit: CLK rise) (ps) | 411.8 | 368.2 | 1.12 |
+| slew, Q rise after CLK rise (ps) | 138.6 | 116.2 | 1.19 |
+| slew, Q fall after CLK rise (ps) | 66.09 | 54.46 | 1.21 |
+| slew, Q rise after CLK fall (kit: CLK rise) (ps) | 137.1 | 116.2 | 1.18 |
+| slew, Q fall after CLK fall (kit: CLK rise) (ps) | 72.64 | 54.46 | 1.33 |
+| energy per captured bit, Q toggling, less load CV2/2 (fJ) | 66.81 | 78.42 | 0.85 |
+| clock energy per CLK cycle, D held low (fJ) | 64.80 | 41.27 | 1.57 |
+| clock energy per CLK cycle, D held high (fJ) | 65.59 | 41.27 | 1.59 |
+| CLK capacitance (fF) | 5.688 | 2.037 | 2.79 |
+| leakage, CLK low, D low (pW) | 71.56 | 59.97 | 1.19 |
+| leakage, CLK low, D high (pW) | 57.14 | 57.80 | 0.99 |
+| leakage, CLK high, D low (pW) | 68.91 | 56.23 | 1.23 |
+| leakage, CLK high, D high (pW) | 57.25 | 61.63 | 0.93 |
+| leakage, CLK low, D low, gmin 1e-15 S (pW) | 18.33 | 16.53 | 1.11 |
+| leakage, CLK low, D high, gmin 1e-15 S (pW) | 16.79 | 14.00 | 1.20 |
+| leakage, CLK high, D low, gmin 1e-15 S (pW) | 15.72 | 12.51 | 1.26 |
+| leakage, CLK high, D high, gmin 1e-15 S (pW) | 16.89 | 18.24 | 0.93 |
+
+INV_1 is 28% larger than inv_1 on its taller row. Its p device is a standard-threshold pfet_01v8 of 1.2 um
+and its n device a low-threshold nfet_01v8_lvt of 0.42 um, where inv_1 has a high-threshold pfet_01v8_hvt of
+1 um and an nfet_01v8 of 0.65 um. So INV_1 rises 29% faster and falls 11% slower, and with A high its off p
+device leaks 90 times as much as inv_1's at the default gmin and 200 times as much at 1e-15 S.
+
+DEFF_1 takes 2.55 times dfxtp_1's area. Its clock-to-Q lies between 18% faster and 12% slower than
+dfxtp_1's at either edge, and its Q slews are 18% to 33% longer. Per captured bit with Q toggling it spends
+15% less energy. At one data rate DEFF_1's clock runs at half of dfxtp_1's frequency, so from the table its
+clock energy per bit with D held is about 32.6 fJ against 41.3 fJ, while its CLK pin, at 2.79 times the
+capacitance and half the toggle rate, costs the clock net about 1.4 times as much per bit.
+
+Not measured here: setup and hold of the kit's cell, D's pin capacitance, any corner other than tt, other
+slews and loads, and energy with D moving while Q holds.

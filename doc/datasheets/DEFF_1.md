@@ -5,7 +5,7 @@ DEFF_1 is a flip-flop: Q takes D at each rising and each falling edge of CLK.
 
 Area 51.1488 um2, 32 sites of 0.48 um on the 3.33 um row.
 
-Q takes D at both edges of CLK: latch a holds the value of the rising edge, latch b that of the falling edge, and the output multiplexer shows the latch that is holding. The input gates that close at the later phase take CLK itself. On the schematic the setup plus hold window is 51.3 ps at the rising edge and 32.5 ps at the falling edge at tt, and 76.2 ps and 58.2 ps at ss (DEFF_1 sizing bench). Setup and hold on the extracted cell are not in this release's Liberty yet, so a timing tool sees no constraint on D.
+Q takes D at both edges of CLK: latch a holds the value of the rising edge, latch b that of the falling edge, and the output multiplexer shows the latch that is holding. The input gates that close at the later phase take CLK itself. On the schematic the setup plus hold window is 51.3 ps at the rising edge and 32.5 ps at the falling edge at tt, and 76.2 ps and 58.2 ps at ss (DEFF_1 sizing bench). Setup and hold are searched on the extracted cell: a capture passes when Q ends at the stored value with a clock-to-Q at most 10% longer than with D far from the edge.
 
 | pin | direction | capacitance, rise / fall (fF) |
 |---|---|---|
@@ -33,6 +33,14 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 | slew of Q falling from the falling edge of CLK (ps) | 72.7 | 112.9 |
 | internal energy, Q rising from the falling edge of CLK (fJ) | 49.9 | 40.3 |
 | internal energy, Q falling from the falling edge of CLK (fJ) | 75.4 | 60.2 |
+| hold of D to the falling edge of CLK, D rising (ps) | -25.7 | -41.5 |
+| hold of D to the falling edge of CLK, D falling (ps) | -96.9 | -108.7 |
+| hold of D to the rising edge of CLK, D rising (ps) | 77.1 | 85.0 |
+| hold of D to the rising edge of CLK, D falling (ps) | -21.7 | -21.7 |
+| setup of D to the falling edge of CLK, D rising (ps) | 65.2 | 104.8 |
+| setup of D to the falling edge of CLK, D falling (ps) | 124.5 | 148.3 |
+| setup of D to the rising edge of CLK, D rising (ps) | 128.5 | 168.0 |
+| setup of D to the rising edge of CLK, D falling (ps) | 57.3 | 81.1 |
 | leakage at !CLK&!D (nW) | 0.071 | 0.099 |
 | leakage at !CLK&D (nW) | 0.057 | 0.078 |
 | leakage at CLK&!D (nW) | 0.069 | 0.098 |
