@@ -152,42 +152,11 @@ fn run(args: &[String]) -> Result<(), Failure> {
 fn edge_check(args: &[String]) -> Result<(), Failure> {
     use ritile::characterise as ch;
     use ritile::edgecheck;
-    let mut jobs_wanted = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let mut ngspice = PathBuf::from("ngspice");
-    let mut lib_dir = PathBuf::from("build/lib");
-    let mut cells = Vec::new();
-    let mut i = 0;
-    while i < args.len() {
-        let value = |i: usize| args.get(i + 1).cloned().ok_or_else(|| format!("{} needs a value", args[i]));
-        match args[i].as_str() {
-            "--jobs" => {
-                jobs_wanted = value(i)?.parse().map_err(|_| "--jobs takes a whole number")?;
-                i += 1;
-            }
-            "--ngspice" => {
-                ngspice = PathBuf::from(value(i)?);
-                i += 1;
-            }
-            "--lib-dir" => {
-                lib_dir = PathBuf::from(value(i)?);
-                i += 1;
-            }
-            flag if flag.starts_with("--") => return Err(format!("unknown option {}", flag).into()),
-            cell => cells.push(cell.to_string()),
-        }
-        i += 1;
-    }
-    if cells.is_empty() {
-        return Err("no cell named".into());
-    }
+    let SimOptions { jobs: jobs_wanted, ngspice, lib_dir, cells } = sim_options(args, true)?;
     let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
     let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
     let cs = constraint::read_constraint_settings(Path::new("tech/characterisation.toml"))?;
-    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?;
-    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !models.is_file() {
-        return Err(format!("no model library at {}", models.display()).into());
-    }
+    let models = kit_models()?;
     let root = std::env::current_dir()?;
 
     let mut checks = Vec::new();
@@ -252,37 +221,65 @@ fn lef_size(cell: &str, site_width: f64) -> Result<(f64, i64), Failure> {
     Ok((w * h, (w / site_width).round() as i64))
 }
 
-fn characterise(args: &[String]) -> Result<(), Failure> {
-    use ritile::characterise as ch;
-    let mut jobs_wanted = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let mut ngspice = PathBuf::from("ngspice");
-    let mut cells = Vec::new();
+/// Options of the commands that run ngspice: a pool size, the simulator, and for the edge check the Liberty's
+/// folder, then the cells.
+struct SimOptions {
+    jobs: usize,
+    ngspice: PathBuf,
+    lib_dir: PathBuf,
+    cells: Vec<String>,
+}
+
+fn sim_options(args: &[String], takes_lib_dir: bool) -> Result<SimOptions, Failure> {
+    let mut options = SimOptions {
+        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        ngspice: PathBuf::from("ngspice"),
+        lib_dir: PathBuf::from("build/lib"),
+        cells: Vec::new(),
+    };
     let mut i = 0;
     while i < args.len() {
+        let value = |i: usize| args.get(i + 1).cloned().ok_or_else(|| format!("{} needs a value", args[i]));
         match args[i].as_str() {
             "--jobs" => {
-                jobs_wanted = args.get(i + 1).ok_or("--jobs needs a value")?.parse().map_err(|_| "--jobs takes a whole number")?;
+                options.jobs = value(i)?.parse().map_err(|_| "--jobs takes a whole number")?;
                 i += 1;
             }
             "--ngspice" => {
-                ngspice = PathBuf::from(args.get(i + 1).ok_or("--ngspice needs a value")?);
+                options.ngspice = PathBuf::from(value(i)?);
+                i += 1;
+            }
+            "--lib-dir" if takes_lib_dir => {
+                options.lib_dir = PathBuf::from(value(i)?);
                 i += 1;
             }
             flag if flag.starts_with("--") => return Err(format!("unknown option {}", flag).into()),
-            cell => cells.push(cell.to_string()),
+            cell => options.cells.push(cell.to_string()),
         }
         i += 1;
     }
-    if cells.is_empty() {
+    if options.cells.is_empty() {
         return Err("no cell named".into());
     }
-    let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
-    let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
+    Ok(options)
+}
+
+/// The kit's combined model library under PDK_ROOT.
+fn kit_models() -> Result<PathBuf, Failure> {
     let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?;
     let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
     if !models.is_file() {
         return Err(format!("no model library at {}", models.display()).into());
     }
+    Ok(models)
+}
+
+fn characterise(args: &[String]) -> Result<(), Failure> {
+    use ritile::characterise as ch;
+    let SimOptions { jobs: jobs_wanted, ngspice, cells, .. } = sim_options(args, false)?;
+    let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
+    let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
+    let models = kit_models()?;
     let root = std::env::current_dir()?;
 
     // specs and jobs
