@@ -317,7 +317,7 @@ pub fn judge(search: &Search, corner: &Corner, cs: &ConstraintSettings, copies: 
         let level = figures.get(&format!("l_{}", k)).copied().ok_or_else(|| format!("copy {} gives no final level", k))?;
         Ok((level - target).abs() <= 0.1 * vdd)
     };
-    if !(reference > 0.0) || !settled(0)? {
+    if reference.is_nan() || reference <= 0.0 || !settled(0)? {
         return Err(format!("the reference copy does not store its value: clock-to-Q {:.4} ns", reference));
     }
     let limit = reference * (1.0 + cs.pushout_pct / 100.0);

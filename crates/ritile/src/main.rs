@@ -354,7 +354,9 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
     let wall = start.elapsed().as_secs_f64();
 
     // each point's constraint, gathered into a table for each cell, corner and timing type
-    let mut constraint_values: std::collections::BTreeMap<(String, String, &'static str), (Vec<Vec<f64>>, Vec<Vec<f64>>)> = Default::default();
+    // (cell, corner, timing type) -> the tables of D rising and falling
+    type Tables = (Vec<Vec<f64>>, Vec<Vec<f64>>);
+    let mut constraint_values: std::collections::BTreeMap<(String, String, &'static str), Tables> = Default::default();
     for (((cell, corner, search, i, j, _), (bracket, second)), (result, _)) in points.iter().zip(&brackets).zip(&round_two) {
         let at = format!("{} at {}: {} at D slew {} ns and clock slew {} ns", cell, corner.name, search.tag(), cs.d_slews[*i], cs.clock_slews[*j]);
         let figures = result.as_ref().map_err(|e| e.clone())?;
@@ -365,7 +367,6 @@ fn characterise(args: &[String]) -> Result<(), Failure> {
         let table = if search.d_rises { &mut entry.0 } else { &mut entry.1 };
         table[*i][*j] = value;
     }
-    let mut jobs = jobs;
     jobs.extend(second_jobs);
     results.extend(round_one);
     results.extend(round_two);
