@@ -174,7 +174,11 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        other runs) the characterisation took 1536 s, DEFF_1 6016 s of
        ngspice at tt and 5634 s at ss. On an idle machine one constraint run
        takes 20 to 24 s, of which 8.6 s is ngspice reading the kit's models.
-       DEFF4_1 is not built yet, so its one-bit rule is not in use.
+       DEFF4_1 is not built yet, so its one-bit rule is not in use. The
+       budget is not met: the characterisation's 12145 s of ngspice would
+       take about 100 minutes on two cores against its line of 15, and
+       ``make bench`` does not print the lines beside the times. Both are
+       rows in signoff/pending.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
        gates are on different clock nets has no legal pad, and DEFF_1's one

@@ -50,8 +50,8 @@ if {[catch {link_design $top} message]} {
   fail "$netlist does not link: $message"
 }
 
-# DEFF_1 has no Liberty yet. OpenROAD links it as a LEF master without timing, which is all that
-# placement and routing need, because the flow runs no timing-driven step.
+# A cell that the Liberty lacks is linked as a LEF master without timing, which is all that placement
+# and routing need, because the flow runs no timing-driven step.
 set block [ord::get_db_block]
 foreach master [lsort -unique [lmap inst [$block getInsts] {[$inst getMaster] getName}]] {
   if {[llength [get_lib_cells -quiet */$master]] == 0} {

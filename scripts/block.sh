@@ -39,7 +39,8 @@ done
 # committed LEF older than build/gds would route onto pins that the layout no longer has.
 stale=""
 for cell in $cells ritile_site; do
-  if [ -f "build/lef/$cell.lef" ] && ! cmp -s "$lef_dir/$cell.lef" "build/lef/$cell.lef"; then
+  [ -f "build/lef/$cell.lef" ] || fail "build/lef/$cell.lef is missing; run make layouts"
+  if ! cmp -s "$lef_dir/$cell.lef" "build/lef/$cell.lef"; then
     stale="$stale $cell"
   fi
 done

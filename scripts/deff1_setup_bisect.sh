@@ -43,6 +43,9 @@ for name in offset d_rise; do
   [ "$(grep -cE "^\.param $name=" "$deck")" -eq 1 ] || fail "$deck needs exactly one '.param $name=' line"
 done
 
+pushout=$(sed -nE 's/^pushout_pct *= *([0-9.]+) *$/\1/p' tech/characterisation.toml)
+[[ $pushout =~ ^$number$ ]] || fail "no numeric pushout_pct in tech/characterisation.toml"
+
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -85,9 +88,9 @@ run() {
   fi
 }
 
-# Q at its new level and clock-to-Q within 10% of the reference
+# Q at its new level and clock-to-Q within the characterisation's push-out of the reference
 passes() {
-  [ "$settled" -eq 1 ] && awk -v t="$tcq_ns" -v ref="$tcq_ref" 'BEGIN { exit !(t <= 1.1 * ref) }'
+  [ "$settled" -eq 1 ] && awk -v t="$tcq_ns" -v ref="$tcq_ref" -v p="$pushout" 'BEGIN { exit !(t <= (1 + p / 100) * ref) }'
 }
 
 report() {

@@ -12,7 +12,6 @@ name=$1
 cell=$2
 shift 2
 deck=benches/$name.sp
-library=/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
 out=build/bench
 text=$out/$name.txt
 log=$out/$name.log
@@ -21,9 +20,19 @@ if ! command -v ngspice > /dev/null; then
   echo "$name: ngspice is not on PATH" >&2
   exit 1
 fi
-for file in "$deck" "$library" "build/extracted/$cell.spice"; do
-  if [ ! -f "$file" ]; then
-    echo "$name: $file is missing" >&2
+if [ ! -f "$deck" ]; then
+  echo "$name: $deck is missing" >&2
+  exit 1
+fi
+# the files that the deck itself reads: its model library and the cell's extracted netlist
+library=$(awk '$1 == ".lib" { print $2; exit }' "$deck")
+if ! grep -qx "\.include build/extracted/$cell\.spice" "$deck"; then
+  echo "$name: $deck does not include build/extracted/$cell.spice" >&2
+  exit 1
+fi
+for file in "$library" "build/extracted/$cell.spice"; do
+  if [ -z "$file" ] || [ ! -f "$file" ]; then
+    echo "$name: ${file:-the model library named by a .lib line} is missing" >&2
     exit 1
   fi
 done

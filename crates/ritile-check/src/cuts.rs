@@ -79,11 +79,11 @@ fn erode(region: &Region, dx: i64, dy: i64) -> Region {
     region.not(&outside.grown(dx, dy))
 }
 
-/// The length of the run of `region` along x (or y) through the point, within a band one nm wide.
 fn centre(r: &Rect) -> (i64, i64) {
     ((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2)
 }
 
+/// The length of the run of `region` along x (or y) through the point, within a band one nm wide.
 fn run(region: &Region, x: i64, y: i64, along_x: bool) -> i64 {
     let band = if along_x { Rect::new(i64::MIN / 4, y, i64::MAX / 4, y + 1) } else { Rect::new(x, i64::MIN / 4, x + 1, i64::MAX / 4) };
     let line = region.and(&Region::rect(band));

@@ -179,7 +179,7 @@ fn main() -> ExitCode {
                 for f in &found {
                     println!("{}: {f}", path.display());
                 }
-                eprintln!("ritile-check: {count} instances of {}, {} beyond a tap's reach", path.display(), found.len());
+                eprintln!("ritile-check: {count} instances of {}, {} tap findings (reach, row ends and pitch)", path.display(), found.len());
                 violations += found.len();
             }
             Err(e) => {

@@ -21,11 +21,10 @@ pub struct Placed {
 
 /// Reads the components of a DEF and their placements in nm.
 pub fn read_def(text: &str) -> Result<Vec<Placed>, String> {
-    let mut scale = 1000.0;
-    if let Some(line) = text.lines().find(|l| l.trim_start().starts_with("UNITS DISTANCE MICRONS")) {
-        let value = line.split_whitespace().nth(3).ok_or("an unreadable UNITS line")?;
-        scale = value.trim_end_matches(';').parse::<f64>().map_err(|_| format!("an unreadable UNITS value {}", value))?;
-    }
+    // every DEF that the flow writes states its units, so a missing line means an unknown scale
+    let line = text.lines().find(|l| l.trim_start().starts_with("UNITS DISTANCE MICRONS")).ok_or("the DEF has no UNITS DISTANCE MICRONS line")?;
+    let value = line.split_whitespace().nth(3).ok_or("an unreadable UNITS line")?;
+    let scale = value.trim_end_matches(';').parse::<f64>().map_err(|_| format!("an unreadable UNITS value {}", value))?;
     let start = text.find("\nCOMPONENTS").ok_or("the DEF has no COMPONENTS section")?;
     let end = text[start..].find("END COMPONENTS").ok_or("the COMPONENTS section has no end")? + start;
     let body = &text[start..end];

@@ -80,6 +80,16 @@ fn a_row_must_start_and_end_with_a_tap() {
 #[test]
 fn between_two_taps_the_farthest_point_is_halfway() {
     assert!(reach("two_taps").is_empty());
+    // taps 29.6 um apart: the cell's diffusion ends lie within reach of one tap or the other, and only the
+    // point halfway between them lies beyond both
+    let past = reach("halfway_past");
+    assert_eq!(past.len(), 1, "{past:?}");
+    assert!(past[0].starts_with("u1 (INVX)"), "{past:?}");
+}
+
+#[test]
+fn a_def_without_units_fails() {
+    assert!(placed("no_units").unwrap_err().contains("no UNITS"));
 }
 
 #[test]
@@ -92,7 +102,7 @@ fn a_block_without_a_tap_or_a_row_without_one_fails() {
 #[test]
 fn a_garbled_def_or_an_unknown_cell_fails() {
     assert!(findings("garbled").unwrap_err().contains("u1"));
-    assert!(read_def("DESIGN x ;\n").unwrap_err().contains("no COMPONENTS"));
+    assert!(read_def("DESIGN x ;\nUNITS DISTANCE MICRONS 1000 ;\n").unwrap_err().contains("no COMPONENTS"));
     let (rules, template) = inputs();
     let stranger = vec![Placed { name: "u9".into(), cell: "NOKIT_1".into(), x: 0, y: 0, mirror_x: false }, Placed { name: "t".into(), cell: "TAP".into(), x: 0, y: 0, mirror_x: false }];
     let error = check_taps(&stranger, &cells(), &rules, &template).unwrap_err();

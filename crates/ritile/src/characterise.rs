@@ -359,6 +359,84 @@ pub fn build_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Pat
     Ok(vec![("all".to_string(), build_deck(cell, corner, s, netlist, models)?)])
 }
 
+/// The parts of a deck that its copies add to.
+struct DeckParts<'a> {
+    text: &'a mut String,
+    measures: &'a mut String,
+    expected: &'a mut Vec<String>,
+    meaning: &'a mut BTreeMap<String, String>,
+    copy: &'a mut usize,
+}
+
+impl DeckParts<'_> {
+    fn next(&mut self) -> usize {
+        *self.copy += 1;
+        *self.copy - 1
+    }
+
+    fn expect(&mut self, key: String, what: String) {
+        self.meaning.insert(key.clone(), what);
+        self.expected.push(key);
+    }
+}
+
+/// One copy of a cell with its own supply source: wells on the rails, pins on the nodes of `pins`, and any
+/// other pin open.
+fn instance(text: &mut String, cell: &CellSpec, vdd: f64, k: usize, pins: &BTreeMap<String, String>) {
+    let nodes: Vec<String> = cell
+        .ports
+        .iter()
+        .map(|p| match p.as_str() {
+            "VPWR" | "VPB" => format!("vdd{}", k),
+            "VGND" | "VNB" => "0".to_string(),
+            other => pins.get(other).cloned().unwrap_or_else(|| format!("open{}_{}", k, other)),
+        })
+        .collect();
+    writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
+    writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
+}
+
+/// Pins tied to copy k's supply or to ground.
+fn tied(k: usize, state: &BTreeMap<String, bool>) -> BTreeMap<String, String> {
+    state.iter().map(|(p, v)| (p.clone(), if *v { format!("vdd{}", k) } else { "0".into() })).collect()
+}
+
+/// Pin capacitance: each input ramps up at `times.0` and down at `times.1`, with no load on the outputs and
+/// the other inputs in `sides`, a state that passes it on; the charge is read until `times.2`.
+fn capacitance_copies(d: &mut DeckParts, cell: &CellSpec, vdd: f64, s: &Settings, sides: &[(String, BTreeMap<String, bool>)], times: (f64, f64, f64)) {
+    let (t1, t2, stop) = times;
+    for (pin, side) in sides {
+        let k = d.next();
+        let mut pins = tied(k, side);
+        pins.insert(pin.clone(), format!("in{}", k));
+        instance(d.text, cell, vdd, k, &pins);
+        let ramp = ramp_ns(s.capacitance_slew, s);
+        writeln!(d.text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
+        for (edge, start, end) in [("r", t1, t2 - 0.5), ("f", t2, stop)] {
+            writeln!(d.measures, "meas tran qc_{}_{} integ i(vi{}) from={}n to={}n", pin, edge, k, start - 0.5, end).unwrap();
+            d.expect(format!("qc_{}_{}", pin, edge), format!("input charge of {} {}", pin, if edge == "r" { "rising" } else { "falling" }));
+        }
+    }
+}
+
+/// Leakage and output levels of every input state, read at the transient's first point, the operating point.
+fn static_copies(d: &mut DeckParts, cell: &CellSpec, vdd: f64) {
+    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
+        let k = d.next();
+        let mut pins = tied(k, state);
+        for (o, _, _) in &cell.outputs {
+            pins.insert(o.clone(), format!("out{}_{}", k, o));
+        }
+        instance(d.text, cell, vdd, k, &pins);
+        writeln!(d.measures, "meas tran lk_{} find i(vs{}) at=0", v, k).unwrap();
+        d.expect(format!("lk_{}", v), format!("leakage at {}", condition(state)));
+        for (o, _, _) in &cell.outputs {
+            writeln!(d.measures, "meas tran lv_{}_{} find v(out{}_{}) at=0", v, o, k, o).unwrap();
+            d.expect(format!("lv_{}_{}", v, o), format!("level of {} at {}", o, condition(state)));
+        }
+    }
+}
+
 /// The deck of one cell at one corner.
 pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
     if !cell.three_state.is_empty() {
@@ -376,19 +454,7 @@ pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path
     writeln!(text, ".options savecurrents=0").unwrap();
     let arcs = arcs(cell)?;
     let mut copy = 0usize;
-    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| {
-        let nodes: Vec<String> = cell
-            .ports
-            .iter()
-            .map(|p| match p.as_str() {
-                "VPWR" | "VPB" => format!("vdd{}", k),
-                "VGND" | "VNB" => "0".to_string(),
-                other => pins.get(other).cloned().unwrap_or_else(|| format!("open{}_{}", k, other)),
-            })
-            .collect();
-        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
-        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
-    };
+    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| instance(text, cell, vdd, k, pins);
     let t1 = s.first_edge;
     let t2 = s.second_edge;
     let mid = vdd * s.delay_pct / 100.0;
@@ -403,11 +469,8 @@ pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path
                 let k = copy;
                 copy += 1;
                 let ramp = ramp_ns(slew, s);
-                let mut pins = BTreeMap::new();
+                let mut pins = tied(k, &arc.side);
                 pins.insert(arc.related.clone(), format!("in{}", k));
-                for (p, v) in &arc.side {
-                    pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
-                }
                 for (o, _, _) in &cell.outputs {
                     pins.insert(o.clone(), format!("out{}_{}", k, o));
                 }
@@ -438,49 +501,14 @@ pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path
 
     // pin capacitance: each input ramps with no load on the outputs, the others in a state that passes it on
     writeln!(text, "* capacitance copies").unwrap();
-    for pin in &cell.inputs {
-        let k = copy;
-        copy += 1;
-        let side = arcs.iter().find(|a| &a.related == pin).map(|a| a.side.clone()).unwrap_or_default();
-        let mut pins = BTreeMap::new();
-        pins.insert(pin.clone(), format!("in{}", k));
-        for (p, v) in &side {
-            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
-        }
-        instance(&mut text, k, &pins);
-        let ramp = ramp_ns(s.capacitance_slew, s);
-        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
-        for (edge, start, end) in [("r", t1, t2 - 0.5), ("f", t2, s.stop)] {
-            writeln!(measures, "meas tran qc_{}_{} integ i(vi{}) from={}n to={}n", pin, edge, k, start - 0.5, end).unwrap();
-            let key = format!("qc_{}_{}", pin, edge);
-            meaning.insert(key.clone(), format!("input charge of {} {}", pin, if edge == "r" { "rising" } else { "falling" }));
-            expected.push(key);
-        }
-    }
+    let sides: Vec<(String, BTreeMap<String, bool>)> = cell.inputs.iter().map(|pin| (pin.clone(), arcs.iter().find(|a| &a.related == pin).map(|a| a.side.clone()).unwrap_or_default())).collect();
+    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
+    capacitance_copies(&mut parts, cell, vdd, s, &sides, (t1, t2, s.stop));
 
     // leakage and levels of every input state, at the operating point
     writeln!(text, "* static copies").unwrap();
-    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
-        let k = copy;
-        copy += 1;
-        let mut pins = BTreeMap::new();
-        for (p, value) in state {
-            pins.insert(p.clone(), if *value { format!("vdd{}", k) } else { "0".into() });
-        }
-        for (o, _, _) in &cell.outputs {
-            pins.insert(o.clone(), format!("out{}_{}", k, o));
-        }
-        instance(&mut text, k, &pins);
-        // the transient's first point is the operating point
-        writeln!(measures, "meas tran lk_{} find i(vs{}) at=0", v, k).unwrap();
-        expected.push(format!("lk_{}", v));
-        meaning.insert(format!("lk_{}", v), format!("leakage at {}", condition(state)));
-        for (o, _, _) in &cell.outputs {
-            writeln!(measures, "meas tran lv_{}_{} find v(out{}_{}) at=0", v, o, k, o).unwrap();
-            expected.push(format!("lv_{}_{}", v, o));
-            meaning.insert(format!("lv_{}_{}", v, o), format!("level of {} at {}", o, condition(state)));
-        }
-    }
+    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
+    static_copies(&mut parts, cell, vdd);
 
     // keep only the vectors that the measurements read, which saves most of the run's memory and time
     let mut saves = Vec::new();
@@ -844,19 +872,7 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
     writeln!(text, ".include {}", netlist.display()).unwrap();
     writeln!(text, ".temp {}", corner.temp).unwrap();
     let mut copy = 0usize;
-    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| {
-        let nodes: Vec<String> = cell
-            .ports
-            .iter()
-            .map(|p| match p.as_str() {
-                "VPWR" | "VPB" => format!("vdd{}", k),
-                "VGND" | "VNB" => "0".to_string(),
-                other => pins.get(other).cloned().unwrap_or_else(|| format!("open{}_{}", k, other)),
-            })
-            .collect();
-        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
-        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
-    };
+    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| instance(text, cell, vdd, k, pins);
     // one edge a copy, so the run ends at the combinational decks' second edge
     let t1 = s.first_edge;
     let stop = s.second_edge;
@@ -877,11 +893,8 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
                 let k = copy;
                 copy += 1;
                 let ramp = ramp_ns(slew, s);
-                let mut pins = BTreeMap::new();
+                let mut pins = tied(k, &t.side);
                 pins.insert(t.related.clone(), format!("in{}", k));
-                for (p, v) in &t.side {
-                    pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
-                }
                 for (o, _, _) in &cell.outputs {
                     pins.insert(o.clone(), format!("out{}_{}", k, o));
                 }
@@ -920,26 +933,10 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
 
     // input capacitance: each input ramps with the others in a state where the output follows it
     writeln!(text, "* capacitance copies").unwrap();
-    for pin in &cell.inputs {
-        let k = copy;
-        copy += 1;
-        let side = transitions(cell)?.into_iter().find(|t| &t.related == pin).map(|t| t.side).unwrap_or_default();
-        let mut pins = BTreeMap::new();
-        pins.insert(pin.clone(), format!("in{}", k));
-        for (p, v) in &side {
-            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
-        }
-        instance(&mut text, k, &pins);
-        let ramp = ramp_ns(s.capacitance_slew, s);
-        let t2 = (t1 + stop) / 2.0;
-        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
-        for (edge, start, end) in [("r", t1, t2 - 0.5), ("f", t2, stop)] {
-            writeln!(measures, "meas tran qc_{}_{} integ i(vi{}) from={}n to={}n", pin, edge, k, start - 0.5, end).unwrap();
-            let key = format!("qc_{}_{}", pin, edge);
-            meaning.insert(key.clone(), format!("input charge of {} {}", pin, if edge == "r" { "rising" } else { "falling" }));
-            expected.push(key);
-        }
-    }
+    let all = transitions(cell)?;
+    let sides: Vec<(String, BTreeMap<String, bool>)> = cell.inputs.iter().map(|pin| (pin.clone(), all.iter().find(|t| &t.related == pin).map(|t| t.side.clone()).unwrap_or_default())).collect();
+    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
+    capacitance_copies(&mut parts, cell, vdd, s, &sides, (t1, (t1 + stop) / 2.0, stop));
 
     // output capacitance with the driver off: the output ramps while the inputs float it
     for (o, _, _) in &cell.outputs {
@@ -950,10 +947,7 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
             .ok_or_else(|| CharError(format!("{}: output {} never floats", cell.name, o)))?;
         let k = copy;
         copy += 1;
-        let mut pins = BTreeMap::new();
-        for (p, v) in &state {
-            pins.insert(p.clone(), if *v { format!("vdd{}", k) } else { "0".into() });
-        }
+        let mut pins = tied(k, &state);
         pins.insert(o.clone(), format!("out{}_{}", k, o));
         instance(&mut text, k, &pins);
         let ramp = ramp_ns(s.capacitance_slew, s);
@@ -965,26 +959,8 @@ fn build_tristate_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: 
 
     // leakage and levels of every input state
     writeln!(text, "* static copies").unwrap();
-    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
-        let k = copy;
-        copy += 1;
-        let mut pins = BTreeMap::new();
-        for (p, value) in state {
-            pins.insert(p.clone(), if *value { format!("vdd{}", k) } else { "0".into() });
-        }
-        for (o, _, _) in &cell.outputs {
-            pins.insert(o.clone(), format!("out{}_{}", k, o));
-        }
-        instance(&mut text, k, &pins);
-        writeln!(measures, "meas tran lk_{} find i(vs{}) at=0", v, k).unwrap();
-        expected.push(format!("lk_{}", v));
-        meaning.insert(format!("lk_{}", v), format!("leakage at {}", condition(state)));
-        for (o, _, _) in &cell.outputs {
-            writeln!(measures, "meas tran lv_{}_{} find v(out{}_{}) at=0", v, o, k, o).unwrap();
-            expected.push(format!("lv_{}_{}", v, o));
-            meaning.insert(format!("lv_{}_{}", v, o), format!("level of {} at {}", o, condition(state)));
-        }
-    }
+    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
+    static_copies(&mut parts, cell, vdd);
 
     let mut saves = Vec::new();
     for k in 0..copy {
@@ -1181,20 +1157,8 @@ pub fn build_flop_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist:
         writeln!(text, ".temp {}", corner.temp).unwrap();
     };
     let instance = |text: &mut String, k: usize, clock: &str, data: &str| {
-        let nodes: Vec<String> = cell
-            .ports
-            .iter()
-            .map(|p| match p.as_str() {
-                "VPWR" | "VPB" => format!("vdd{}", k),
-                "VGND" | "VNB" => "0".to_string(),
-                p if p == ff.clock => clock.to_string(),
-                p if p == ff.data => data.to_string(),
-                p if p == ff.output => format!("q{}", k),
-                other => format!("open{}_{}", k, other),
-            })
-            .collect();
-        writeln!(text, "vs{} vdd{} 0 {}", k, k, vdd).unwrap();
-        writeln!(text, "x{} {} {}", k, nodes.join(" "), cell.name).unwrap();
+        let pins = BTreeMap::from([(ff.clock.clone(), clock.to_string()), (ff.data.clone(), data.to_string()), (ff.output.clone(), format!("q{}", k))]);
+        instance(text, cell, vdd, k, &pins);
     };
     // `before` holds analyses and measures that run ahead of the transient
     let finish = |text: &mut String, before: &str, measures: &str, stop: f64| {

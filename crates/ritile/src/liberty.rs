@@ -39,9 +39,14 @@ fn write_table(out: &mut String, kind: &str, table: &Table, s: &Settings) {
     writeln!(out, "                {} (\"{}_{}_{}\") {{", kind, template, s.slews.len(), s.loads.len()).unwrap();
     writeln!(out, "                    index_1 (\"{}\");", index(&s.slews)).unwrap();
     writeln!(out, "                    index_2 (\"{}\");", index(&s.loads)).unwrap();
-    let rows: Vec<String> = table.values.iter().map(|r| format!("\"{}\"", r.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))).collect();
-    writeln!(out, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
+    write_values(out, &table.values);
     writeln!(out, "                }}").unwrap();
+}
+
+/// A table's values attribute, a quoted row a line.
+fn write_values(out: &mut String, values: &[Vec<f64>]) {
+    let rows: Vec<String> = values.iter().map(|r| format!("\"{}\"", r.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))).collect();
+    writeln!(out, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
 }
 
 /// One timing group of setup or hold, with its tables for D rising and falling.
@@ -65,8 +70,7 @@ fn write_constraint(out: &mut String, t: &ConstraintTables, grid: Option<&(Vec<f
         writeln!(out, "                {} (\"constraint_{}_{}\") {{", kind, t.d_slews.len(), t.clock_slews.len()).unwrap();
         writeln!(out, "                    index_1 (\"{}\");", index(&t.d_slews)).unwrap();
         writeln!(out, "                    index_2 (\"{}\");", index(&t.clock_slews)).unwrap();
-        let rows: Vec<String> = values.iter().map(|r| format!("\"{}\"", r.iter().map(|v| number(*v)).collect::<Vec<_>>().join(", "))).collect();
-        writeln!(out, "                    values ({});", rows.join(", \\\n                        ")).unwrap();
+        write_values(out, values);
         writeln!(out, "                }}").unwrap();
     }
     writeln!(out, "            }}").unwrap();
@@ -355,7 +359,7 @@ fn quoted(line: &str) -> Vec<&str> {
     line.split('"').skip(1).step_by(2).collect()
 }
 
-/// Reads the delay and transition tables of one cell from Liberty text that this module wrote.
+/// Reads the delay, transition and constraint tables of one cell from Liberty text that this module wrote.
 pub fn read_tables(text: &str, cell: &str) -> Result<Vec<ReadTable>, String> {
     let start = text.find(&format!("cell (\"{}\")", cell)).ok_or_else(|| format!("no cell {} in the Liberty", cell))?;
     let mut out = Vec::new();

@@ -75,19 +75,15 @@ pub fn write_cell(spec: &CellSpec, liberty_tt: &str, lib_name: &str, slew: f64, 
         // setup and hold of each edge: the larger of D rising and falling, with both slews at the same point
         let constrained: Vec<(&str, &str)> = if ff.both_edges { vec![("posedge", "rising"), ("negedge", "falling")] } else { vec![("posedge", "rising")] };
         for (edge, name) in constrained {
-            let limit = |kind: &str| -> Result<Option<f64>, String> {
+            let limit = |kind: &str| -> Result<f64, String> {
                 let found: Vec<_> = tables.iter().filter(|t| t.timing_type == format!("{}_{}", kind, name) && t.output == ff.data && t.related == ff.clock).collect();
-                if found.is_empty() {
-                    return Ok(None);
-                }
                 if found.len() != 2 {
                     return Err(format!("{}: the Liberty has {} tables of {}_{}, wanted a rise and a fall constraint", spec.name, found.len(), kind, name));
                 }
-                Ok(Some(found.iter().map(|t| interpolate(t, slew, slew)).fold(f64::MIN, f64::max)))
+                Ok(found.iter().map(|t| interpolate(t, slew, slew)).fold(f64::MIN, f64::max))
             };
-            if let (Some(setup), Some(hold)) = (limit("setup")?, limit("hold")?) {
-                writeln!(out, "        $setuphold({} {}, {}, {:.4}, {:.4});", edge, ff.clock, ff.data, setup, hold).unwrap();
-            }
+            let (setup, hold) = (limit("setup")?, limit("hold")?);
+            writeln!(out, "        $setuphold({} {}, {}, {:.4}, {:.4});", edge, ff.clock, ff.data, setup, hold).unwrap();
         }
         writeln!(out, "    endspecify").unwrap();
     } else if let Role::Logic(_) = spec.role {
@@ -101,10 +97,18 @@ pub fn write_cell(spec: &CellSpec, liberty_tt: &str, lib_name: &str, slew: f64, 
         writeln!(out, "    specify").unwrap();
         for (p, _, _) in &spec.outputs {
             for input in &spec.inputs {
-                let find = |kind: &str| tables.iter().find(|t| &t.output == p && &t.related == input && t.kind == kind);
-                let (Some(rise), Some(fall)) = (find("cell_rise"), find("cell_fall")) else { continue };
-                let r = interpolate(rise, slew, load);
-                let f = interpolate(fall, slew, load);
+                // the path's delay is that of the arc that drives the output, never a release to a float
+                let find = |kind: &str| -> Result<f64, String> {
+                    let found: Vec<_> = tables
+                        .iter()
+                        .filter(|t| &t.output == p && &t.related == input && t.kind == kind && matches!(t.timing_type.as_str(), "combinational" | "three_state_enable"))
+                        .collect();
+                    match found.as_slice() {
+                        [one] => Ok(interpolate(one, slew, load)),
+                        _ => Err(format!("{}: the Liberty has {} {} tables from {} to {} that drive it, wanted one", spec.name, found.len(), kind, input, p)),
+                    }
+                };
+                let (r, f) = (find("cell_rise")?, find("cell_fall")?);
                 writeln!(out, "        ({} => {}) = ({:.4}, {:.4});", input, p, r, f).unwrap();
             }
         }

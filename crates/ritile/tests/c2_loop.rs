@@ -1,40 +1,19 @@
 use std::collections::HashMap;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
+use common::{root, transcript};
 
-/// The loop decks include the extracted cells, so a missing netlist fails the test rather than skipping it.
 fn require_extracted() {
-    for cell in ["C2_1", "INV_1"] {
-        let path = root().join(format!("build/extracted/{cell}.spice"));
-        assert!(
-            path.is_file(),
-            "{} is missing: the loop benches run on extracted cells, so build the layouts and run \
-             `signoff extract signoff/ritile.toml` (make extract) first",
-            path.display()
-        );
-    }
+    common::require_extracted(&["C2_1", "INV_1"], "C2_1 loop");
 }
 
 fn require_ngspice() {
-    let version = Command::new("ngspice").arg("-v").output();
-    assert!(version.is_ok_and(|o| o.status.success()), "ngspice must be on PATH for the C2_1 loop bench");
+    common::require_ngspice("C2_1 loop");
 }
 
 fn run_script(deck: Option<&str>) -> Output {
-    let mut command = Command::new("bash");
-    command.arg(root().join("scripts/c2_loop.sh")).current_dir(root());
-    if let Some(deck) = deck {
-        command.arg(deck);
-    }
-    command.output().expect("cannot start bash")
-}
-
-fn transcript(output: &Output) -> String {
-    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+    common::run_script("c2_loop.sh", deck)
 }
 
 /// `name = value` lines of one corner's result file.
@@ -52,10 +31,6 @@ fn number(found: &HashMap<String, String>, key: &str, corner: &str) -> f64 {
     let parsed: f64 = value.parse().unwrap_or_else(|_| panic!("'{key} = {value}' at {corner} is no number"));
     assert!(parsed.is_finite(), "'{key} = {value}' at {corner}");
     parsed
-}
-
-fn on_path(program: &str, path: &str) -> Option<PathBuf> {
-    path.split(':').map(|folder| Path::new(folder).join(program)).find(|file| file.is_file())
 }
 
 #[test]
@@ -138,19 +113,5 @@ fn unparsable_and_missing_result_lines_fail() {
 
 #[test]
 fn missing_ngspice_fails() {
-    let full = std::env::var("PATH").unwrap_or_default();
-    let bash = on_path("bash", &full).expect("bash is not on PATH");
-    let kept: Vec<&str> = full.split(':').filter(|folder| on_path("ngspice", folder).is_none()).collect();
-    let path = kept.join(":");
-    assert!(on_path("ngspice", &path).is_none(), "ngspice is still on {path}");
-
-    let output = Command::new(bash)
-        .arg(root().join("scripts/c2_loop.sh"))
-        .current_dir(root())
-        .env("PATH", &path)
-        .output()
-        .expect("cannot start bash");
-    let text = transcript(&output);
-    assert!(!output.status.success(), "the run must fail without ngspice:\n{text}");
-    assert!(text.contains("ngspice is not on PATH"), "{text}");
+    common::assert_fails_without_ngspice("c2_loop.sh", None);
 }

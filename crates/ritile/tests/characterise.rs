@@ -97,19 +97,25 @@ fn a_nan_in_a_table_fails_with_cell_corner_and_arc() {
     assert!(error.contains("NaN"), "{error}");
 }
 
+/// Made-up figures of every measurement of INV_1's deck, with Y at `low_input_level` while A is low.
+fn inverter_figures(spec: &CellSpec, corner: &Corner, s: &Settings, low_input_level: f64) -> BTreeMap<String, f64> {
+    let deck = ch::build_deck(spec, corner, s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
+    let mut figures: BTreeMap<String, f64> = deck.expected.iter().map(|k| (k.clone(), 1e-10)).collect();
+    figures.insert("lk_0".into(), -1e-12);
+    figures.insert("lk_1".into(), -1e-10);
+    figures.insert("lv_0_Y".into(), low_input_level);
+    figures.insert("lv_1_Y".into(), 0.0);
+    figures.insert("qc_A_r".into(), -4e-15);
+    figures.insert("qc_A_f".into(), 4e-15);
+    figures
+}
+
 #[test]
 fn a_missing_measurement_fails_with_cell_corner_and_arc() {
     let s = settings();
     let spec = inverter();
     let corner = &corners()[0];
-    let deck = ch::build_deck(&spec, corner, &s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
-    let mut figures: BTreeMap<String, f64> = deck.expected.iter().map(|k| (k.clone(), 1e-10)).collect();
-    figures.insert("lk_0".into(), -1e-12);
-    figures.insert("lk_1".into(), -1e-10);
-    figures.insert("lv_0_Y".into(), 1.8);
-    figures.insert("lv_1_Y".into(), 0.0);
-    figures.insert("qc_A_r".into(), -4e-15);
-    figures.insert("qc_A_f".into(), 4e-15);
+    let mut figures = inverter_figures(&spec, corner, &s, 1.8);
     assert!(ch::collect(&spec, corner, &s, &figures).is_ok());
     figures.remove("d_0_3_4_f");
     let error = ch::collect(&spec, corner, &s, &figures).unwrap_err().0;
@@ -122,14 +128,7 @@ fn a_level_that_contradicts_the_function_fails() {
     let s = settings();
     let spec = inverter();
     let corner = &corners()[0];
-    let deck = ch::build_deck(&spec, corner, &s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
-    let mut figures: BTreeMap<String, f64> = deck.expected.iter().map(|k| (k.clone(), 1e-10)).collect();
-    figures.insert("lk_0".into(), -1e-12);
-    figures.insert("lk_1".into(), -1e-10);
-    figures.insert("lv_0_Y".into(), 0.0);
-    figures.insert("lv_1_Y".into(), 0.0);
-    figures.insert("qc_A_r".into(), -4e-15);
-    figures.insert("qc_A_f".into(), 4e-15);
+    let figures = inverter_figures(&spec, corner, &s, 0.0);
     let error = ch::collect(&spec, corner, &s, &figures).unwrap_err().0;
     assert!(error.contains("Y is 0.000 V at state !A, but its function !A gives 1"), "{error}");
 }
@@ -265,6 +264,9 @@ fn the_hand_deck_runner_fails_on_a_missing_deck_or_result() {
     let unknown = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "INV_1", "tpd_fall_ns", "tpd_both_ns"]).current_dir(root()).output().unwrap();
     assert!(!unknown.status.success());
     assert!(String::from_utf8_lossy(&unknown.stderr).contains("0 numeric tpd_both_ns lines"));
+    let wrong_cell = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "DEFF_1", "tpd_fall_ns"]).current_dir(root()).output().unwrap();
+    assert!(!wrong_cell.status.success());
+    assert!(String::from_utf8_lossy(&wrong_cell.stderr).contains("does not include build/extracted/DEFF_1.spice"));
     let bare = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "INV_1"]).current_dir(root()).output().unwrap();
     assert_eq!(bare.status.code(), Some(2));
 }
@@ -516,4 +518,23 @@ fn the_greatest_capacitance_is_picked_in_either_order() {
     let data = ch::collect_flop(&flop(), &corners()[0], &settings(), &flop_figures(-1e-13, -1e-13)).unwrap();
     let (rise, _) = data.capacitance["D"];
     assert!((rise - 2e-14 / 1.8 * 1e12).abs() < 1e-9, "D takes the state with CLK high: {rise}");
+}
+
+#[test]
+fn the_committed_verilog_follows_the_committed_tt_liberty() {
+    let s = settings();
+    let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
+    for cell in ["INV_1", "C2_1", "DEFF_1"] {
+        let netlist = read_cdl(&root().join(format!("cells/{cell}.cdl"))).unwrap();
+        let spec = ch::cell_spec(&root().join("cells/functions.toml"), &netlist).unwrap();
+        let written = ritile::verilog::write_cell(&spec, &liberty, "lib/ritile__tt_025C_1v80.lib", s.sheet_slew, s.sheet_load).unwrap();
+        let committed = std::fs::read_to_string(root().join(format!("verilog/{cell}.v"))).unwrap();
+        assert_eq!(written, committed, "{cell}");
+    }
+    // a flop whose Liberty has lost its constraints gets no Verilog
+    let netlist = read_cdl(&root().join("cells/DEFF_1.cdl")).unwrap();
+    let spec = ch::cell_spec(&root().join("cells/functions.toml"), &netlist).unwrap();
+    let bare = liberty.replace("timing_type : hold_falling;", "timing_type : combinational;");
+    let error = ritile::verilog::write_cell(&spec, &bare, "x", s.sheet_slew, s.sheet_load).unwrap_err();
+    assert!(error.contains("hold_falling"), "{error}");
 }

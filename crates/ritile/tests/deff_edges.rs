@@ -1,37 +1,18 @@
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::process::Output;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
-}
+mod common;
+use common::{root, transcript};
 
-/// The bench runs on the extracted cell, so a missing netlist fails the test rather than skipping it.
 fn require_extracted() {
-    let path = root().join("build/extracted/DEFF_1.spice");
-    assert!(
-        path.is_file(),
-        "{} is missing: the deff_edges bench runs on the extracted cell, so build the layouts and run \
-         `signoff extract signoff/ritile.toml` (make extract) first",
-        path.display()
-    );
+    common::require_extracted(&["DEFF_1"], "deff_edges");
 }
 
 fn require_ngspice() {
-    let version = Command::new("ngspice").arg("-v").output();
-    assert!(version.is_ok_and(|o| o.status.success()), "ngspice must be on PATH for the deff_edges bench");
+    common::require_ngspice("deff_edges");
 }
 
 fn run_script(netlist: Option<&str>) -> Output {
-    let mut command = Command::new("bash");
-    command.arg(root().join("scripts/deff_edges.sh")).current_dir(root());
-    if let Some(netlist) = netlist {
-        command.arg(netlist);
-    }
-    command.output().expect("cannot start bash")
-}
-
-fn transcript(output: &Output) -> String {
-    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
+    common::run_script("deff_edges.sh", netlist)
 }
 
 /// The figure of a successful run.
@@ -43,10 +24,6 @@ fn edges_captured(output: &Output) -> f64 {
     assert_eq!(lines.len(), 1, "wanted one edges_captured line:\n{text}");
     let value = &lines[0]["edges_captured = ".len()..];
     value.parse().unwrap_or_else(|_| panic!("'{}' is no number:\n{text}", lines[0]))
-}
-
-fn on_path(program: &str, path: &str) -> Option<PathBuf> {
-    path.split(':').map(|folder| Path::new(folder).join(program)).find(|file| file.is_file())
 }
 
 #[test]
@@ -93,20 +70,5 @@ fn netlist_without_the_cell_fails() {
 
 #[test]
 fn missing_ngspice_fails() {
-    let full = std::env::var("PATH").unwrap_or_default();
-    let bash = on_path("bash", &full).expect("bash is not on PATH");
-    let kept: Vec<&str> = full.split(':').filter(|folder| on_path("ngspice", folder).is_none()).collect();
-    let path = kept.join(":");
-    assert!(on_path("ngspice", &path).is_none(), "ngspice is still on {path}");
-
-    let output = Command::new(bash)
-        .arg(root().join("scripts/deff_edges.sh"))
-        .arg("tests/cases/deff_edges/DEFF_1_rising_only.spice")
-        .current_dir(root())
-        .env("PATH", &path)
-        .output()
-        .expect("cannot start bash");
-    let text = transcript(&output);
-    assert!(!output.status.success(), "the run must fail without ngspice:\n{text}");
-    assert!(text.contains("ngspice is not on PATH"), "{text}");
+    common::assert_fails_without_ngspice("deff_edges.sh", Some("tests/cases/deff_edges/DEFF_1_rising_only.spice"));
 }
