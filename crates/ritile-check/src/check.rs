@@ -117,6 +117,49 @@ fn notch_groups(gaps: Vec<(usize, Facing)>) -> Vec<Facing> {
     found
 }
 
+/// Square nanometres as square micrometres.
+fn um2(nm2: i64) -> String {
+    format!("{}", nm2 as f64 / 1e6)
+}
+
+/// Twice a coordinate, as micrometres, so that a centre half a nanometre off
+/// the grid is shown as it is.
+fn doubled_text(doubled: i64) -> String {
+    if doubled % 2 == 0 {
+        um(doubled / 2)
+    } else {
+        format!("{}", doubled as f64 / 2000.0)
+    }
+}
+
+/// Two corners of a rectangle as text.
+fn corners_text(r: &Rect) -> String {
+    format!(
+        "({}, {}) to ({}, {}) um",
+        um(r.x0),
+        um(r.y0),
+        um(r.x1),
+        um(r.y1)
+    )
+}
+
+/// Runs of a polygon's slabs whose middle across them is not the given line,
+/// as (from, to, twice the middle), neighbours with one middle joined.
+fn off_centre(polygon: &Region, along_x: bool, line: i64) -> Vec<(i64, i64, i64)> {
+    let mut runs: Vec<(i64, i64, i64)> = Vec::new();
+    for section in polygon.sections(along_x) {
+        let doubled = section.low + section.high;
+        if doubled == 2 * line {
+            continue;
+        }
+        match runs.last_mut() {
+            Some(last) if last.1 == section.from && last.2 == doubled => last.1 = section.to,
+            _ => runs.push((section.from, section.to, doubled)),
+        }
+    }
+    runs
+}
+
 /// Centre of a gap.
 fn middle(gap: &Rect) -> (i64, i64) {
     ((gap.x0 + gap.x1) / 2, (gap.y0 + gap.y1) / 2)
@@ -208,6 +251,7 @@ impl<'a> Checker<'a> {
             Kind::Width { layer, value } => self.width(name, layer, *value),
             Kind::Size { layer, value } => self.size(name, layer, *value),
             Kind::Area { layer, value_nm2 } => self.area(name, layer, *value_nm2),
+            Kind::Hole { layer, value_nm2 } => self.hole(name, layer, *value_nm2),
             Kind::Spacing {
                 layer,
                 other: None,
@@ -301,9 +345,23 @@ impl<'a> Checker<'a> {
             let Some(b) = polygon.bbox() else { continue };
             let area = polygon.area();
             if area < value_nm2 {
-                let um2 = |v: i64| format!("{}", v as f64 / 1e6);
                 let message = format!(
                     "{layer} area {} um2 is below {} um2",
+                    um2(area),
+                    um2(value_nm2)
+                );
+                self.report(rule, message, (b.x0, b.y0));
+            }
+        }
+    }
+
+    fn hole(&mut self, rule: &str, layer: &str, value_nm2: i64) {
+        for hole in self.layer(layer).holes() {
+            let Some(b) = hole.bbox() else { continue };
+            let area = hole.area();
+            if area < value_nm2 {
+                let message = format!(
+                    "{layer} hole of {} um2 is below {} um2",
                     um2(area),
                     um2(value_nm2)
                 );
@@ -571,6 +629,10 @@ impl<'a> Checker<'a> {
         self.nwell(width);
         self.threshold_bands(width);
         self.implants();
+        self.implant_cover(width);
+        self.met1_tracks(width);
+        self.gate_columns();
+        self.diffusion();
         self.edges(width);
     }
 
@@ -817,6 +879,122 @@ impl<'a> Checker<'a> {
                 };
                 self.report("template.implant", message, (b.x0, b.y0));
             }
+        }
+    }
+
+    /// nsdm and psdm together cover exactly the cell width and the row with
+    /// their overhang past its bottom and top edges, with no gap between them.
+    fn implant_cover(&mut self, width: i64) {
+        let t = self.template;
+        let wanted = Rect::new(0, -t.implant_overhang, width, t.height + t.implant_overhang);
+        let cover = self.layer("nsdm").or(&self.layer("psdm"));
+        let frame = Region::rect(wanted);
+        let place = |part: &Region, b: &Rect| {
+            if part.rects().len() == 1 {
+                corners_text(b)
+            } else {
+                format!("a part within {}", corners_text(b))
+            }
+        };
+        for part in frame.not(&cover).polygons() {
+            let Some(b) = part.bbox() else { continue };
+            let message = format!(
+                "no nsdm or psdm over {}; the two must cover exactly {}",
+                place(&part, &b),
+                corners_text(&wanted)
+            );
+            self.report("template.implant", message, (b.x0, b.y0));
+        }
+        for part in cover.not(&frame).polygons() {
+            let Some(b) = part.bbox() else { continue };
+            let message = format!(
+                "nsdm or psdm over {}, past the {} that the two must cover exactly",
+                place(&part, &b),
+                corners_text(&wanted)
+            );
+            self.report("template.implant", message, (b.x0, b.y0));
+        }
+    }
+
+    /// met1 apart from the two rails lies centred on a signal track along
+    /// its whole length, pads included. A rail is the full-width row of met1
+    /// through its line, as drawn, so that a misplaced rail is reported once,
+    /// by the rail check; anything joined to it is still measured.
+    fn met1_tracks(&mut self, width: i64) {
+        let t = self.template;
+        let met1 = self.layer("met1");
+        let rails: Vec<Rect> = met1
+            .full_rows(0, width)
+            .into_iter()
+            .filter(|&(y0, y1)| [t.vgnd_y, t.vpwr_y].iter().any(|&y| y0 <= y && y <= y1))
+            .map(|(y0, y1)| Rect::new(0, y0, width, y1))
+            .collect();
+        for polygon in met1.not(&Region::from_rects(&rails)).polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            let Some(&track) = t
+                .met1_signal_tracks
+                .iter()
+                .min_by_key(|&&y| (2 * y - b.y0 - b.y1).abs())
+            else {
+                continue;
+            };
+            for (from, to, doubled) in off_centre(&polygon, true, track) {
+                let message = format!(
+                    "met1 over x {} to {} um centred at y = {} um, not on the nearest signal track at y = {} um",
+                    um(from),
+                    um(to),
+                    doubled_text(doubled),
+                    um(track)
+                );
+                self.report("template.met1_track", message, (from, b.y0));
+            }
+        }
+    }
+
+    /// Every gate lies centred on a gate column along its whole length.
+    fn gate_columns(&mut self) {
+        let t = self.template;
+        let gates = self.layer("poly").and(&self.layer("diff"));
+        for polygon in gates.polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            let k = (b.x0 + b.x1 - 2 * t.gate_offset + t.gate_pitch).div_euclid(2 * t.gate_pitch);
+            let column = t.gate_offset + t.gate_pitch * k;
+            for (from, to, doubled) in off_centre(&polygon, false, column) {
+                let message = format!(
+                    "gate over y {} to {} um centred at x = {} um, not on the nearest gate column at x = {} um",
+                    um(from),
+                    um(to),
+                    doubled_text(doubled),
+                    um(column)
+                );
+                self.report("template.gate_column", message, (b.x0, from));
+            }
+        }
+    }
+
+    /// n diffusion below the implant split and p diffusion above it, each
+    /// inside its own band.
+    fn diffusion(&mut self) {
+        let t = self.template;
+        for polygon in self.layer("diff").polygons() {
+            let Some(b) = polygon.bbox() else { continue };
+            let (kind, band) = if b.y0 + b.y1 < 2 * t.implant_split {
+                ("n", t.ndiff_band)
+            } else {
+                ("p", t.pdiff_band)
+            };
+            let inside = Region::rect(Rect::new(-FAR, band.0, FAR, band.1));
+            let Some(out) = polygon.not(&inside).bbox() else {
+                continue;
+            };
+            let message = format!(
+                "{kind} diffusion spans y {} to {} um, outside its band y {} to {} um",
+                um(b.y0),
+                um(b.y1),
+                um(band.0),
+                um(band.1)
+            );
+            self.report("template.diffusion", message, (out.x0, out.y0));
         }
     }
 

@@ -642,6 +642,77 @@ impl Region {
         }
         rows
     }
+
+    /// Bounded parts of the plane outside the region, each as a region. Parts
+    /// that meet only at a corner count apart, as polygons do.
+    pub fn holes(&self) -> Vec<Region> {
+        let Some(b) = self.bbox() else {
+            return Vec::new();
+        };
+        let frame = b.grown(1, 1);
+        Region::rect(frame)
+            .not(self)
+            .polygons()
+            .into_iter()
+            .filter(|part| {
+                part.bbox().is_some_and(|p| {
+                    p.x0 > frame.x0 && p.y0 > frame.y0 && p.x1 < frame.x1 && p.y1 < frame.y1
+                })
+            })
+            .collect()
+    }
+
+    /// Slabs of the region between its own coordinates along x (vertical
+    /// slabs) or along y, each with the extent of the region across it from
+    /// its lowest to its highest point; neighbours of equal extent are joined.
+    pub fn sections(&self, along_x: bool) -> Vec<Section> {
+        let spans: Vec<(i64, i64, i64, i64)> = self
+            .rects
+            .iter()
+            .map(|r| {
+                if along_x {
+                    (r.x0, r.x1, r.y0, r.y1)
+                } else {
+                    (r.y0, r.y1, r.x0, r.x1)
+                }
+            })
+            .collect();
+        let mut cuts: Vec<i64> = spans.iter().flat_map(|s| [s.0, s.1]).collect();
+        cuts.sort_unstable();
+        cuts.dedup();
+        let mut found: Vec<Section> = Vec::new();
+        for pair in cuts.windows(2) {
+            let (from, to) = (pair[0], pair[1]);
+            let across = spans
+                .iter()
+                .filter(|s| s.0 <= from && to <= s.1)
+                .map(|s| (s.2, s.3))
+                .reduce(|a, b| (a.0.min(b.0), a.1.max(b.1)));
+            let Some((low, high)) = across else { continue };
+            match found.last_mut() {
+                Some(last) if last.to == from && (last.low, last.high) == (low, high) => {
+                    last.to = to
+                }
+                _ => found.push(Section {
+                    from,
+                    to,
+                    low,
+                    high,
+                }),
+            }
+        }
+        found
+    }
+}
+
+/// A slab of a region: from `from` to `to` along one axis, the region spans
+/// `low` to `high` across it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Section {
+    pub from: i64,
+    pub to: i64,
+    pub low: i64,
+    pub high: i64,
 }
 
 /// Least squared distance between two regions, with the two rectangles that give it.
@@ -962,6 +1033,70 @@ mod tests {
     fn corner_touch_keeps_polygons_apart() {
         let region = Region::from_rects(&[r(0, 0, 10, 10), r(10, 10, 20, 20)]);
         assert_eq!(region.polygons().len(), 2);
+    }
+
+    #[test]
+    fn holes_of_a_ring_and_none_in_a_c() {
+        let ring = Region::rect(r(0, 0, 50, 50)).not(&Region::rect(r(10, 10, 30, 25)));
+        let holes = ring.holes();
+        assert_eq!(holes.len(), 1);
+        assert_eq!(holes[0].area(), 300);
+        assert_eq!(holes[0].bbox(), Some(r(10, 10, 30, 25)));
+        let c_shape = ring.not(&Region::rect(r(30, 15, 50, 20)));
+        assert!(c_shape.holes().is_empty());
+        assert!(Region::new().holes().is_empty());
+    }
+
+    #[test]
+    fn hole_closed_by_two_polygons_and_holes_apart() {
+        // two U shapes facing each other enclose one hole between them
+        let pair = Region::from_rects(&[
+            r(0, 0, 10, 40),
+            r(10, 0, 20, 10),
+            r(10, 30, 20, 40),
+            r(20, 0, 30, 10),
+            r(20, 30, 30, 40),
+            r(30, 0, 40, 40),
+        ]);
+        assert_eq!(pair.holes().len(), 1);
+        assert_eq!(pair.holes()[0].area(), 20 * 20);
+        // a ladder of three rungs leaves two holes
+        let ladder = Region::from_rects(&[
+            r(0, 0, 10, 50),
+            r(40, 0, 50, 50),
+            r(10, 0, 40, 10),
+            r(10, 20, 40, 30),
+            r(10, 40, 40, 50),
+        ]);
+        let areas: Vec<i64> = ladder.holes().iter().map(Region::area).collect();
+        assert_eq!(areas, [300, 300]);
+    }
+
+    #[test]
+    fn sections_of_a_wire_with_a_pad() {
+        let wire = Region::from_rects(&[r(0, 10, 100, 24), r(40, 3, 60, 31)]);
+        let slab = |from, to, low, high| Section {
+            from,
+            to,
+            low,
+            high,
+        };
+        assert_eq!(
+            wire.sections(true),
+            [
+                slab(0, 40, 10, 24),
+                slab(40, 60, 3, 31),
+                slab(60, 100, 10, 24)
+            ]
+        );
+        assert_eq!(
+            wire.sections(false),
+            [
+                slab(3, 10, 40, 60),
+                slab(10, 24, 0, 100),
+                slab(24, 31, 40, 60)
+            ]
+        );
     }
 
     #[test]

@@ -30,6 +30,11 @@ pub enum Kind {
         layer: String,
         value_nm2: i64,
     },
+    /// Least area of each hole of the merged layer
+    Hole {
+        layer: String,
+        value_nm2: i64,
+    },
     Spacing {
         layer: String,
         other: Option<String>,
@@ -122,6 +127,7 @@ struct RawRule {
     outer: Option<String>,
     inner: Option<String>,
     sides: Option<String>,
+    of: Option<String>,
     #[serde(rename = "section")]
     _section: Option<String>,
 }
@@ -362,10 +368,23 @@ fn read_rule(
             None => Ok(()),
         }
     };
+    let area = || -> Result<i64, InputError> {
+        let um2 = raw
+            .value_um2
+            .ok_or_else(|| fail("missing field value_um2".into()))?;
+        if !(um2.is_finite() && um2 > 0.0) {
+            return Err(fail(format!("value_um2 = {um2} is not positive")));
+        }
+        Ok((um2 * 1e6).round() as i64)
+    };
     let pair = || -> Result<(String, String), InputError> {
         measureless(true)?;
         Ok((layer("layer", &raw.layer)?, layer("other", &raw.other)?))
     };
+
+    if raw.of.is_some() && raw.kind != "area" {
+        return Err(fail(format!("kind \"{}\" takes no field of", raw.kind)));
+    }
 
     let kind = match raw.kind.as_str() {
         "width" => Kind::Width {
@@ -376,18 +395,23 @@ fn read_rule(
             layer: layer("layer", &raw.layer)?,
             value: length("value_um", raw.value_um, false)?,
         },
-        "area" => {
-            let um2 = raw
-                .value_um2
-                .ok_or_else(|| fail("missing field value_um2".into()))?;
-            if !(um2.is_finite() && um2 > 0.0) {
-                return Err(fail(format!("value_um2 = {um2} is not positive")));
-            }
-            Kind::Area {
+        // the generator reads this table too and knows only its own kinds, so
+        // a hole rule is an area row of the layer's holes
+        "area" => match raw.of.as_deref() {
+            None => Kind::Area {
                 layer: layer("layer", &raw.layer)?,
-                value_nm2: (um2 * 1e6).round() as i64,
+                value_nm2: area()?,
+            },
+            Some("holes") => Kind::Hole {
+                layer: layer("layer", &raw.layer)?,
+                value_nm2: area()?,
+            },
+            Some(other) => {
+                return Err(fail(format!(
+                    "of must be \"holes\" where given, not \"{other}\""
+                )))
             }
-        }
+        },
         "spacing" => {
             let other = match &raw.other {
                 Some(_) => Some(layer("other", &raw.other)?),

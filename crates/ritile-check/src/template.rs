@@ -21,6 +21,15 @@ pub struct Template {
     pub nwell_y1: i64,
     pub nwell_overhang: i64,
     pub implant_split: i64,
+    /// how far nsdm and psdm reach past the bottom and top row edges
+    pub implant_overhang: i64,
+    /// y of every met1 signal track, from the lowest
+    pub met1_signal_tracks: Vec<i64>,
+    pub gate_pitch: i64,
+    pub gate_offset: i64,
+    /// lowest and highest y of n and of p diffusion
+    pub ndiff_band: (i64, i64),
+    pub pdiff_band: (i64, i64),
     pub lvtn_band: (i64, i64),
     pub hvtp_band: (i64, i64),
     pub fill_cell: String,
@@ -79,6 +88,17 @@ impl Keys<'_> {
         Ok(value)
     }
 
+    fn not_negative(&self, key: &str) -> Result<i64, InputError> {
+        let value = self.length(key)?;
+        if value < 0 {
+            return Err(InputError::new(
+                self.path,
+                format!("key {key} must not be negative"),
+            ));
+        }
+        Ok(value)
+    }
+
     /// A whole number.
     fn integer(&self, key: &str) -> Result<i64, InputError> {
         self.value(key)?
@@ -105,6 +125,32 @@ impl Template {
     pub fn parse(path: &Path, text: &str) -> Result<Template, InputError> {
         let root: toml::Table = toml::from_str(text).map_err(|e| toml_error(path, text, &e))?;
         let keys = Keys { path, root };
+        let fail = |message: String| InputError::new(path, message);
+
+        // met1 signal tracks
+        let count = keys.integer("met1_tracks.count")?;
+        let first = keys.length("met1_tracks.first_um")?;
+        let pitch = keys.positive("met1_tracks.pitch_um")?;
+        let lowest = keys.integer("met1_tracks.signal_first")?;
+        let highest = keys.integer("met1_tracks.signal_last")?;
+        if !(0 <= lowest && lowest <= highest && highest < count) {
+            return Err(fail(format!(
+                "met1_tracks.signal_first = {lowest} and signal_last = {highest} must lie in order within the {count} tracks of met1_tracks.count"
+            )));
+        }
+        let met1_signal_tracks = (lowest..=highest).map(|k| first + pitch * k).collect();
+
+        // diffusion bands
+        let band = |low: &str, high: &str| -> Result<(i64, i64), InputError> {
+            let (y0, y1) = (keys.length(low)?, keys.length(high)?);
+            if y0 >= y1 {
+                return Err(fail(format!("key {low} must lie below key {high}")));
+            }
+            Ok((y0, y1))
+        };
+        let ndiff_band = band("diffusion.ndiff_bottom_min_um", "diffusion.ndiff_top_um")?;
+        let pdiff_band = band("diffusion.pdiff_bottom_um", "diffusion.pdiff_top_max_um")?;
+
         Ok(Template {
             path: path.to_path_buf(),
             height: keys.positive("row.height_um")?,
@@ -120,6 +166,12 @@ impl Template {
             nwell_y1: keys.length("nwell.y1_um")?,
             nwell_overhang: keys.length("nwell.side_overhang_um")?,
             implant_split: keys.length("implants.split_y_um")?,
+            implant_overhang: keys.not_negative("implants.edge_overhang_um")?,
+            met1_signal_tracks,
+            gate_pitch: keys.positive("columns.pitch_um")?,
+            gate_offset: keys.length("columns.gate_offset_um")?,
+            ndiff_band,
+            pdiff_band,
             lvtn_band: (keys.length("lvtn.y0_um")?, keys.length("lvtn.y1_um")?),
             hvtp_band: (keys.length("hvtp.y0_um")?, keys.length("hvtp.y1_um")?),
             fill_cell: keys.text("fill.cell")?,

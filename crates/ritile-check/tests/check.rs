@@ -2,7 +2,9 @@
 // turned into a GDS in a temporary folder. A case file holds `cell NAME WIDTH`
 // (which also draws the boundary), `LAYER x0 y0 x1 y1` rectangles and
 // `label LAYER TEXT x y` lines, in um; a junction case may hold several cells,
-// each from its `cell` line to the next.
+// each from its `cell` line to the next. A fragment drawn to test rules of the
+// table carries a `rules only` line and is checked alone against the rule
+// table only, while a whole cell meets the row template as well.
 
 mod common;
 
@@ -10,7 +12,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{case_cells, inputs, rules_path, scratch, template_path, write_cell};
+use common::{case_cells, inputs, rules_only, rules_path, scratch, template_path, write_cell};
 use ritile_check::gds::Shape;
 use ritile_check::geom::{Rect, Region};
 use ritile_check::rules::Kind;
@@ -26,15 +28,24 @@ fn write_case(case: &str, reversed: bool, rules: &RuleTable, dir: &Path) -> Path
     write_cell(case, &cells[0], reversed, rules, dir)
 }
 
-/// Violations of a case, the same whichever order its lines are drawn in.
+/// Violations of a case, the same whichever order its lines are drawn in: a
+/// fragment against the rule table alone, a whole cell against the row template too.
 fn run_case(case: &str) -> Vec<Violation> {
+    run_case_as(case, !rules_only("check", case))
+}
+
+fn run_case_as(case: &str, whole: bool) -> Vec<Violation> {
     let (rules, template) = inputs();
     let dir = scratch(case);
     let mut runs = Vec::new();
     for reversed in [false, true] {
         let path = write_case(case, reversed, &rules, &dir);
-        let mut found =
-            check_gds(&path, &rules, &template).unwrap_or_else(|e| panic!("{case}: {e}"));
+        let mut found = if whole {
+            check_gds(&path, &rules, &template)
+        } else {
+            Cell::load(&path).map(|cell| check_rules(&cell, &rules, &template))
+        }
+        .unwrap_or_else(|e| panic!("{case}: {e}"));
         found.sort_by_key(|v| v.to_string());
         runs.push(found);
         fs::remove_file(&path).expect("remove GDS");
@@ -372,36 +383,52 @@ fn assert_overlap(case: &str, rule: &str, layer: &str) {
     );
 }
 
+/// Messages of the template's implant split for a fragment checked as a
+/// whole cell, which breaks the row's other items as well.
+fn split_messages(case: &str) -> Vec<String> {
+    run_case_as(case, true)
+        .into_iter()
+        .filter(|v| v.rule == "template.implant" && v.message.contains(" y = 1.66 um"))
+        .map(|v| v.message)
+        .collect()
+}
+
 #[test]
 fn ndiff_at_the_relaxed_spacing_from_nwell_and_over_it() {
     assert_clean("ndiff_nwell_at_rule");
-    // nsdm over an ndiff inside the nwell reaches above the split
-    assert_eq!(
-        rule_names("ndiff_over_nwell"),
-        ["difftap.9", "template.implant"]
-    );
+    assert_eq!(rule_names("ndiff_over_nwell"), ["difftap.9"]);
     assert_overlap("ndiff_over_nwell", "difftap.9", "ndiff_on_nwell");
+    // nsdm over an ndiff inside the nwell reaches above the split
+    assert!(split_messages("ndiff_nwell_at_rule").is_empty());
+    assert_eq!(
+        split_messages("ndiff_over_nwell"),
+        ["nsdm above y = 1.66 um"]
+    );
 }
 
 #[test]
 fn ptap_at_the_relaxed_spacing_from_nwell_and_over_it() {
     assert_clean("ptap_nwell_at_rule");
-    assert_eq!(
-        rule_names("ptap_over_nwell"),
-        ["difftap.11", "template.implant"]
-    );
+    assert_eq!(rule_names("ptap_over_nwell"), ["difftap.11"]);
     assert_overlap("ptap_over_nwell", "difftap.11", "ptap_on_nwell");
+    assert!(split_messages("ptap_nwell_at_rule").is_empty());
+    assert_eq!(
+        split_messages("ptap_over_nwell"),
+        ["psdm below y = 1.66 um is not an island around a tap"]
+    );
 }
 
 #[test]
 fn poly_licon_at_the_relaxed_spacing_from_psdm_and_under_it() {
     assert_clean("poly_licon_psdm_at_rule");
-    // psdm over a poly licon of the gate band reaches below the split
-    assert_eq!(
-        rule_names("poly_licon_under_psdm"),
-        ["licon.9", "template.implant"]
-    );
+    assert_eq!(rule_names("poly_licon_under_psdm"), ["licon.9"]);
     assert_overlap("poly_licon_under_psdm", "licon.9", "poly_licon_on_psdm");
+    // psdm over a poly licon of the gate band reaches below the split
+    assert!(split_messages("poly_licon_psdm_at_rule").is_empty());
+    assert_eq!(
+        split_messages("poly_licon_under_psdm"),
+        ["psdm below y = 1.66 um"]
+    );
 }
 
 #[test]
@@ -477,6 +504,27 @@ fn li1_area_at_and_below_the_rule() {
         "li1_area_below",
         "li.6",
         "area 0.05525 um2 is below 0.0561 um2",
+    );
+}
+
+#[test]
+fn met1_hole_at_and_below_the_least_area() {
+    assert_clean("met1_hole_at_rule");
+    let v = assert_one(
+        "met1_hole_below",
+        "m1.7",
+        "met1 hole of 0.138 um2 is below 0.14 um2",
+    );
+    assert_eq!((v.x, v.y), (540, 1095));
+}
+
+#[test]
+fn nsdm_hole_at_and_below_the_least_area() {
+    assert_clean("nsdm_hole_at_rule");
+    assert_one(
+        "nsdm_hole_below",
+        "nsd.11",
+        "nsdm hole of 0.2625 um2 is below 0.265 um2",
     );
 }
 
@@ -623,6 +671,80 @@ fn reversed_implant_islands_only_in_the_tap_cell() {
         "tap_islands_elsewhere",
         "template.implant",
         "psdm below y = 1.66 um",
+    );
+}
+
+#[test]
+fn cell_on_every_track_column_and_band_passes() {
+    assert_clean("row_cell");
+}
+
+#[test]
+fn implants_short_of_or_past_their_overhang_fail() {
+    assert_one(
+        "implant_edge_short",
+        "template.implant",
+        "no nsdm or psdm over (0, -0.19) to (1.44, -0.185) um; the two must cover exactly (0, -0.19) to (1.44, 3.52) um",
+    );
+    assert_one(
+        "implant_edge_past",
+        "template.implant",
+        "nsdm or psdm over (0, 3.52) to (1.44, 3.525) um, past the (0, -0.19) to (1.44, 3.52) um",
+    );
+}
+
+#[test]
+fn gap_between_the_implants_at_the_split_fails() {
+    let v = assert_one(
+        "implant_split_gap",
+        "template.implant",
+        "no nsdm or psdm over (0, 1.655) to (1.44, 1.66) um",
+    );
+    assert_eq!((v.x, v.y), (0, 1655));
+}
+
+#[test]
+fn met1_off_its_track_fails() {
+    assert_one(
+        "met1_off_track",
+        "template.met1_track",
+        "met1 over x 0.3 to 1.14 um centred at y = 1.3 um, not on the nearest signal track at y = 1.295 um",
+    );
+    // the pad alone would still centre the polygon's bounding box on the track
+    assert_one(
+        "met1_wire_off_pad",
+        "template.met1_track",
+        "met1 over x 0.6 to 1.14 um centred at y = 1.3 um",
+    );
+}
+
+#[test]
+fn gate_off_its_column_fails() {
+    let found = run_case("gate_off_column");
+    let lines: Vec<String> = found.iter().map(Violation::to_string).collect();
+    assert_eq!(
+        lines,
+        [
+            "ROW: template.gate_column: gate over y 0.265 to 1.13 um centred at x = 0.725 um, not on the nearest gate column at x = 0.72 um at (0.65, 0.265) um",
+            "ROW: template.gate_column: gate over y 1.86 to 3.065 um centred at x = 0.725 um, not on the nearest gate column at x = 0.72 um at (0.65, 1.86) um"
+        ],
+        "{}",
+        lines.join("\n")
+    );
+}
+
+#[test]
+fn diffusion_past_its_band_fails() {
+    let v = assert_one(
+        "ndiff_tab_above",
+        "template.diffusion",
+        "n diffusion spans y 0.265 to 1.135 um, outside its band y 0.265 to 1.13 um",
+    );
+    assert_eq!((v.x, v.y), (315, 1130));
+    assert_one(
+        "ndiff_below_band",
+        "template.diffusion",
+        "n diffusion spans y 0.26 to 1.13 um, outside its band y 0.265 to 1.13 um",
     );
 }
 
@@ -882,6 +1004,7 @@ fn rule_table_relaxes_spacing_and_enclosure_only() {
             Kind::Enclosure { value, .. } => *value,
             Kind::Size { value, .. } => *value,
             Kind::Area { value_nm2, .. } => *value_nm2,
+            Kind::Hole { value_nm2, .. } => *value_nm2,
             Kind::Channel { value, .. } => *value,
             other => panic!("{name} measures nothing: {other:?}"),
         }
@@ -897,6 +1020,61 @@ fn rule_table_relaxes_spacing_and_enclosure_only() {
     assert_eq!(value("licon.5c"), 80);
     assert_eq!(value("ct.4"), 20);
     assert_eq!(value("difftap.2"), 420);
+    assert_eq!(value("m1.7"), 140_000);
+    assert_eq!(value("nsd.11"), 265_000);
+}
+
+#[test]
+fn hole_rows_are_read_for_every_banded_and_implant_layer() {
+    let (rules, _) = inputs();
+    let holes: Vec<(&str, Kind)> = rules
+        .rules
+        .iter()
+        .filter(|r| matches!(r.kind, Kind::Hole { .. }))
+        .map(|r| (r.name.as_str(), r.kind.clone()))
+        .collect();
+    let hole = |layer: &str, value_nm2: i64| Kind::Hole {
+        layer: layer.into(),
+        value_nm2,
+    };
+    assert_eq!(
+        holes,
+        [
+            ("m1.7", hole("met1", 140_000)),
+            ("nsd.11", hole("nsdm", 265_000)),
+            ("psd.11", hole("psdm", 265_000)),
+            ("lvtn.14", hole("lvtn", 265_000)),
+            ("hvtp.6", hole("hvtp", 265_000))
+        ]
+    );
+}
+
+#[test]
+fn garbled_hole_row_names_the_file_and_line() {
+    let (message, line, path) = garbled_rules("hole_of", "of = \"holes\"", "of = \"hole\"");
+    assert!(names_the_row(&message, &path, line), "{message}");
+    assert!(
+        message.contains("rule m1.7: of must be \"holes\" where given, not \"hole\""),
+        "{message}"
+    );
+
+    let (message, line, path) = garbled_rules("hole_value", "value_um2 = 0.14", "");
+    assert!(names_the_row(&message, &path, line), "{message}");
+    assert!(
+        message.contains("rule m1.7: missing field value_um2"),
+        "{message}"
+    );
+
+    let (message, line, path) = garbled_rules(
+        "of_elsewhere",
+        "layer = \"poly_on_tap\"",
+        "layer = \"poly_on_tap\"\nof = \"holes\"",
+    );
+    assert!(names_the_row(&message, &path, line), "{message}");
+    assert!(
+        message.contains("rule poly.12: kind \"none\" takes no field of"),
+        "{message}"
+    );
 }
 
 #[test]
@@ -917,6 +1095,84 @@ fn template_without_a_key_names_the_file_and_key() {
     assert!(
         error.message.contains("missing key rails.vpwr_y_um"),
         "{error}"
+    );
+}
+
+/// The real template with one line replaced, and why it cannot be read.
+fn garbled_template(test: &str, from: &str, to: &str) -> String {
+    let text = fs::read_to_string(template_path()).expect("template");
+    assert_eq!(
+        text.lines().filter(|l| *l == from).count(),
+        1,
+        "{from} must be one line of the template"
+    );
+    let garbled: Vec<&str> = text
+        .lines()
+        .map(|l| if l == from { to } else { l })
+        .collect();
+    let path = scratch(test).join("template.toml");
+    fs::write(&path, garbled.join("\n")).expect("write template");
+    let error = Template::load(&path).expect_err("a garbled template must fail");
+    let _ = fs::remove_dir_all(path.parent().expect("scratch folder"));
+    assert!(
+        error.message.starts_with(&path.display().to_string()),
+        "{error}"
+    );
+    error.message
+}
+
+#[test]
+fn template_keys_of_tracks_columns_bands_and_overhang_are_required() {
+    let message = garbled_template("overhang", "edge_overhang_um = 0.19", "");
+    assert!(
+        message.contains("missing key implants.edge_overhang_um"),
+        "{message}"
+    );
+    let message = garbled_template(
+        "overhang_negative",
+        "edge_overhang_um = 0.19",
+        "edge_overhang_um = -0.19",
+    );
+    assert!(
+        message.contains("key implants.edge_overhang_um must not be negative"),
+        "{message}"
+    );
+    let message = garbled_template(
+        "column",
+        "gate_offset_um = 0.24",
+        "gate_offset_um = \"0.24\"",
+    );
+    assert!(
+        message.contains("key columns.gate_offset_um is not a number"),
+        "{message}"
+    );
+    let message = garbled_template("track_first", "first_um = 0.185", "");
+    assert!(
+        message.contains("missing key met1_tracks.first_um"),
+        "{message}"
+    );
+    let message = garbled_template("track_last", "signal_last = 7", "signal_last = 9");
+    assert!(
+        message.contains("met1_tracks.signal_first = 1 and signal_last = 9 must lie in order"),
+        "{message}"
+    );
+    let message = garbled_template("band", "ndiff_top_um = 1.13", "ndiff_top_um = 0.2");
+    assert!(
+        message.contains(
+            "key diffusion.ndiff_bottom_min_um must lie below key diffusion.ndiff_top_um"
+        ),
+        "{message}"
+    );
+    let message = garbled_template(
+        "band_grid",
+        "pdiff_top_max_um = 3.065",
+        "pdiff_top_max_um = 3.0655",
+    );
+    assert!(
+        message.contains(
+            "key diffusion.pdiff_top_max_um = 3.0655 is not a whole number of nanometres"
+        ),
+        "{message}"
     );
 }
 
@@ -1065,15 +1321,22 @@ fn run_junctions(cases: &[&str]) -> Junctions {
     try_junctions(cases).unwrap_or_else(|e| panic!("{cases:?}: {e}"))
 }
 
-/// Single-cell violations of every cell of some junction cases.
+/// Single-cell violations of every cell of some junction cases: a fragment's
+/// against the rule table alone, a whole cell's against the row template too.
 fn lone_violations(cases: &[&str]) -> Vec<String> {
     let (rules, template) = inputs();
     let dir = scratch(&format!("{}-lone", cases.join("-")));
-    let found = junction_library(cases, false, false, &dir)
-        .iter()
-        .flat_map(|cell| check_cell(cell, &rules, &template))
-        .map(|v| v.to_string())
-        .collect();
+    let mut found = Vec::new();
+    for case in cases {
+        for cell in junction_library(&[case], false, false, &dir) {
+            let violations = if rules_only("junction", case) {
+                check_rules(&cell, &rules, &template)
+            } else {
+                check_cell(&cell, &rules, &template)
+            };
+            found.extend(violations.iter().map(Violation::to_string));
+        }
+    }
     let _ = fs::remove_dir_all(&dir);
     found
 }
@@ -1269,6 +1532,22 @@ fn first_release_inv1_in_filled_rows_meets_itself_corner_to_corner_across_vgnd()
 #[test]
 fn inv1_with_its_lvtn_band_inset_passes_every_junction_in_filled_rows() {
     assert_alone_clean(&["inv1_lvtn_inset", FILLER]);
+    // as a whole cell it misses the template's implant overhang at both row edges
+    let (rules, template) = inputs();
+    let dir = scratch("inv1_lvtn_inset-whole");
+    let cell = junction_library(&["inv1_lvtn_inset"], false, false, &dir).remove(0);
+    let _ = fs::remove_dir_all(&dir);
+    let whole: Vec<String> = check_cell(&cell, &rules, &template)
+        .iter()
+        .map(Violation::to_string)
+        .collect();
+    assert_eq!(
+        whole,
+        [
+            "INV_1: template.implant: no nsdm or psdm over (0, -0.19) to (1.44, 0) um; the two must cover exactly (0, -0.19) to (1.44, 3.52) um at (0, -0.19) um",
+            "INV_1: template.implant: no nsdm or psdm over (0, 3.33) to (1.44, 3.52) um; the two must cover exactly (0, -0.19) to (1.44, 3.52) um at (0, 3.33) um"
+        ]
+    );
     // nsdm and psdm end at the row edges, so two cells alone meet them corner to corner
     assert_eq!(
         rule_lines(&open_diagonal("inv1_lvtn_inset", false)),

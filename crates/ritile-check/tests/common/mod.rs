@@ -58,22 +58,40 @@ pub fn rectangle(layer: (i16, i16), x0: i64, y0: i64, x1: i64, y1: i64) -> GdsEl
     })
 }
 
-/// Cells of a case file, each its `cell` line and the lines after it.
-pub fn case_cells(folder: &str, case: &str) -> Vec<Vec<String>> {
+/// The line that marks a case as a fragment drawn to test rules of the
+/// table, checked against the rule table alone; every other case is a whole
+/// cell and meets the row template as well.
+pub const RULES_ONLY: &str = "rules only";
+
+/// Lines of a case file other than blanks and comments.
+fn case_lines(folder: &str, case: &str) -> Vec<String> {
     let file = root()
         .join("tests/cases")
         .join(folder)
         .join(format!("{case}.txt"));
     let text = fs::read_to_string(&file).unwrap_or_else(|e| panic!("{}: {e}", file.display()));
-    let mut cells: Vec<Vec<String>> = Vec::new();
-    for line in text
-        .lines()
+    text.lines()
         .map(str::trim)
         .filter(|l| !l.is_empty() && !l.starts_with('#'))
+        .map(str::to_string)
+        .collect()
+}
+
+/// Whether a case file is marked as a fragment, checked against the rule table alone.
+pub fn rules_only(folder: &str, case: &str) -> bool {
+    case_lines(folder, case).iter().any(|l| l == RULES_ONLY)
+}
+
+/// Cells of a case file, each its `cell` line and the lines after it.
+pub fn case_cells(folder: &str, case: &str) -> Vec<Vec<String>> {
+    let mut cells: Vec<Vec<String>> = Vec::new();
+    for line in case_lines(folder, case)
+        .into_iter()
+        .filter(|l| l != RULES_ONLY)
     {
         match cells.last_mut() {
-            Some(cell) if !line.starts_with("cell ") => cell.push(line.to_string()),
-            _ => cells.push(vec![line.to_string()]),
+            Some(cell) if !line.starts_with("cell ") => cell.push(line),
+            _ => cells.push(vec![line]),
         }
     }
     assert!(
