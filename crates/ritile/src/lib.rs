@@ -1,4 +1,5 @@
 pub mod layout;
+pub mod antenna;
 pub mod boolean;
 pub mod cdl;
 pub mod characterise;

@@ -6,7 +6,7 @@ use ritile::constraint;
 use ritile::generate::{self, Report};
 use ritile::layout::CellLayout;
 use ritile::tech::{Rules, Template};
-use ritile::{gds, lef, shapes};
+use ritile::{antenna, gds, lef, shapes};
 
 const USAGE: &str = "usage:
   ritile layout [--z3 PATH] [--rlimit COUNT] [--seed N] [--steps COUNT] [--widen COUNT] CELL ...
@@ -121,8 +121,10 @@ fn run(args: &[String]) -> Result<(), Failure> {
                     println!("{}", report.track_line());
                     lines.push(report.line());
                 }
-                gds::write_gds(&layout, &rules.layers, Path::new(&format!("build/gds/{}.gds", cell)))?;
-                lef::write_cell_lef(&layout, &tpl.site_name, Path::new(&format!("build/lef/{}.lef", cell)))?;
+                let gds_path = PathBuf::from(format!("build/gds/{}.gds", cell));
+                gds::write_gds(&layout, &rules.layers, &gds_path)?;
+                let figures = antenna::measure(&gds_path, &layout, &rules.layers)?;
+                lef::write_cell_lef(&layout, &figures, &tpl.site_name, Path::new(&format!("build/lef/{}.lef", cell)))?;
             }
             std::fs::write("build/layout_report.txt", lines.iter().map(|l| format!("{}\n", l)).collect::<String>())?;
             Ok(())

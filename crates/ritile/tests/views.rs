@@ -1,6 +1,7 @@
 use std::collections::HashMap;
 use std::path::PathBuf;
 
+use ritile::antenna::{Antenna, PinAntenna};
 use ritile::gds::{read_gds, write_gds};
 use ritile::layout::{CellClass, CellLayout, Direction, Label, Pin, Rect, Shape, Use};
 use ritile::lef::{cell_lef, cell_library, decimal, mend, site_lef, site_library, write_cell_lef, write_site_lef, BANNER};
@@ -61,6 +62,17 @@ fn sample() -> CellLayout {
             },
         ],
         obstructions: vec![("li1".into(), Rect::new(400, 500, 570, 600))],
+    }
+}
+
+/// Antenna areas for the sample's signal pins, in nm2.
+fn figures(cell: &CellLayout) -> Antenna {
+    Antenna {
+        cell: cell.name.clone(),
+        pins: vec![
+            PinAntenna { pin: "A".into(), gate_area: Some(243_000), diff_area: None },
+            PinAntenna { pin: "Y".into(), gate_area: None, diff_area: Some(534_600) },
+        ],
     }
 }
 
@@ -134,7 +146,7 @@ fn gds_missing_and_garbled_files() {
 
 #[test]
 fn cell_lef_text() {
-    let text = cell_lef(&sample(), "ritile_unit").unwrap();
+    let text = cell_lef(&sample(), &figures(&sample()), "ritile_unit").unwrap();
     assert!(text.starts_with(&format!("{BANNER}\nVERSION 5.8 ; \nMACRO INV_1\n")), "{text}");
     for line in [
         "CLASS CORE  ;",
@@ -147,6 +159,8 @@ fn cell_lef_text() {
         "DIRECTION OUTPUT ;",
         "USE GROUND ;",
         "USE POWER ;",
+        "ANTENNAGATEAREA 0.243  ;",
+        "ANTENNADIFFAREA 0.5346  ;",
         "RECT 0.155 1.005 0.325 1.505 ;",
         "RECT 0 -0.24 0.96 0.24 ;",
         "OBS",
@@ -162,32 +176,32 @@ fn cell_lef_text() {
 fn cell_lef_classes() {
     let mut cell = sample();
     cell.class = CellClass::WellTap;
-    assert!(cell_lef(&cell, "ritile_unit").unwrap().contains("CLASS CORE WELLTAP ;"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap().contains("CLASS CORE WELLTAP ;"));
     cell.class = CellClass::Spacer;
-    assert!(cell_lef(&cell, "ritile_unit").unwrap().contains("CLASS CORE SPACER ;"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap().contains("CLASS CORE SPACER ;"));
 }
 
 #[test]
 fn cell_lef_faults() {
     let mut cell = sample();
     cell.pins[0].ports.clear();
-    assert!(cell_lef(&cell, "ritile_unit").unwrap_err().contains("pin A has no port"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap_err().contains("pin A has no port"));
 
     let mut cell = sample();
     cell.pins[1].name = "A".into();
-    assert!(cell_lef(&cell, "ritile_unit").unwrap_err().contains("pin A is listed twice"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap_err().contains("pin A is listed twice"));
 
     let mut cell = sample();
     cell.obstructions.push(("li1".into(), Rect::new(10, 10, 10, 20)));
-    assert!(cell_lef(&cell, "ritile_unit").unwrap_err().contains("empty rectangle on li1"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap_err().contains("empty rectangle on li1"));
 
     let mut cell = sample();
     cell.pins[0].name = "A B".into();
-    assert!(cell_lef(&cell, "ritile_unit").unwrap_err().contains("\"A B\" cannot be written"));
+    assert!(cell_lef(&cell, &figures(&cell), "ritile_unit").unwrap_err().contains("\"A B\" cannot be written"));
 
     let mut cell = sample();
     cell.width = 0;
-    let error = write_cell_lef(&cell, "ritile_unit", &scratch("cell_lef_faults").join("INV_1.lef")).unwrap_err();
+    let error = write_cell_lef(&cell, &figures(&cell), "ritile_unit", &scratch("cell_lef_faults").join("INV_1.lef")).unwrap_err();
     assert!(error.to_string().contains("INV_1.lef"), "{error}");
 }
 
@@ -222,13 +236,19 @@ fn lef_numbers() {
 fn lef_files_read_back() {
     let folder = scratch("lef_files_read_back");
     write_site_lef("ritile_unit", 480, 3330, &folder.join("ritile_site.lef")).unwrap();
-    write_cell_lef(&sample(), "ritile_unit", &folder.join("INV_1.lef")).unwrap();
+    write_cell_lef(&sample(), &figures(&sample()), "ritile_unit", &folder.join("INV_1.lef")).unwrap();
 
     let site = lef21::LefLibrary::open(folder.join("ritile_site.lef")).unwrap();
     assert_eq!(site.sites[0].name, "ritile_unit");
     let cell = lef21::LefLibrary::open(folder.join("INV_1.lef")).unwrap();
     let names: Vec<&str> = cell.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(names, ["A", "Y", "VGND", "VPWR"]);
+    let attrs: Vec<(&str, String)> = cell.macros[0]
+        .pins
+        .iter()
+        .flat_map(|p| p.antenna_attrs.iter().map(move |a| (p.name.as_str(), format!("{} {}", a.key, a.val))))
+        .collect();
+    assert_eq!(attrs, [("A", "ANTENNAGATEAREA 0.243".to_string()), ("Y", "ANTENNADIFFAREA 0.5346".to_string())]);
     assert_eq!(cell.macros[0].obs.len(), 1);
 }
 
@@ -252,7 +272,7 @@ fn mend_corrects_the_lines_that_openroad_refuses() {
     }
     assert_eq!(mended.lines().count(), text.lines().count());
 
-    let cell = cell_library(&sample(), "ritile_unit").unwrap();
+    let cell = cell_library(&sample(), &figures(&sample()), "ritile_unit").unwrap();
     let text = raw(&cell);
     let mended = mend(&cell, &text).unwrap();
     assert!(mended.lines().any(|l| l == "MACRO INV_1"), "{mended}");
@@ -274,7 +294,7 @@ fn mend_fails_without_each_expected_line() {
         assert!(error.contains(from.trim_end_matches('\n')), "{error}");
     }
 
-    let cell = cell_library(&sample(), "ritile_unit").unwrap();
+    let cell = cell_library(&sample(), &figures(&sample()), "ritile_unit").unwrap();
     let text = raw(&cell).replace("MACRO INV_1 ; \n", "MACRO INV_1\n");
     let error = mend(&cell, &text).expect_err("a missing MACRO line must fail");
     assert!(error.contains("no line \"MACRO INV_1 ; \""), "{error}");
@@ -307,7 +327,7 @@ fn openroad_reads_every_class_of_cell_and_the_site() {
         cell.name = name.into();
         cell.class = class;
         let path = folder.join(format!("{name}.lef"));
-        write_cell_lef(&cell, "ritile_unit", &path).unwrap();
+        write_cell_lef(&cell, &figures(&cell), "ritile_unit", &path).unwrap();
         script.push_str(&format!("read_lef {}\n", path.display()));
     }
     script.push_str(
