@@ -127,7 +127,6 @@ struct RawRule {
     outer: Option<String>,
     inner: Option<String>,
     sides: Option<String>,
-    of: Option<String>,
     #[serde(rename = "section")]
     _section: Option<String>,
 }
@@ -382,10 +381,6 @@ fn read_rule(
         Ok((layer("layer", &raw.layer)?, layer("other", &raw.other)?))
     };
 
-    if raw.of.is_some() && raw.kind != "area" {
-        return Err(fail(format!("kind \"{}\" takes no field of", raw.kind)));
-    }
-
     let kind = match raw.kind.as_str() {
         "width" => Kind::Width {
             layer: layer("layer", &raw.layer)?,
@@ -395,22 +390,13 @@ fn read_rule(
             layer: layer("layer", &raw.layer)?,
             value: length("value_um", raw.value_um, false)?,
         },
-        // the generator reads this table too and knows only its own kinds, so
-        // a hole rule is an area row of the layer's holes
-        "area" => match raw.of.as_deref() {
-            None => Kind::Area {
-                layer: layer("layer", &raw.layer)?,
-                value_nm2: area()?,
-            },
-            Some("holes") => Kind::Hole {
-                layer: layer("layer", &raw.layer)?,
-                value_nm2: area()?,
-            },
-            Some(other) => {
-                return Err(fail(format!(
-                    "of must be \"holes\" where given, not \"{other}\""
-                )))
-            }
+        "area" => Kind::Area {
+            layer: layer("layer", &raw.layer)?,
+            value_nm2: area()?,
+        },
+        "hole" => Kind::Hole {
+            layer: layer("layer", &raw.layer)?,
+            value_nm2: area()?,
         },
         "spacing" => {
             let other = match &raw.other {

@@ -1051,28 +1051,14 @@ fn hole_rows_are_read_for_every_banded_and_implant_layer() {
 
 #[test]
 fn garbled_hole_row_names_the_file_and_line() {
-    let (message, line, path) = garbled_rules("hole_of", "of = \"holes\"", "of = \"hole\"");
+    let (message, line, path) = garbled_rules("hole_kind", "kind = \"hole\"", "kind = \"holes\"");
     assert!(names_the_row(&message, &path, line), "{message}");
-    assert!(
-        message.contains("rule m1.7: of must be \"holes\" where given, not \"hole\""),
-        "{message}"
-    );
+    assert!(message.contains("rule m1.7: unknown kind \"holes\""), "{message}");
 
     let (message, line, path) = garbled_rules("hole_value", "value_um2 = 0.14", "");
     assert!(names_the_row(&message, &path, line), "{message}");
     assert!(
         message.contains("rule m1.7: missing field value_um2"),
-        "{message}"
-    );
-
-    let (message, line, path) = garbled_rules(
-        "of_elsewhere",
-        "layer = \"poly_on_tap\"",
-        "layer = \"poly_on_tap\"\nof = \"holes\"",
-    );
-    assert!(names_the_row(&message, &path, line), "{message}");
-    assert!(
-        message.contains("rule poly.12: kind \"none\" takes no field of"),
         "{message}"
     );
 }

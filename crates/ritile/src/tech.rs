@@ -98,7 +98,7 @@ impl Rules {
             let kind = text(row, "kind", path)
                 .map_err(|e| TechError(format!("{} (rule {})", e, name)))?;
             let raw = match kind.as_str() {
-                "area" => number(row, "value_um2", path)? * 1e6,
+                "area" | "hole" => number(row, "value_um2", path)? * 1e6,
                 "width" | "size" | "channel" | "spacing" | "enclosure" => nm(number(row, "value_um", path)?) as f64,
                 // coverage rows measure no distance; the checker holds them and the generator draws to none
                 "inside" | "straddle" | "holds" | "none" | "corner" => 0.0,
