@@ -22,7 +22,7 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib block c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq edge-check inv1-fo4 kit-compare study-diagonal clean
+.PHONY: all tools layouts views check-layouts mag extract lib block routed-loop c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq edge-check inv1-fo4 kit-compare study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag extract lib block
@@ -110,6 +110,7 @@ steps:
 	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
 	scripts/timed.sh "Magic views" $(MAKE) --no-print-directory mag
 	scripts/timed.sh "routed block" $(MAKE) --no-print-directory block
+	scripts/timed.sh "routed loop" $(MAKE) --no-print-directory routed-loop
 	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
 	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
 	scripts/timed.sh "edge check" $(MAKE) --no-print-directory edge-check
@@ -121,6 +122,11 @@ bench-table:
 	cat build/bench.txt
 	cat build/layout_report.txt
 	cat build/char/report.txt
+
+# the routed block extracted flat with its net names: its loop must oscillate at tt and ss, and the
+# loads on MUL+ bar and MUL- bar are printed
+routed-loop:
+	scripts/routed_loop.sh
 
 # the sign channel's loop of extracted C2_1 and INV_1 at tt and ss: it must oscillate, and its period T0 is printed
 c2-loop:

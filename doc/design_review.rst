@@ -8,7 +8,9 @@ must cover it, and where the build stands. Rows 1 to 9 are the findings of the
 design review in its own order, rows 10 to 12 come from the review of the
 changed layout step, rows S1 and S2 are the second review's cases, and rows R1
 to R3 come from the first review of the built cells, which placed and routed
-blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them. A row marked "not built yet" names the part of the library that has to
+blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them, and rows R4 to
+R7 from the held-out probes of the first release (single edits of every cell,
+a 300-instance routed block and the sign channel's loop). A row marked "not built yet" names the part of the library that has to
 exist before the case can be tested, and every such part is a row in
 signoff/pending.
 
@@ -42,8 +44,11 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        C2_1 and two INV_1, extracted cell by cell, oscillates in
        ``make c2-loop`` (T0 0.665 ns at tt, 1.244 ns at ss), and the same loop
        with an inverter after MCswap latches and fails the bench. The routed
-       block holds that loop; a simulation of its own extraction and
-       ota_step are not built yet.
+       block, extracted flat from its own GDS, oscillates in
+       ``make routed-loop`` (T0 1.151 ns at tt, 2.177 ns at ss), and the
+       routed-loop fault (an inverter added after MCswap in flow/block.v)
+       latches and fails it in signoff's faults check. ota_step is not built
+       yet.
    * - 2
      - With no buffer, tie or clock buffer cell in the first release, the
        stock resizer and clock tree steps stop (RSZ-0022, RSZ-0110), so no
@@ -72,7 +77,9 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        plus hold window is 51.3 ps at the rising edge and 32.5 ps at the
        falling edge at tt, and 76.2 ps and 58.2 ps at ss
        (``scripts/deff1_sizing.sh``, figures in "Cell layout on the ritile
-       row", section DEFF_1).
+       row", section DEFF_1). The routed block pairs a D and a CLK pin on
+       each of MUL+ bar and MUL- bar, and ``make routed-loop`` prints their
+       capacitance (18.45 and 19.17 fF at tt with PD low).
    * - 4
      - DEFF4_1 drawn as one tapless row cell is so wide that its middle lies
        beyond the latch-up reach of a tap (LU.2, LU.3), so signoff drc fails
@@ -308,6 +315,54 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
      - ritile-check cases at each rule and one grid step past it, and the
        generator's checks of W and L
      - Covered for the rules in the table.
+   * - R4
+     - A held-out probe of 116 single edits of the first-release cells found
+       six that ritile-check accepted: a floating met1 ring around a
+       0.0506 um2 hole in DEFF_1 (m1.7), C2_1's nsdm ending 5 nm short of its
+       0.19 um overhang (the kit's deck then finds nsd.1 where the row below
+       runs on), a met1 wire 5 nm off its track, a gate 5 nm off its column,
+       an n diffusion tab above 1.13 um and a 5 nm strip with no implant at
+       the split.
+     - high
+     - The rule table gains the least hole area of every layer it lists
+       (m1.7, nsd.11, psd.11, lvtn.14, hvtp.6), and the template checks hold
+       the implants to cover exactly the row with its overhang, met1 to the
+       signal tracks, gates to the columns and diffusion to its bands.
+     - ritile-check cases one grid step past each limit and their twins at
+       it, the six edits replayed on the built cells, and
+       ``make check-layouts`` in CI
+     - Covered. Each case is refused or accepted as it should be, each of
+       the six edits on the built GDS is refused, and the five cells pass
+       with no violation.
+   * - R5
+     - The LEF views carried no antenna figures, so OpenROAD's antenna check
+       in the routed block checked no net.
+     - medium
+     - The generator measures ANTENNAGATEAREA of every input and
+       ANTENNADIFFAREA of every output from the GDS it has just written, and
+       the block's step fails on an antenna violation or on no net checked.
+     - INV_1's figures against a hand calculation from its rectangles, the
+       antenna tests' refusals, and ``make block`` in CI
+     - Covered. The block's antenna check covers 11 nets with no violation.
+   * - R6
+     - flow/block.v called the loads on MUL+ bar and MUL- bar matched, but
+       D loads its net more than CLK. The probe measured -7.4 and +10.9 ps
+       of offset at 0 mV at tt from that alone, and under 1.2 ps with the
+       pins paired.
+     - medium
+     - A second DEFF_1 with D and CLK exchanged pairs the pins on both nets.
+     - ``make routed-loop``, which prints both nets' capacitance
+     - Covered. The two nets differ by 0.3 to 0.7 fF (1.5% to 3.9%) at tt
+       and ss, against 4.9 fF for one D against one CLK.
+   * - R7
+     - The loop was simulated on cells extracted one by one, never on the
+       routed block's own extraction.
+     - medium
+     - ``make routed-loop`` extracts the routed block flat with its net
+       names and simulates its loop at tt and ss, and fails unless it
+       oscillates.
+     - ``make routed-loop`` in CI and the routed-loop fault
+     - Covered (T0 in row 1).
 
 The design review also checked a number of the plan's figures and found them
 sound. The ones that concern the cells built so far are held by our own checks

@@ -119,7 +119,19 @@ if {$violations > 0} {
 if {![design_is_routed]} {
   fail "the design has unrouted nets"
 }
-check_antennas -report_file $out/antennas.rpt
+
+# antennas: the verbose report lists every net that reaches a gate, which gives the count checked
+set antenna_nets [check_antennas -verbose -report_file $out/antennas.rpt]
+set in [open $out/antennas.rpt]
+set checked [llength [regexp -all -inline -line {^Net: } [read $in]]]
+close $in
+puts "antenna check: $checked nets checked, $antenna_nets violations"
+if {$antenna_nets > 0} {
+  fail "$antenna_nets nets break the antenna rules, listed in $out/antennas.rpt"
+}
+if {$checked == 0} {
+  fail "the antenna check found no net with a gate; the LEF carries no ANTENNAGATEAREA"
+}
 
 # summary
 set counts {}

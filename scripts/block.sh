@@ -77,5 +77,5 @@ fi
 [ -s "$out/final.gds" ] || fail "$out/final.gds was not written, see $out/stream.log"
 
 # summary
-grep -E "^(die|cells|detailed route violations):" "$out/pnr.log"
+grep -E "^(die|cells|detailed route violations|antenna check):" "$out/pnr.log"
 echo "block: $out/final.odb, $out/final.def and $out/final.gds in $(( $(date +%s) - start )) s"

@@ -26,6 +26,47 @@ def layer_counts(cell):
     return counts
 
 
+NET_PROPERTY = "net"
+ROUTING_LAYERS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+
+def tech_layers(path):
+    """GDS layer and datatype of each 'layer.purpose' name in the technology's layer map."""
+    with open(path) as source:
+        text = source.read()
+    found = {name: (int(layer), int(datatype))
+             for name, layer, datatype in re.findall(r"'([A-Za-z0-9_]+\.[A-Za-z0-9_]+) : (\d+)/(\d+)'", text)}
+    if not found:
+        fail(f"{path} has no layer map")
+    return found
+
+
+def label_nets(layout, top, numbers):
+    """One text label a net, on the label layer of the lowest routing layer that carries it, at the
+    centre of its first wire there in a fixed order, so that an extraction names every routed net."""
+    labelled = {}
+    for layer in ROUTING_LAYERS:
+        drawing, label = numbers.get(f"{layer}.drawing"), numbers.get(f"{layer}.label")
+        if drawing is None or label is None:
+            fail(f"the technology's layer map lacks {layer}.drawing or {layer}.label")
+        wires = []
+        for shape in top.shapes(layout.layer(*drawing)).each():
+            name = shape.property(NET_PROPERTY)
+            if name is not None and (shape.is_box() or shape.is_polygon() or shape.is_path()):
+                box = shape.bbox()
+                wires.append((str(name), box.left, box.bottom, box.right, box.top, shape))
+        for name, *_, shape in sorted(wires, key=lambda w: w[:5]):
+            polygon = shape.polygon
+            centre = polygon.bbox().center()
+            if name in labelled or not polygon.inside(centre):
+                continue
+            top.shapes(layout.layer(*label)).insert(db.Text(name, db.Trans(centre)))
+            labelled[name] = layer
+    if not labelled:
+        fail("no routed net carries its name; the DEF reader attached none")
+    print(f"net labels: {len(labelled)} nets, " + ", ".join(f"{n} on {labelled[n]}" for n in sorted(labelled)))
+
+
 def main():
     parser = argparse.ArgumentParser(description="routed block DEF to GDS with the cells' own layouts")
     parser.add_argument("--def", dest="def_path", default="build/block/final.def")
@@ -33,6 +74,9 @@ def main():
     parser.add_argument("--lef", action="append", default=[], help="technology LEF, then site and cell LEFs")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds files")
     parser.add_argument("--out", default="build/block/final.gds")
+    parser.add_argument("--label-nets", action="store_true",
+                        help="put each routed net's DEF name as a text label on one of its wires")
+    parser.add_argument("--flatten", action="store_true", help="write the top cell alone, with every instance flattened")
     args = parser.parse_args()
 
     lefs = args.lef or ["build/platform/sky130_fd_sc_hs.tlef", "lef/ritile_site.lef",
@@ -68,6 +112,8 @@ def main():
     lefdef.cell_outline_layer = "prBoundary.boundary"
     lefdef.produce_placement_blockages = False
     lefdef.produce_regions = False
+    if args.label_nets:
+        lefdef.net_property_name = NET_PROPERTY
     options.lefdef_config = lefdef
 
     layout = db.Layout()
@@ -122,6 +168,18 @@ def main():
         info = layout.get_info(index)
         if info.layer < 0 and not layout.is_free_layer(index) and not top.bbox_per_layer(index).empty():
             fail(f"the DEF layer {info.name} has no GDS layer in {args.tech}")
+
+    if args.label_nets:
+        label_nets(layout, top, tech_layers(args.tech))
+    if args.flatten:
+        # A cell's own pin labels would name many nets alike once flat, so only the top's labels stay.
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                for index in layout.layer_indexes():
+                    texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+                    for shape in texts:
+                        cell.shapes(index).erase(shape)
+        top.flatten(-1, True)
 
     # output
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)

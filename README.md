@@ -1,16 +1,18 @@
 # ritile
 
 ritile draws its own SKY130 standard cells on a 3.33 um row with a 0.48 um site (`ritile_unit`), checks them
-against the kit's rules with a fixed yield margin, and will characterise them with ngspice and tile them into a
-four-channel DIGOTA time-domain sensing macro. Every spacing and enclosure carries a margin of 0.020 um over the
-kit's rule, and every node gets two contacts wherever the row has room.
+against the kit's rules with a fixed yield margin, characterises them with ngspice at the tt and ss corners of
+the specification, and places and routes them in a block, on the way to a four-channel DIGOTA time-domain
+sensing macro. Every spacing and enclosure carries a margin of 0.020 um over the kit's rule, and every node
+gets two contacts wherever the row has room.
 
-The first cells are INV_1, C2_1 (the DIGOTA's inverting C-element), DEFF_1 (a dual-edge D flip-flop), TAP and
-FILL_1. Each cell's transistors are
-paired into gate columns, ordered along Euler trails, and placed and routed on li1 and met1 tracks by one
-SMT-LIB2 model that z3 solves at the width found by a constructive pass, which also routes and so shows that the
-one question at that width is satisfiable. The answer becomes GDS, LEF and a Magic view, and an independent
-checker (ritile-check) reads the GDS back against the rule table and the row template.
+The library holds INV_1, C2_1 (the DIGOTA's inverting C-element), DEFF_1 (a dual-edge D flip-flop), TAP and
+FILL_1, each with GDS, LEF, a Magic view, an extracted netlist, Liberty at tt and ss, a Verilog model and a
+datasheet. Each cell's transistors are paired into gate columns, ordered along Euler trails, and placed and
+routed on li1 and met1 tracks by one SMT-LIB2 model that z3 solves at the width found by a constructive pass,
+which also routes and so shows that the one question at that width is satisfiable. The answer becomes GDS,
+LEF and a Magic view, and an independent checker (ritile-check) reads the GDS back against the rule table and
+the row template.
 ritile-check then places every pair of cells side by side, above and below across a shared rail and corner to
 corner, completes the two rows with the filler (FILL_1) as a placed block would, and checks the relaxed rules
 across each junction. The filler must be among the cells that it is given. Last, it finds every contact and via
@@ -32,8 +34,10 @@ Both install what they need first: z3 from the z3-solver package (pinned) into b
 through cargo. `make bench` prints the time of each step and the core count.
 
 `make block` places and routes the block of every row cell (flow/block.v) with our own OpenROAD script
-(flow/pnr.tcl) on the sky130hs technology settings, streams its GDS with KLayout into build/block, and checks
-its taps. The design note "Routed block" describes it.
+(flow/pnr.tcl) on the sky130hs technology settings, runs OpenROAD's antenna check on it, streams its GDS with
+KLayout into build/block, and checks its taps. `make routed-loop` extracts the routed block flat with Magic,
+with its nets named, and simulates its loop at tt and ss: it fails unless the loop oscillates, and it prints
+T0 and the capacitance of MUL+ bar and MUL- bar. The design note "Routed block" describes both.
 
 `ritile plan CELL` prints a cell's column plan (gate tracks, pads, poly jogs and the nodes between), and
 `make deff1-sizing` runs DEFF_1's schematic sizing bench at tt and ss (scripts/deff1_sizing.sh, ngspice with one
@@ -71,6 +75,13 @@ describes the method and the checks of its figures. `make kit-compare` extracts 
 dfxtp_1 into build/kit and compares INV_1 and DEFF_1 with them at tt; it is a report and not part of CI.
 
 ## LEF
+
+Every input pin carries ANTENNAGATEAREA and every output pin ANTENNADIFFAREA. The generator measures them from
+the GDS that it has just written: the gate area is poly over diff, and the diffusion area is diff outside poly,
+on the pin's net as joined through licon1 and mcon and named by the labels. An input that reaches no gate, such
+as DEFF_1's D, which drives only transmission-gate diffusion, has no gate figure. The measurement stops the
+build on an unreadable GDS, a missing layer, a gate whose poly reaches no li1, two labels on one net or a pin
+without a label, and a test loads the figures into OpenROAD and reads them back.
 
 Each LEF is built from lef21's types (LefLibrary, LefMacro, LefSite) and written by lef21's writer. lef21
 3.0.0-pre.2 writes four kinds of line that OpenROAD's LEF parser refuses: a semicolon after the name in

@@ -263,9 +263,10 @@ the cut against the run that two cuts need, and the report ends with the share o
 | cell | sites | doubled | single, with room for one only |
 |---|---|---|---|
 | INV_1 | 7 | 4 (57%) | the 0.42 um n contacts, the input pad |
+| C2_1 | 8 | 4 (50%) | the 0.42 um n contacts, the two input pads |
 | TAP | 4 | 4 (100%) | none |
 | FILL_1 | 2 | 0 | the rail mcons, whose 0.48 um of rail takes one |
-| DEFF_1 | 63 | 16 (25%) | 0.42 um contacts, every pad, every signal mcon |
+| DEFF_1 | 65 | 17 (26%) | 0.42 um contacts, every pad, every signal mcon |
 
 The figures are those of `make check-layouts` on the current cells. Our generator doubles what its shapes
 have room for, and it does not widen li1 or met1 to make room for a second mcon, which would cost routing
@@ -274,10 +275,20 @@ tracks.
 ## Checks
 
 ritile-check reads each cell's GDS with the rule table and the template, and checks every relaxed rule and the
-row template on it. It then checks the junctions between cells. Every ordered pair, each cell with itself too,
+row template on it. The rule table includes the least hole areas of met1, nsdm, psdm, lvtn and hvtp (m1.7,
+nsd.11, psd.11, lvtn.14, hvtp.6), because an edit can leave a hole in any of them even though no generated
+cell has one. Besides the rails, pins, wells and threshold bands, the template checks hold nsdm and psdm
+to cover exactly the cell width from 0.19 um below the row to 0.19 um above it with no gap at the split,
+every met1 wire other than the rails to be centred on a signal track along its whole length, every gate to be
+centred on a gate column, and n and p diffusion to stay within their bands (0.265 to 1.13 um and 1.86 to
+3.065 um). Each of these came from a single edit of a built cell that the checker once accepted, and each has
+a case in tests/cases/check one grid step past its limit and a twin exactly at it. A test case drawn to
+exercise one rule, which is no whole row cell, says `rules only` and is checked against the rule table
+alone. It then checks the junctions between cells. Every ordered pair, each cell with itself too,
 is placed side by side in both flips, and in the rows above and below across the shared rail in both flips at
 every whole-site offset, from the placement where the corners just meet on one side to the one on the other.
 The sites of those two rows that neither cell takes are filled with FILL_1 over the span of the pair, as a
 placed block is filled, so that wells and implants run on as they do on silicon. A violation counts for the
 junction when it is not found in either cell, or in a filler, checked alone in the same place. With INV_1,
-TAP, FILL_1 and DEFF_1 that is 2,624 placements with 68,864 filler sites, and no violation.
+C2_1, TAP, FILL_1 and DEFF_1 that is 3,740 placements with 88,480 filler sites, and no violation
+(`make check-layouts`).
