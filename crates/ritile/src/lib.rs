@@ -12,6 +12,7 @@ pub mod generate;
 pub mod lef;
 pub mod liberty;
 pub mod model;
+pub mod models;
 pub mod plan;
 pub mod route;
 pub mod shapes;

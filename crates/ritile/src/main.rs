@@ -13,6 +13,7 @@ const USAGE: &str = "usage:
   ritile plan CELL ...
   ritile characterise [--jobs N] [--ngspice PATH] CELL ...
   ritile edge-check [--lib-dir DIR] [--jobs N] [--ngspice PATH] CELL ...
+  ritile models [KIT_CELL ...]
   ritile site";
 
 const RULES: &str = "tech/sky130A_rules.toml";
@@ -140,6 +141,10 @@ fn run(args: &[String]) -> Result<(), Failure> {
         }
         Some("characterise") => characterise(&args[1..]),
         Some("edge-check") => edge_check(&args[1..]),
+        Some("models") => {
+            println!("{}", ritile::models::write_library(&std::env::current_dir()?, &args[1..])?);
+            Ok(())
+        }
         Some("site") => {
             std::fs::create_dir_all("build/lef")?;
             lef::write_site_lef(&tpl.site_name, tpl.site_width, tpl.height, Path::new("build/lef/ritile_site.lef"))?;
@@ -266,12 +271,11 @@ fn sim_options(args: &[String], takes_lib_dir: bool) -> Result<SimOptions, Failu
     Ok(options)
 }
 
-/// The kit's combined model library under PDK_ROOT.
+/// The model library that `ritile models` trimmed from the kit's, under build/models.
 fn kit_models() -> Result<PathBuf, Failure> {
-    let pdk = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?;
-    let models = PathBuf::from(pdk).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let models = std::env::current_dir()?.join(ritile::models::LIBRARY);
     if !models.is_file() {
-        return Err(format!("no model library at {}", models.display()).into());
+        return Err(format!("no model library at {} (make models writes it)", models.display()).into());
     }
     Ok(models)
 }

@@ -1,0 +1,11 @@
+* kit-like standard-cell netlist
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u
++ l=150000u
+.ends
+
+.subckt sky130_fd_sc_hd__latch VGND VNB VPB VPWR
+X0 a b VGND VNB sky130_fd_pr__special_nfet_01v8 w=420000u l=150000u
+.ends

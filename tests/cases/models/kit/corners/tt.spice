@@ -1,0 +1,4 @@
+* typical corner parameters
+.param sw_vth0_nfet = {0.0+corner_factor*0.0}
+.param sw_vth0_pfet = {0.0+corner_factor*0.0}
+.param sw_vth0_esd = {0.0+corner_factor*0.0} ; only the esd device reads this
