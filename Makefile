@@ -17,6 +17,8 @@ TEMPLATE := tech/template.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CARGO ?= cargo
 PYTHON_EXE ?= /opt/eda/bin/python3
+# kit cells that kit-compare extracts, whose devices the trimmed model library also holds
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
 KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 export PDK_ROOT ?= /opt/pdk
@@ -37,17 +39,26 @@ $(Z3):
 tools: $(Z3)
 	$(CARGO) build --release --locked
 
+# the model library that every deck reads, trimmed from the kit's to the devices of the cells and of KIT_CELLS
+.PHONY: models models-check
+models: tools
+	$(RITILE) models $(KIT_CELLS)
+
+# one short deck a cell with the trimmed and with the kit's full model library, every figure the same
+models-check: models extract
+	scripts/models_check.py
+
 # layouts: one model, one sat question and one set of views a cell, all in build/
 layouts: tools
 	$(RITILE) layout --z3 $(Z3) $(CELLS)
 	$(RITILE) site
 
 # extracted netlists of every library cell, from signoff's own extraction
-extract:
+extract: models
 	signoff extract signoff/ritile.toml
 
 # Liberty at every corner, Verilog and datasheets, from ngspice on the extracted netlists
-lib: tools
+lib: tools models
 	$(RITILE) characterise $(LIB_CELLS)
 
 # routed block of every row cell, placed and routed by flow/pnr.tcl and streamed by KLayout into build/block,
@@ -82,7 +93,7 @@ mag:
 	done
 
 # the tests read the extracted INV_1 for their second simulation of the Liberty, so layouts and extraction come first
-test:
+test: models
 	$(MAKE) --no-print-directory layouts extract
 	RITILE_Z3=$(CURDIR)/$(Z3) $(CARGO) test --release --locked --workspace
 
@@ -125,32 +136,32 @@ bench-table:
 
 # the routed block extracted flat with its net names: its loop must oscillate at tt and ss, and the
 # loads on MUL+ bar and MUL- bar are printed
-routed-loop:
+routed-loop: models
 	scripts/routed_loop.sh
 
 # the sign channel's loop of extracted C2_1 and INV_1 at tt and ss: it must oscillate, and its period T0 is printed
-c2-loop:
+c2-loop: models
 	scripts/c2_loop.sh
 
 # DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss (also run by the Rust tests)
-deff1-sizing:
+deff1-sizing: models
 	scripts/deff1_sizing.sh
 
 # INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
-inv1-fo4: extract
+inv1-fo4: models extract
 	scripts/hand_deck.sh inv1_fo4 INV_1 tpd_fall_ns tpd_rise_ns
 
 # INV_1 and DEFF_1 against the kit's inv_1 and dfxtp_1 at tt on equal loads, all extracted; reported, not gated
-kit-compare: extract
-	scripts/kit_extract.py sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfxtp_1
+kit-compare: models extract
+	scripts/kit_extract.py $(KIT_CELLS)
 	scripts/kit_compare.py
 
 # the edge check of DEFF_1's Liberty in build/lib at every corner; it reads what `make lib` wrote
-edge-check: tools
+edge-check: tools models
 	$(RITILE) edge-check DEFF_1
 
 # second simulation: DEFF_1 clock to Q on each edge at tt, a deck written by hand
-deff1-clkq: extract
+deff1-clkq: models extract
 	scripts/hand_deck.sh deff1_clkq DEFF_1 tcq_rising_edge_q_rise_ns tcq_rising_edge_q_fall_ns tcq_falling_edge_q_rise_ns tcq_falling_edge_q_fall_ns
 
 # study: every pair of cells corner to corner in filled rows, through the kit's KLayout deck (not in CI)

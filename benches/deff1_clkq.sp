@@ -3,7 +3,7 @@
 * and D settles 1.5 ns before each edge. The clock edges alternate every 4 ns from 2 ns,
 * so that Q rises and falls once at a rising edge and once at a falling edge.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib build/models/sky130.lib.spice tt
 .include build/extracted/DEFF_1.spice
 .temp 25
 

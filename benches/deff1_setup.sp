@@ -1,6 +1,6 @@
 * DEFF_1 setup at the rising CLK edge at tt, one D offset per run
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib build/models/sky130.lib.spice tt
 .include build/extracted/DEFF_1.spice
 .temp 25
 

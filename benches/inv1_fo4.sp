@@ -1,6 +1,6 @@
 * INV_1 extracted, delays at one Liberty grid point, tt 1.8 V 25 C
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib build/models/sky130.lib.spice tt
 .include build/extracted/INV_1.spice
 .temp 25
 

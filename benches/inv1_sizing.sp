@@ -1,6 +1,6 @@
 * INV_1 sizing: fanout-of-four rise and fall on the schematic at tt
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib build/models/sky130.lib.spice tt
 .param vdd=1.8 wn=0.42 wp=1.2
 
 .subckt inv a y vdd vss

@@ -18,12 +18,12 @@ deck=$(realpath "$deck")
 cd "$(dirname "$0")/.."
 root=$PWD
 limits=signoff/ritile.limits.toml
-library=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
+library=$root/build/models/sky130.lib.spice
 out=build/bench
 name=$(basename "$deck" .sp)
 
 command -v ngspice > /dev/null || fail "ngspice is not on PATH"
-[ -f "$library" ] || fail "no model library at $library"
+[ -f "$library" ] || fail "no model library at $library (make models writes it)"
 [ -f "$limits" ] || fail "$limits is missing"
 
 # the corner's process, supply and temperature from the specification's limits
@@ -42,7 +42,7 @@ read -r process vdd temp < <(awk -v want="$corner" '
 mkdir -p "$out"
 init=$out/${name}_init
 mkdir -p "$init"
-printf 'set num_threads=1\nset sourcepath = ( %s )\n' "$root" > "$init/.spiceinit"
+printf 'set num_threads=1\nset ng_nomodcheck\nset sourcepath = ( %s )\n' "$root" > "$init/.spiceinit"
 
 top=$out/${name}_$corner.sp
 text=$out/${name}_$corner.txt

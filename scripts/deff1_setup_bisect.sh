@@ -35,7 +35,7 @@ command -v ngspice > /dev/null || fail "ngspice is not on PATH"
 [ -f "$deck" ] || fail "$deck is missing"
 [ -f "$netlist" ] || fail "$netlist is missing"
 library=$(awk '$1 == ".lib" { print $2; exit }' "$deck")
-[ -n "$library" ] && [ -f "$library" ] || fail "model library '$library' named in $deck is missing"
+[ -n "$library" ] && [ -f "$library" ] || fail "model library '$library' named in $deck is missing (make models writes it)"
 number='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
 vdd=$(sed -nE 's/^\.param vdd=([0-9.]+) *$/\1/p' "$deck")
 [[ $vdd =~ ^$number$ ]] || fail "no numeric .param vdd in $deck"
@@ -55,7 +55,7 @@ run() {
   local label=$1 offset=$2
   local folder=$out/$label
   mkdir -p "$folder"
-  printf 'set num_threads=1\nset sourcepath = ( %s )\n' "$root" > "$folder/.spiceinit"
+  printf 'set num_threads=1\nset ng_nomodcheck\nset sourcepath = ( %s )\n' "$root" > "$folder/.spiceinit"
   sed -E -e "s/^\.param offset=.*/.param offset=${offset}p/" -e "s/^\.param d_rise=.*/.param d_rise=$d_rise/" \
     "$deck" > "$folder/deck.sp"
 

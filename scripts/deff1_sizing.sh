@@ -3,7 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
-library=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
+library=$root/build/models/sky130.lib.spice
 out=build/bench
 
 if ! command -v ngspice > /dev/null; then
@@ -11,10 +11,15 @@ if ! command -v ngspice > /dev/null; then
   exit 1
 fi
 if [ ! -f "$library" ]; then
-  echo "deff1_sizing: no model library at $library" >&2
+  echo "deff1_sizing: no model library at $library (make models writes it)" >&2
   exit 1
 fi
 mkdir -p "$out"
+
+# An own startup file keeps a personal .spiceinit out of the run and holds it to one thread.
+init=$out/deff1_sizing_init
+mkdir -p "$init"
+printf 'set num_threads=1\nset ng_nomodcheck\n' > "$init/.spiceinit"
 
 number='-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?'
 expected=("supply $number V")
@@ -43,7 +48,7 @@ for corner in tt ss; do
   echo "corner $corner $vdd V $temp C" > "$text"
   start=$SECONDS
   # BSIM4 writes its parameter check into the working folder, so ngspice runs inside build/bench
-  (cd "$out" && OMP_NUM_THREADS=1 ngspice -b "deff1_sizing_$corner.sp") >> "$text" 2> "$log"
+  (cd "$out" && OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$root/$init ngspice -b "deff1_sizing_$corner.sp") >> "$text" 2> "$log"
   code=$?
   echo "deff1_sizing: $corner took $((SECONDS - start)) s"
   if [ $code -ne 0 ]; then

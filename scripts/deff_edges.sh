@@ -13,17 +13,17 @@ netlist=$(realpath "$netlist")
 cd "$(dirname "$0")/.."
 root=$PWD
 bench=$root/benches/deff_edges.sp
-library=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice
+library=$root/build/models/sky130.lib.spice
 
 command -v ngspice > /dev/null || fail "ngspice is not on PATH"
 [ -f "$bench" ] || fail "bench $bench is missing"
-[ -f "$library" ] || fail "no model library at $library"
+[ -f "$library" ] || fail "no model library at $library (make models writes it)"
 
 # one folder for each netlist, so that runs on different cells can go side by side
 name=deff_edges_$(basename "$netlist" .spice)
 out=build/bench/$name
 mkdir -p "$out"
-printf 'set num_threads=1\n' > "$out/.spiceinit"
+printf 'set num_threads=1\nset ng_nomodcheck\n' > "$out/.spiceinit"
 printf '* deff_edges on %s at tt, 1.8 V, 25 C\n.param vdd=1.8\n.lib %s tt\n.temp 25\n.include %s\n.include %s\n.end\n' \
   "$netlist" "$library" "$netlist" "$bench" > "$out/run.sp"
 

@@ -40,7 +40,7 @@ done
 # An own startup file keeps a personal .spiceinit out of the run and holds it to one thread.
 init=$out/${name}_init
 mkdir -p "$init"
-printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$init/.spiceinit"
+printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > "$init/.spiceinit"
 
 OMP_NUM_THREADS=1 SPICE_USERINIT_DIR=$init ngspice -b "$deck" > "$text" 2> "$log"
 code=$?

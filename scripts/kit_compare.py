@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = ROOT / "build/models/sky130.lib.spice"
 KIT_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 OUT = ROOT / "build/bench/kit_compare"
 REPORT = ROOT / "build/reports/kit_compare.txt"
@@ -268,7 +268,7 @@ def run(name, deck):
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text("\n".join(deck))
     # An own startup file keeps a personal .spiceinit out of the run and holds it to one thread.
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=out, stderr=log,

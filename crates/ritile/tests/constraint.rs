@@ -42,7 +42,8 @@ fn search_at_middle(search: Search, folder: &str) -> ((f64, f64), f64) {
 fn search_at(search: Search, i: usize, j: usize, folder: &str) -> ((f64, f64), f64) {
     let netlist = root().join("build/extracted/DEFF_1.spice");
     assert!(netlist.is_file(), "{} is missing: run `make extract` first", netlist.display());
-    let models = Path::new(&std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into())).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let models = root().join(ritile::models::LIBRARY);
+    assert!(models.is_file(), "{} is missing: run `make models` first", models.display());
     let (s, cs, corner) = (settings(), constraint_settings(), corners()[0].clone());
     let (d_slew, clock_slew) = (cs.d_slews[i], cs.clock_slews[j]);
     let run = |offsets: &[f64], round: &str| -> BTreeMap<String, f64> {
