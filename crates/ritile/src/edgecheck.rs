@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::characterise::{CellSpec, Corner, Deck, FlipFlop, Settings};
-use crate::constraint::{self, ConstraintSettings, Search};
+use crate::characterise::constraint::{self, ConstraintSettings, Search};
 use crate::liberty::{interpolate, read_tables, ReadTable};
 
 /// How far D moves towards less margin past a table value, ns.

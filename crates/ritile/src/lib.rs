@@ -3,7 +3,6 @@ pub mod antenna;
 pub mod boolean;
 pub mod cdl;
 pub mod characterise;
-pub mod constraint;
 pub mod datasheet;
 pub mod edgecheck;
 pub mod solver;

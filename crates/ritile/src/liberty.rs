@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::constraint::ConstraintTables;
+use crate::characterise::ConstraintTables;
 use crate::characterise::{check_index, ArcTables, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
 
 /// A cell as the Liberty holds it.

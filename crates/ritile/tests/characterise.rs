@@ -99,7 +99,7 @@ fn a_nan_in_a_table_fails_with_cell_corner_and_arc() {
 
 /// Made-up figures of every measurement of INV_1's deck, with Y at `low_input_level` while A is low.
 fn inverter_figures(spec: &CellSpec, corner: &Corner, s: &Settings, low_input_level: f64) -> BTreeMap<String, f64> {
-    let deck = ch::build_deck(spec, corner, s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
+    let deck = ch::combinational::build_deck(spec, corner, s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
     let mut figures: BTreeMap<String, f64> = deck.expected.iter().map(|k| (k.clone(), 1e-10)).collect();
     figures.insert("lk_0".into(), -1e-12);
     figures.insert("lk_1".into(), -1e-10);
@@ -116,9 +116,9 @@ fn a_missing_measurement_fails_with_cell_corner_and_arc() {
     let spec = inverter();
     let corner = &corners()[0];
     let mut figures = inverter_figures(&spec, corner, &s, 1.8);
-    assert!(ch::collect(&spec, corner, &s, &figures).is_ok());
+    assert!(ch::run::collect(&spec, corner, &s, &figures).is_ok());
     figures.remove("d_0_3_4_f");
-    let error = ch::collect(&spec, corner, &s, &figures).unwrap_err().0;
+    let error = ch::run::collect(&spec, corner, &s, &figures).unwrap_err().0;
     assert!(error.starts_with("INV_1 at tt: measurement d_0_3_4_f is missing"), "{error}");
     assert!(error.contains("A to Y, A falling"), "{error}");
 }
@@ -129,7 +129,7 @@ fn a_level_that_contradicts_the_function_fails() {
     let spec = inverter();
     let corner = &corners()[0];
     let figures = inverter_figures(&spec, corner, &s, 0.0);
-    let error = ch::collect(&spec, corner, &s, &figures).unwrap_err().0;
+    let error = ch::run::collect(&spec, corner, &s, &figures).unwrap_err().0;
     assert!(error.contains("Y is 0.000 V at state !A, but its function !A gives 1"), "{error}");
 }
 
@@ -397,7 +397,7 @@ fn flop() -> CellSpec {
 }
 
 fn flop_decks() -> Vec<(String, Deck)> {
-    ch::build_flop_decks(&flop(), &corners()[0], &settings(), Path::new("DEFF_1.spice"), Path::new("models.lib")).unwrap()
+    ch::flipflop::build_decks(&flop(), &corners()[0], &settings(), Path::new("DEFF_1.spice"), Path::new("models.lib")).unwrap()
 }
 
 /// A full set of made-up figures for the flop's decks: every delay 0.3 ns, every rising-edge copy's supply
@@ -445,7 +445,7 @@ fn the_flop_decks_cover_both_edges_and_both_directions() {
 #[test]
 fn flop_figures_make_one_edge_arc_each() {
     let s = settings();
-    let data = ch::collect_flop(&flop(), &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
+    let data = ch::flipflop::collect(&flop(), &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
     let effects: Vec<ch::Effect> = data.arcs.iter().map(|a| a.effect).collect();
     assert_eq!(effects, [ch::Effect::RisingEdge, ch::Effect::FallingEdge]);
     assert_eq!(data.leakage.len(), 4);
@@ -455,7 +455,7 @@ fn flop_figures_make_one_edge_arc_each() {
 fn a_missing_flop_measurement_fails_with_cell_and_corner() {
     let mut figures = flop_figures(-1e-13, -1e-13);
     figures.remove("d_fr_0_0");
-    let error = ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
+    let error = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
     assert!(error.contains("DEFF_1 at tt: measurement d_fr_0_0 is missing"), "{error}");
 }
 
@@ -463,11 +463,11 @@ fn a_missing_flop_measurement_fails_with_cell_and_corner() {
 fn a_static_state_whose_q_is_not_d_fails() {
     let mut figures = flop_figures(-1e-13, -1e-13);
     figures.insert("lv_3".into(), 0.9);
-    let error = ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
+    let error = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
     assert!(error.contains("not D's level"), "{error}");
     let mut figures = flop_figures(-1e-13, -1e-13);
     figures.insert("lv_0".into(), 1.8);
-    assert!(ch::collect_flop(&flop(), &corners()[0], &settings(), &figures).is_err());
+    assert!(ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).is_err());
 }
 
 #[test]
@@ -484,7 +484,7 @@ fn a_flop_writes_one_internal_power_group_with_the_mean_of_its_edges() {
     // unequal edges in both orders give the same mean
     let mut means = Vec::new();
     for (rising, falling) in [(-1e-13, -3e-13), (-3e-13, -1e-13)] {
-        let data = ch::collect_flop(&spec, &corners()[0], &s, &flop_figures(rising, falling)).unwrap();
+        let data = ch::flipflop::collect(&spec, &corners()[0], &s, &flop_figures(rising, falling)).unwrap();
         let text = write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&data) }]).unwrap();
         assert!(text.contains("clocked_on : \"CLK\";") && text.contains("clocked_on_also : \"!CLK\";"));
         assert_eq!(text.matches("timing_type : rising_edge;").count(), 1);
@@ -501,7 +501,7 @@ fn a_flop_writes_one_internal_power_group_with_the_mean_of_its_edges() {
 fn tables_read_back_with_their_timing_type() {
     let s = settings();
     let spec = flop();
-    let data = ch::collect_flop(&spec, &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
+    let data = ch::flipflop::collect(&spec, &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
     let text = write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&data) }]).unwrap();
     let tables = read_tables(&text, "DEFF_1").unwrap();
     assert_eq!(tables.iter().filter(|t| t.timing_type == "rising_edge").count(), 4);
@@ -515,7 +515,7 @@ fn the_greatest_capacitance_is_picked_in_either_order() {
     let (small, large) = ((0.008, 0.0085), (0.0105, 0.0106));
     assert_eq!(ch::greatest_capacitance(&[small, large]), large);
     assert_eq!(ch::greatest_capacitance(&[large, small]), large);
-    let data = ch::collect_flop(&flop(), &corners()[0], &settings(), &flop_figures(-1e-13, -1e-13)).unwrap();
+    let data = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &flop_figures(-1e-13, -1e-13)).unwrap();
     let (rise, _) = data.capacitance["D"];
     assert!((rise - 2e-14 / 1.8 * 1e12).abs() < 1e-9, "D takes the state with CLK high: {rise}");
 }

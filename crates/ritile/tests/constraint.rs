@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use ritile::cdl::read_cdl;
 use ritile::characterise::{self as ch, CellSpec, Corner, Settings};
-use ritile::constraint::{self as cn, ConstraintSettings, Kind, Search};
+use ritile::characterise::constraint::{self as cn, ConstraintSettings, Kind, Search};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")

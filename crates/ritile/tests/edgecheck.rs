@@ -4,7 +4,7 @@ use std::process::Command;
 
 use ritile::cdl::read_cdl;
 use ritile::characterise::{self as ch, CellSpec, Corner, Deck};
-use ritile::constraint::{self as cn, ConstraintSettings, Kind, Search};
+use ritile::characterise::constraint::{self as cn, ConstraintSettings, Kind, Search};
 use ritile::edgecheck::{self as ec, CheckDeck, EdgeTables};
 use ritile::liberty::ReadTable;
 

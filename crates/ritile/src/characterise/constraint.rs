@@ -9,7 +9,8 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::characterise::{check_index, fail, number, ramp_ns, toml_file, CellSpec, CharError, Corner, Deck, FlipFlop, Settings};
+use super::deck::Deck;
+use super::spec::{check_index, fail, number, ramp_ns, toml_file, CellSpec, CharError, Corner, FlipFlop, Settings};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct ConstraintSettings {
@@ -330,16 +331,4 @@ pub fn judge(search: &Search, corner: &Corner, cs: &ConstraintSettings, copies: 
         verdicts.push(pass);
     }
     Ok((reference, verdicts))
-}
-
-/// A constraint's two tables, for D rising and falling; rows follow D's slews and columns the clock's, ns.
-#[derive(Clone, Debug, PartialEq)]
-pub struct ConstraintTables {
-    pub pin: String,
-    pub related: String,
-    pub timing_type: String,
-    pub d_slews: Vec<f64>,
-    pub clock_slews: Vec<f64>,
-    pub rise: Vec<Vec<f64>>,
-    pub fall: Vec<Vec<f64>>,
 }
