@@ -7,8 +7,8 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::characterise::{CellSpec, Corner, Deck, FlipFlop, Settings};
-use crate::characterise::constraint::{self, ConstraintSettings, Search};
+use crate::characterise::constraint::{self, ConstraintSettings, Point, Search};
+use crate::characterise::{CellSpec, Corner, FlipFlop, Settings};
 use crate::liberty::{interpolate, read_tables, ReadTable};
 
 /// How far D moves towards less margin past a table value, ns.
@@ -56,16 +56,16 @@ pub fn read_edge_tables(text: &str, cell: &CellSpec, ff: &FlipFlop) -> Result<Ed
     Ok(EdgeTables { delays, constraints })
 }
 
-/// One search's deck of the check: a copy moved past the table value, and one at it.
+/// One search of the check: a trial moved past the table value, and one at it.
 #[derive(Clone, Debug)]
 pub struct CheckDeck {
     pub search: Search,
     pub value: f64,
     pub offsets: Vec<f64>,
-    pub deck: Deck,
 }
 
-/// The check's decks at the middle point of the constraint grid.
+/// The check's searches at the middle point of the constraint grid, each with the session that runs its
+/// reference and its two trials.
 #[allow(clippy::too_many_arguments)]
 pub fn build_check_decks(
     cell: &CellSpec,
@@ -75,7 +75,7 @@ pub fn build_check_decks(
     tables: &EdgeTables,
     netlist: &Path,
     models: &Path,
-) -> Result<Vec<CheckDeck>, String> {
+) -> Result<Vec<(CheckDeck, Point)>, String> {
     let ff = cell.flip_flop.as_ref().ok_or_else(|| format!("{}: no flip-flop in the functions file", cell.name))?;
     let (d_slew, clock_slew) = point(cs);
     let mut out = Vec::new();
@@ -87,8 +87,9 @@ pub fn build_check_decks(
             return Err(format!("{}: {} {} is not a number at the check's point", cell.name, search.timing_type(), kind));
         }
         let offsets = vec![value - shift(value), value];
-        let deck = constraint::build_point_deck(cell, corner, s, cs, &search, d_slew, clock_slew, &offsets, netlist, models).map_err(|e| e.0)?;
-        out.push(CheckDeck { search, value, offsets, deck });
+        let mut point = Point::new(cell, corner, s, cs, search, d_slew, clock_slew, netlist, models).map_err(|e| e.0)?;
+        point.fixed = Some(offsets.clone());
+        out.push((CheckDeck { search, value, offsets }, point));
     }
     Ok(out)
 }

@@ -155,6 +155,7 @@ fn edge_check(args: &[String]) -> Result<(), Failure> {
     use ritile::characterise as ch;
     use ritile::edgecheck;
     let SimOptions { jobs: jobs_wanted, ngspice, lib_dir, cells } = sim_options(args, true)?;
+    ch::run::check_jobs(jobs_wanted)?;
     let corners = ch::read_corners(Path::new("signoff/ritile.limits.toml"))?;
     let settings = ch::read_settings(Path::new("tech/characterisation.toml"))?;
     let cs = constraint::read_constraint_settings(Path::new("tech/characterisation.toml"))?;
@@ -176,11 +177,12 @@ fn edge_check(args: &[String]) -> Result<(), Failure> {
             let path = lib_dir.join(file);
             let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
             let tables = edgecheck::read_edge_tables(&text, &spec, &ff).map_err(|e| format!("{} at {}: {}", path.display(), corner.name, e))?;
-            let decks = edgecheck::build_check_decks(&spec, corner, &settings, &cs, &tables, &extracted, &models).map_err(|e| format!("{} at {}: {}", cell, corner.name, e))?;
             let first = jobs.len();
-            for d in &decks {
+            let mut decks = Vec::new();
+            for (d, point) in edgecheck::build_check_decks(&spec, corner, &settings, &cs, &tables, &extracted, &models).map_err(|e| format!("{} at {}: {}", cell, corner.name, e))? {
                 let folder = root.join(format!("build/edge/{}/{}/{}", cell, corner.name, d.search.tag()));
-                jobs.push(ch::Job { cell: cell.clone(), corner: corner.name.clone(), folder, deck: d.deck.clone() });
+                jobs.push(ch::Job { cell: cell.clone(), corner: corner.name.clone(), part: d.search.tag(), folder, work: ch::Work::Driven(Box::new(point)) });
+                decks.push(d);
             }
             checks.push((cell.clone(), corner.clone(), tables, decks, first));
         }

@@ -1,151 +1,98 @@
-// Combinational cells: delay, slew and energy tables of every arc, pin capacitance and leakage.
+// Combinational cells: delay, slew and energy tables of every arc.
 
 use std::collections::BTreeMap;
-use std::fmt::Write;
 use std::path::Path;
 
-use super::deck::{capacitance_copies, instance, static_copies, tied, Deck, DeckParts};
-use super::figures::{ArcTables, Characterised, Table};
-use super::spec::{arcs, condition, fail, ramp_ns, CellSpec, CharError, Corner, Effect, Settings};
+use super::deck::{self, alter_load, alter_pwl, copy, header, level, source, Deck, Script};
+use super::figures::{check_settled, largest_leak_current, ArcTables, Characterised, Table};
+use super::spec::{arcs, fail, ramp_ns, settle_ns, ArcSpec, CellSpec, CharError, Corner, Effect, Settings};
+use super::statics;
 use crate::boolean;
 
+/// Times of one table point, ns: the related input rises at `rise` and falls at `fall`, and each edge's energy
+/// window ends once the output has had its settling time.
+pub struct PointTimes {
+    pub rise: f64,
+    pub rise_end: f64,
+    pub fall: f64,
+    pub stop: f64,
+}
 
-/// The deck of one cell at one corner.
-pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
+pub fn point_times(s: &Settings, slew: f64, load: f64) -> PointTimes {
+    let wait = ramp_ns(slew, s) + settle_ns(s, load);
+    let rise = s.lead;
+    let fall = rise + wait + 0.5;
+    PointTimes { rise, rise_end: rise + wait, fall, stop: fall + wait }
+}
+
+/// The name of an arc's run: its related pin and output, and the side state where there is one.
+pub fn arc_part(arc: &ArcSpec) -> String {
+    let side: String = arc.side.iter().map(|(p, v)| format!("_{}{}", p, *v as u8)).collect();
+    format!("{}_{}{}", arc.related, arc.output, side)
+}
+
+/// The decks of a combinational cell at one corner, each with its part: one a timing arc, running the 7 by 7
+/// points in turn with both edges of the related input, then leakage and pin capacitance.
+pub fn build_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Vec<(String, Deck)>, CharError> {
     let vdd = corner.vdd;
-    let mut text = String::new();
-    let mut measures = String::new();
-    let mut expected = Vec::new();
-    let mut meaning = BTreeMap::new();
-    writeln!(text, "* {} characterisation at {}, {} V, {} C", cell.name, corner.name, vdd, corner.temp).unwrap();
-    writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
-    writeln!(text, ".include {}", netlist.display()).unwrap();
-    writeln!(text, ".temp {}", corner.temp).unwrap();
-    writeln!(text, ".options savecurrents=0").unwrap();
-    let arcs = arcs(cell)?;
-    let mut copy = 0usize;
-    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| instance(text, cell, vdd, k, pins);
-    let t1 = s.first_edge;
-    let t2 = s.second_edge;
     let mid = vdd * s.delay_pct / 100.0;
     let lo = vdd * s.slew_lower_pct / 100.0;
     let hi = vdd * s.slew_upper_pct / 100.0;
-
-    // delay, slew and energy copies
-    writeln!(text, "* table copies").unwrap();
-    for (a, arc) in arcs.iter().enumerate() {
+    let mut decks = Vec::new();
+    for (a, arc) in arcs(cell)?.iter().enumerate() {
+        let mut drive = BTreeMap::new();
+        for (pin, high) in &arc.side {
+            drive.insert(pin.clone(), level(*high, vdd));
+        }
+        let loads: BTreeMap<String, f64> = cell.outputs.iter().map(|(o, _, _)| (o.clone(), s.loads[0])).collect();
+        let mut circuit = header(&format!("{} arc {} to {}", cell.name, arc.related, arc.output), corner, s, netlist, models);
+        circuit.push_str(&copy(cell, vdd, &drive, &loads));
+        let mut script = Script::default();
+        let out = format!("v({})", deck::output_node(&arc.output));
+        let input = format!("v({})", deck::input_node(&arc.related));
         for (i, &slew) in s.slews.iter().enumerate() {
             for (j, &load) in s.loads.iter().enumerate() {
-                let k = copy;
-                copy += 1;
                 let ramp = ramp_ns(slew, s);
-                let mut pins = tied(k, &arc.side);
-                pins.insert(arc.related.clone(), format!("in{}", k));
-                for (o, _, _) in &cell.outputs {
-                    pins.insert(o.clone(), format!("out{}_{}", k, o));
-                }
-                instance(&mut text, k, &pins);
-                writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t1, t1 + ramp, vdd, t2, vdd, t2 + ramp).unwrap();
-                writeln!(text, "cl{} out{}_{} 0 {}p", k, k, arc.output, load).unwrap();
-                let out = format!("v(out{}_{})", k, arc.output);
-                for (edge, start) in [("r", t1), ("f", t2)] {
+                let t = point_times(s, slew, load);
+                let wave = [(0.0, 0.0), (t.rise, 0.0), (t.rise + ramp, vdd), (t.fall, vdd), (t.fall + ramp, 0.0)];
+                script.push(&alter_pwl(&source(&arc.related), &wave));
+                script.push(&alter_load(&deck::load(&arc.output), load));
+                script.push(&deck::transient(t.stop));
+                for (edge, start, end) in [("r", t.rise, t.rise_end), ("f", t.fall, t.stop)] {
                     let input_rise = edge == "r";
                     let output_rise = input_rise == arc.positive;
                     let (ins, outs) = (if input_rise { "rise" } else { "fall" }, if output_rise { "rise" } else { "fall" });
                     let tag = format!("{}_{}_{}_{}", a, i, j, edge);
-                    writeln!(measures, "meas tran d_{} trig v(in{}) val={} {}=1 td={}n targ {} val={} {}=1 td={}n", tag, k, mid, ins, start - 0.5, out, mid, outs, start - 0.5).unwrap();
+                    let td = (start - 0.5) * 1e-9;
+                    let what = format!("{} to {} with {} {}, slew {} ns, load {} pF", arc.related, arc.output, arc.related, if input_rise { "rising" } else { "falling" }, slew, load);
+                    script.measure(&format!("d_{}", tag), &format!("trig {input} val={mid} {ins}=1 td={td:e} targ {out} val={mid} {outs}=1 td={td:e}"), format!("delay of {}", what));
                     let (from, to) = if output_rise { (lo, hi) } else { (hi, lo) };
-                    writeln!(measures, "meas tran t_{} trig {} val={} {}=1 td={}n targ {} val={} {}=1 td={}n", tag, out, from, outs, start - 0.5, out, to, outs, start - 0.5).unwrap();
-                    let end = if input_rise { t2 - 0.5 } else { s.stop };
-                    writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", tag, k, start - 0.5, end).unwrap();
-                    let arc_text = format!("{} to {} with {} {}, slew {} ns, load {} pF", arc.related, arc.output, arc.related, if input_rise { "rising" } else { "falling" }, slew, load);
-                    for (prefix, what) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
-                        let key = format!("{}_{}", prefix, tag);
-                        meaning.insert(key.clone(), format!("{} of {}", what, arc_text));
-                        expected.push(key);
-                    }
+                    script.measure(&format!("t_{}", tag), &format!("trig {out} val={from} {outs}=1 td={td:e} targ {out} val={to} {outs}=1 td={td:e}"), format!("slew of {}", what));
+                    script.measure(&format!("q_{}", tag), &format!("integ i(vs) from={td:e} to={:e}", end * 1e-9), format!("supply charge of {}", what));
+                    script.measure(&format!("sv_{}", tag), &format!("find {out} at={:e}", end * 1e-9), format!("output level at the end of {}", what));
+                    script.measure(&format!("si_{}", tag), &deck::supply_tail(end), format!("supply charge in the tail at the end of {}", what));
                 }
+                script.end_point();
             }
         }
+        decks.push((arc_part(arc), script.deck(circuit)));
     }
-
-    // pin capacitance: each input ramps with no load on the outputs, the others in a state that passes it on
-    writeln!(text, "* capacitance copies").unwrap();
-    let sides: Vec<(String, BTreeMap<String, bool>)> = cell.inputs.iter().map(|pin| (pin.clone(), arcs.iter().find(|a| &a.related == pin).map(|a| a.side.clone()).unwrap_or_default())).collect();
-    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
-    capacitance_copies(&mut parts, cell, vdd, s, &sides, (t1, t2, s.stop));
-
-    // leakage and levels of every input state, at the operating point
-    writeln!(text, "* static copies").unwrap();
-    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
-    static_copies(&mut parts, cell, vdd);
-
-    // keep only the vectors that the measurements read, which saves most of the run's memory and time
-    let mut saves = Vec::new();
-    for k in 0..copy {
-        saves.push(format!("i(vs{})", k));
-    }
-    for line in measures.lines() {
-        for word in line.split_whitespace() {
-            if word.starts_with("v(") || word.starts_with("i(vi") {
-                saves.push(word.to_string());
-            }
-        }
-    }
-    saves.sort();
-    saves.dedup();
-    writeln!(text, ".control").unwrap();
-    writeln!(text, "set num_threads=1").unwrap();
-    writeln!(text, "save {}", saves.join(" ")).unwrap();
-    // a 2 ps step at most, so that the fastest slews keep within a picosecond of a finer run
-    writeln!(text, "tran 2p {}n 0 2p", s.stop).unwrap();
-    text.push_str(&measures);
-    writeln!(text, ".endc").unwrap();
-    writeln!(text, ".end").unwrap();
-    Ok(Deck { text, expected, meaning, may_fail: Vec::new() })
+    decks.push(("static".to_string(), statics::leakage_deck(cell, corner, s, netlist, models)));
+    decks.extend(statics::capacitance_decks(cell, corner, s, netlist, models));
+    Ok(decks)
 }
 
-
-
-/// Turns one run's figures into tables, checking the cell's function at every static state on the way.
+/// Turns a cell's figures into tables, checking its function at every static state and the settling of every
+/// point on the way.
 pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
     let name = format!("{} at {}", cell.name, corner.name);
     let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
     let vdd = corner.vdd;
     let arcs = arcs(cell)?;
-
-    // levels and leakage
-    let mut leakage = Vec::new();
-    let mut leak_by_state: Vec<f64> = Vec::new();
-    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
-        let current = get(&format!("lk_{}", v))?;
-        let power_nw = -current * vdd * 1e9;
-        if power_nw < 0.0 {
-            return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, condition(state)));
-        }
-        for (o, expr, _) in &cell.outputs {
-            let level = get(&format!("lv_{}_{}", v, o))?;
-            let want = expr.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))?;
-            let ok = if want { level > 0.9 * vdd } else { level < 0.1 * vdd };
-            if !ok {
-                return fail(format!("{}: {} is {:.3} V at state {}, but its function {} gives {}", name, o, level, condition(state), cell.outputs.iter().find(|x| &x.0 == o).unwrap().2, want as u8));
-            }
-        }
-        leak_by_state.push(power_nw);
-        leakage.push((condition(state), power_nw));
-    }
-    let mean_leak_w = leak_by_state.iter().sum::<f64>() / leak_by_state.len().max(1) as f64 * 1e-9;
-
-    // capacitance
-    let mut capacitance = BTreeMap::new();
-    for pin in &cell.inputs {
-        let rise = -get(&format!("qc_{}_r", pin))? / vdd * 1e12;
-        let fall = get(&format!("qc_{}_f", pin))? / vdd * 1e12;
-        if rise <= 0.0 || fall <= 0.0 {
-            return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
-        }
-        capacitance.insert(pin.clone(), (rise, fall));
-    }
+    let leakage = statics::read_leakage(cell, corner, figures)?;
+    let mean_leak_w = leakage.iter().map(|l| l.1).sum::<f64>() / leakage.len().max(1) as f64 * 1e-9;
+    let leak_current = largest_leak_current(&leakage, vdd);
+    let capacitance = statics::read_capacitance(cell, corner, figures)?;
 
     // tables of every side state, then the slowest of them point by point
     let mut groups: BTreeMap<(String, String, bool), Vec<usize>> = BTreeMap::new();
@@ -168,9 +115,24 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
                         let delay = arc_get(format!("d_{}", tag))? * 1e9;
                         let slew_out = arc_get(format!("t_{}", tag))? * 1e9;
                         let q = arc_get(format!("q_{}", tag))?;
-                        let window = if edge == "r" { s.second_edge - s.first_edge } else { s.stop - s.second_edge + 0.5 } * 1e-9;
+                        let t = point_times(s, s.slews[i], load);
+                        let window = if edge == "r" { t.rise_end - t.rise + 0.5 } else { t.stop - t.fall + 0.5 } * 1e-9;
                         let input_rise = edge == "r";
                         let output_rise = input_rise == positive;
+                        let settled = check_settled(arc_get(format!("sv_{}", tag))?, output_rise, deck::tail_current(arc_get(format!("si_{}", tag))?), leak_current, vdd, s);
+                        if let Err(e) = settled {
+                            return fail(format!(
+                                "{}: {} to {} with {} {} at slew {} ns and load {} pF has not settled at the end of its window: {}",
+                                name,
+                                related,
+                                output,
+                                related,
+                                if input_rise { "rising" } else { "falling" },
+                                s.slews[i],
+                                load,
+                                e
+                            ));
+                        }
                         // supply energy, less leakage and, where the supply charges the load, the load's CV2
                         let mut energy = -q * vdd - mean_leak_w * window;
                         if output_rise {
@@ -222,6 +184,6 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             fall_energy: Table { values: fe },
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new() })
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs: out_arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new(), pin_power: Vec::new() })
 }
 

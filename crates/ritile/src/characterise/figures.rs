@@ -42,6 +42,8 @@ pub struct Characterised {
     pub output_capacitance: BTreeMap<String, f64>,
     /// setup and hold of a flip-flop
     pub constraints: Vec<ConstraintTables>,
+    /// internal energy of input edges that move no output, such as a flip-flop's clock with Q held
+    pub pin_power: Vec<PinPower>,
 }
 
 /// Bilinear interpolation in a table, on the settings' grids; outside the grid the nearest edge cell extends.
@@ -64,16 +66,9 @@ pub fn lookup(table: &Table, s: &Settings, slew: f64, load: f64) -> f64 {
     at(i, j) * (1.0 - u) * (1.0 - v) + at(i1, j) * u * (1.0 - v) + at(i, j1) * (1.0 - u) * v + at(i1, j1) * u * v
 }
 
-/// The (rise, fall) pin capacitance of the state whose mean is the greatest, which a driver must be sized for;
-/// of equal means, the first.
+/// The greatest rise and the greatest fall capacitance over a pin's states, which a driver must be sized for.
 pub fn greatest_capacitance(states: &[(f64, f64)]) -> (f64, f64) {
-    let mut best = states[0];
-    for &state in &states[1..] {
-        if state.0 + state.1 > best.0 + best.1 {
-            best = state;
-        }
-    }
-    best
+    states.iter().fold((f64::NEG_INFINITY, f64::NEG_INFINITY), |best, state| (best.0.max(state.0), best.1.max(state.1)))
 }
 
 /// A constraint's two tables, for D rising and falling; rows follow D's slews and columns the clock's, ns.
@@ -86,4 +81,35 @@ pub struct ConstraintTables {
     pub clock_slews: Vec<f64>,
     pub rise: Vec<Vec<f64>>,
     pub fall: Vec<Vec<f64>>,
+}
+
+/// Checks that an output and the supply have settled at a reading: the output within settle_pct of its rail,
+/// and the supply current within settle_current_na of `leak_current`, the cell's largest leakage current (A).
+pub fn check_settled(level: f64, high: bool, current: f64, leak_current: f64, vdd: f64, s: &Settings) -> Result<(), String> {
+    let rail = if high { vdd } else { 0.0 };
+    let at_rail = (level - rail).abs() <= s.settle_pct / 100.0 * vdd;
+    if !at_rail {
+        return Err(format!("the output is {:.5} V, not within {}% of {} V", level, s.settle_pct, rail));
+    }
+    let limit = leak_current + s.settle_current_na * 1e-9;
+    let quiet = current.abs() <= limit;
+    if !quiet {
+        return Err(format!("the supply still carries {:.4e} A, over {:.4e} A", current.abs(), limit));
+    }
+    Ok(())
+}
+
+/// The largest leakage current of a cell's states, A, from their power in nW.
+pub fn largest_leak_current(leakage: &[(String, f64)], vdd: f64) -> f64 {
+    leakage.iter().map(|l| l.1 * 1e-9 / vdd).fold(0.0, f64::max)
+}
+
+/// Internal energy of an input pin's edges that move no output, per slew of the grid, pJ; `when` is the state
+/// of the other inputs, as a Liberty condition.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinPower {
+    pub pin: String,
+    pub when: String,
+    pub rise: Vec<f64>,
+    pub fall: Vec<f64>,
 }

@@ -1,235 +1,249 @@
-// Flip-flops: clock-to-Q tables of each clock edge, pin capacitance and leakage.
+// Flip-flops: clock-to-Q tables of each clock edge, the clock's own energy, pin capacitance and leakage.
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use super::deck::{instance, Deck};
-use super::figures::{greatest_capacitance, ArcTables, Characterised, Table};
-use super::spec::{fail, ramp_ns, CellSpec, CharError, Corner, Effect, Settings};
+use super::deck::{self, alter_load, alter_pwl, copy, header, level, source, Deck, Script};
+use super::figures::{check_settled, largest_leak_current, ArcTables, Characterised, PinPower, Table};
+use super::spec::{fail, ramp_ns, settle_ns, CellSpec, CharError, Corner, Effect, FlipFlop, Settings, TAIL_NS};
+use super::statics;
 
-
-/// Times of a flip-flop copy, in ns: two clock edges that set the state, the data edge, the measured clock
-/// edge and the end of the run, far enough apart for the slowest clock ramp of the grid.
-struct FlopTimes {
-    first: f64,
-    second: f64,
-    data: f64,
-    edge: f64,
-    stop: f64,
+/// Times of one clock-to-Q point, ns. The clock's first edge, of the other kind, stores D's first level, Q
+/// settles, D moves to its new level and settles, with the settling check's tail after it, and the measured edge
+/// then moves Q, which settles again by `end`.
+#[derive(Clone, Copy, Debug)]
+pub struct FlopTimes {
+    pub first: f64,
+    pub data: f64,
+    pub edge: f64,
+    pub end: f64,
 }
 
-fn flop_times(s: &Settings) -> FlopTimes {
-    let ramp = ramp_ns(*s.slews.last().unwrap_or(&1.0), s);
-    let first = s.first_edge;
-    let edge = first + ramp + 2.5;
-    FlopTimes { first, second: first + ramp + 1.0, data: edge - 1.5, edge, stop: edge + ramp + 4.0 }
+pub fn flop_times(s: &Settings, slew: f64, load: f64) -> FlopTimes {
+    let clock = ramp_ns(slew, s);
+    let first = s.lead;
+    let data = first + clock + settle_ns(s, load);
+    let edge = data + ramp_ns(s.slews[0], s) + s.settle + TAIL_NS;
+    FlopTimes { first, data, edge, end: edge + clock + settle_ns(s, load) }
 }
 
-/// The decks of a flip-flop at one corner: one for each clock edge and output direction, with a copy at every
-/// point of the grid, and one for pin capacitance and leakage. Each copy sets its state with two clock edges,
-/// changes D well before the measured edge, and the measured edge then moves Q.
+fn flop(cell: &CellSpec) -> Result<&FlipFlop, CharError> {
+    cell.flip_flop.as_ref().ok_or_else(|| CharError(format!("{}: no flip-flop in the functions file", cell.name)))
+}
+
+/// The part of a clock edge and a direction of Q, such as `rf` for Q falling at a rising edge.
+pub fn part(clock_rises: bool, q_rises: bool) -> String {
+    format!("{}{}", if clock_rises { "r" } else { "f" }, if q_rises { "r" } else { "f" })
+}
+
+fn edges(ff: &FlipFlop) -> Vec<bool> {
+    if ff.both_edges {
+        vec![true, false]
+    } else {
+        vec![true]
+    }
+}
+
+/// The decks of a flip-flop at one corner: one for each clock edge and direction of Q over the grid, one for the
+/// clock's energy with Q held, one for leakage and one for pin capacitance.
 pub fn build_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Vec<(String, Deck)>, CharError> {
-    let ff = cell.flip_flop.as_ref().ok_or_else(|| CharError(format!("{}: no flip-flop in the functions file", cell.name)))?;
+    let ff = flop(cell)?;
     let vdd = corner.vdd;
     let mid = vdd * s.delay_pct / 100.0;
     let lo = vdd * s.slew_lower_pct / 100.0;
     let hi = vdd * s.slew_upper_pct / 100.0;
-    let t = flop_times(s);
-    let header = |text: &mut String, part: &str| {
-        writeln!(text, "* {} characterisation at {}, {} V, {} C: {}", cell.name, corner.name, vdd, corner.temp, part).unwrap();
-        writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
-        writeln!(text, ".include {}", netlist.display()).unwrap();
-        writeln!(text, ".temp {}", corner.temp).unwrap();
-    };
-    let instance = |text: &mut String, k: usize, clock: &str, data: &str| {
-        let pins = BTreeMap::from([(ff.clock.clone(), clock.to_string()), (ff.data.clone(), data.to_string()), (ff.output.clone(), format!("q{}", k))]);
-        instance(text, cell, vdd, k, &pins);
-    };
-    // `before` holds analyses and measures that run ahead of the transient
-    let finish = |text: &mut String, before: &str, measures: &str, stop: f64| {
-        let mut saves = Vec::new();
-        for line in before.lines().chain(measures.lines()) {
-            for word in line.split_whitespace() {
-                if word.starts_with("v(") || word.starts_with("i(") {
-                    saves.push(word.to_string());
-                }
-            }
-        }
-        saves.sort();
-        saves.dedup();
-        writeln!(text, ".control").unwrap();
-        writeln!(text, "set num_threads=1").unwrap();
-        writeln!(text, "save {}", saves.join(" ")).unwrap();
-        text.push_str(before);
-        writeln!(text, "tran 2p {}n 0 2p", stop).unwrap();
-        text.push_str(measures);
-        writeln!(text, ".endc").unwrap();
-        writeln!(text, ".end").unwrap();
-    };
-    let edges: Vec<bool> = if ff.both_edges { vec![true, false] } else { vec![true] };
-    let data_ramp = ramp_ns(s.slews[0], s);
+    let clock_node = format!("v({})", deck::input_node(&ff.clock));
+    let q = format!("v({})", deck::output_node(&ff.output));
+    let loads = BTreeMap::from([(ff.output.clone(), s.sheet_load)]);
     let mut decks = Vec::new();
-    for &clock_rises in &edges {
+
+    for clock_rises in edges(ff) {
         for q_rises in [true, false] {
-            let part = format!("{}{}", if clock_rises { "r" } else { "f" }, if q_rises { "r" } else { "f" });
-            let mut text = String::new();
-            let mut measures = String::new();
-            let mut expected = Vec::new();
-            let mut meaning = BTreeMap::new();
-            header(&mut text, &part);
-            let mut k = 0;
+            let part = part(clock_rises, q_rises);
+            let mut circuit = header(&format!("{} clock to Q, part {}", cell.name, part), corner, s, netlist, models);
+            circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &loads));
+            let mut script = Script::default();
+            let (cks, qs) = (if clock_rises { "rise" } else { "fall" }, if q_rises { "rise" } else { "fall" });
             for (i, &slew) in s.slews.iter().enumerate() {
                 for (j, &load) in s.loads.iter().enumerate() {
                     let ramp = ramp_ns(slew, s);
+                    let t = flop_times(s, slew, load);
                     // the clock starts at the measured edge's far level, so that its first edge, the other kind,
-                    // sets Q from the first D
+                    // stores D's first level
                     let (c0, c1) = if clock_rises { (0.0, vdd) } else { (vdd, 0.0) };
-                    let (d0, d1) = if q_rises { (0.0, vdd) } else { (vdd, 0.0) };
-                    instance(&mut text, k, &format!("ck{}", k), &format!("d{}", k));
-                    writeln!(
-                        text,
-                        "vc{} ck{} 0 pwl(0 {} {}n {} {}n {} {}n {} {}n {})",
-                        k, k, c1, t.first, c1, t.first + ramp, c0, t.edge, c0, t.edge + ramp, c1
-                    )
-                    .unwrap();
-                    writeln!(text, "vd{} d{} 0 pwl(0 {} {}n {} {}n {})", k, k, d0, t.data, d0, t.data + data_ramp, d1).unwrap();
-                    writeln!(text, "cl{} q{} 0 {}p", k, k, load).unwrap();
-                    let (cks, qs) = (if clock_rises { "rise" } else { "fall" }, if q_rises { "rise" } else { "fall" });
+                    let clock = [(0.0, c1), (t.first, c1), (t.first + ramp, c0), (t.edge, c0), (t.edge + ramp, c1)];
+                    let data = deck::edge(t.data, ramp_ns(s.slews[0], s), q_rises, vdd);
+                    script.push(&alter_pwl(&source(&ff.clock), &clock));
+                    script.push(&alter_pwl(&source(&ff.data), &data));
+                    script.push(&alter_load(&deck::load(&ff.output), load));
+                    script.push(&deck::transient(t.end));
                     let key = format!("{}_{}_{}", part, i, j);
-                    let td = t.edge - 0.5;
-                    writeln!(measures, "meas tran d_{} trig v(ck{}) val={} {}=1 td={}n targ v(q{}) val={} {}=1 td={}n", key, k, mid, cks, td, k, mid, qs, td).unwrap();
-                    let (from, to) = if q_rises { (lo, hi) } else { (hi, lo) };
-                    writeln!(measures, "meas tran t_{} trig v(q{}) val={} {}=1 td={}n targ v(q{}) val={} {}=1 td={}n", key, k, from, qs, td, k, to, qs, td).unwrap();
-                    writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", key, k, td, t.stop).unwrap();
                     let what = format!("CLK {} to Q {}, slew {} ns, load {} pF", cks, qs, slew, load);
-                    for (prefix, name) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
-                        meaning.insert(format!("{}_{}", prefix, key), format!("{} of {}", name, what));
-                        expected.push(format!("{}_{}", prefix, key));
-                    }
-                    k += 1;
+                    let td = (t.edge - 0.01) * 1e-9;
+                    let end = t.end * 1e-9;
+                    script.measure(&format!("d_{}", key), &format!("trig {clock_node} val={mid} {cks}=1 td={td:e} targ {q} val={mid} {qs}=1 td={td:e}"), format!("delay of {}", what));
+                    let (from, to) = if q_rises { (lo, hi) } else { (hi, lo) };
+                    script.measure(&format!("t_{}", key), &format!("trig {q} val={from} {qs}=1 td={td:e} targ {q} val={to} {qs}=1 td={td:e}"), format!("slew of {}", what));
+                    script.measure(&format!("q_{}", key), &format!("integ i(vs) from={:e} to={end:e}", (t.edge - 0.5) * 1e-9), format!("supply charge of {}", what));
+                    script.measure(&format!("sb_{}", key), &format!("find {q} at={td:e}"), format!("level of Q before the measured edge of {}", what));
+                    script.measure(&format!("ib_{}", key), &deck::supply_tail(t.edge - 0.01), format!("supply charge in the tail before the measured edge of {}", what));
+                    script.measure(&format!("sv_{}", key), &format!("find {q} at={end:e}"), format!("level of Q at the end of {}", what));
+                    script.measure(&format!("si_{}", key), &deck::supply_tail(t.end), format!("supply charge in the tail at the end of {}", what));
+                    script.end_point();
                 }
             }
-            finish(&mut text, "", &measures, t.stop);
-            decks.push((part, Deck { text, expected, meaning, may_fail: Vec::new() }));
+            decks.push((part, script.deck(circuit)));
         }
     }
-
-    // pin capacitance and leakage
-    let mut text = String::new();
-    let mut measures = String::new();
-    let mut expected = Vec::new();
-    let mut meaning = BTreeMap::new();
-    header(&mut text, "capacitance and leakage");
-    let ramp = ramp_ns(s.capacitance_slew, s);
-    // each input with the other one low and high: D sees the latch that is open, which the clock chooses
-    let copies = [(0, &ff.clock, "lo"), (1, &ff.data, "lo"), (6, &ff.clock, "hi"), (7, &ff.data, "hi")];
-    for (k, pin, other) in copies {
-        let level = if other == "hi" { "vdd_d".to_string() } else { "0".to_string() };
-        let (clock, data) = if pin == &ff.clock { (format!("in{}", k), level) } else { (level, format!("in{}", k)) };
-        instance(&mut text, k, &clock, &data);
-        writeln!(text, "vi{} in{} 0 pwl(0 0 {}n 0 {}n {} {}n {} {}n 0)", k, k, t.first, t.first + ramp, vdd, t.second, vdd, t.second + ramp).unwrap();
-        for (edge, start, end) in [("r", t.first, t.second - 0.5), ("f", t.second, t.edge)] {
-            let key = format!("qc_{}_{}_{}", pin, other, edge);
-            writeln!(measures, "meas tran {} integ i(vi{}) from={}n to={}n", key, k, start - 0.5, end).unwrap();
-            let state = if other == "hi" { "high" } else { "low" };
-            meaning.insert(key.clone(), format!("input charge of {} {} with the other input {}", pin, if edge == "r" { "rising" } else { "falling" }, state));
-            expected.push(key);
-        }
-    }
-    // Leakage at the operating point, where every node has settled: the stack nodes between a clocked and a
-    // data device would still drift by leakage nanoseconds after a transient edge. A flop has no unique
-    // operating point, so the clock moves through a fine DC sweep, each point starting from the last: the latch
-    // that is open at the start follows D, holds it as the clock passes, and Q ends at D's level.
-    let mut dc = String::new();
-    for clock_ends_high in [true, false] {
-        let (from, to, step) = if clock_ends_high { (0.0, vdd, 0.01) } else { (vdd, 0.0, -0.01) };
-        writeln!(dc, "dc vckdc {} {} {}", from, to, step).unwrap();
-        for (v, c) in [false, false, true, true].iter().enumerate() {
-            if *c != clock_ends_high {
-                continue;
-            }
-            let k = 2 + v;
-            writeln!(dc, "meas dc lk_{} find i(vs{}) at={}", v, k, to).unwrap();
-            writeln!(dc, "meas dc lv_{} find v(q{}) at={}", v, k, to).unwrap();
-        }
-    }
-    for (v, (c, d)) in [(false, false), (false, true), (true, false), (true, true)].iter().enumerate() {
-        let k = 2 + v;
-        instance(&mut text, k, "ckdc", if *d { "vdd_d" } else { "0" });
-        let state = format!("{}{}&{}{}", if *c { "" } else { "!" }, ff.clock, if *d { "" } else { "!" }, ff.data);
-        meaning.insert(format!("lk_{}", v), format!("leakage at {}", state));
-        meaning.insert(format!("lv_{}", v), format!("level of Q at {}", state));
-        expected.push(format!("lk_{}", v));
-        expected.push(format!("lv_{}", v));
-    }
-    writeln!(text, "vdd_d vdd_d 0 {}", vdd).unwrap();
-    writeln!(text, "vckdc ckdc 0 0").unwrap();
-    // the operating points come first, then the transient of the capacitance copies
-    finish(&mut text, &dc, &measures, t.edge + 0.5);
-    decks.push(("static".to_string(), Deck { text, expected, meaning, may_fail: Vec::new() }));
+    decks.push(("clock".to_string(), clock_deck(cell, ff, corner, s, netlist, models)));
+    decks.push(("static".to_string(), leakage_deck(cell, ff, corner, s, netlist, models)));
+    decks.extend(statics::capacitance_decks(cell, corner, s, netlist, models));
     Ok(decks)
 }
 
+/// Times of a clock-energy point, ns: a first pulse stores D, and the second pulse's edges are measured.
+#[derive(Clone, Copy, Debug)]
+pub struct ClockTimes {
+    pub rise: f64,
+    pub rise_end: f64,
+    pub fall: f64,
+    pub end: f64,
+}
 
+pub fn clock_times(s: &Settings, slew: f64) -> ClockTimes {
+    let step = ramp_ns(slew, s) + settle_ns(s, s.sheet_load);
+    let rise = s.lead + 2.0 * step + 1.0;
+    ClockTimes { rise, rise_end: rise + step, fall: rise + step + 0.5, end: rise + 2.0 * step + 0.5 }
+}
+
+/// The clock's energy with Q held: D stays at one level while the clock pulses twice, and the second pulse's
+/// edges, which move no output, are measured at every slew of the grid.
+fn clock_deck(cell: &CellSpec, ff: &FlipFlop, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Deck {
+    let vdd = corner.vdd;
+    let mut circuit = header(&format!("{} clock energy with Q held", cell.name), corner, s, netlist, models);
+    circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &BTreeMap::from([(ff.output.clone(), s.sheet_load)])));
+    let q = format!("v({})", deck::output_node(&ff.output));
+    let mut script = Script::default();
+    for d_high in [false, true] {
+        script.push(&alter_pwl(&source(&ff.data), &level(d_high, vdd)));
+        for (i, &slew) in s.slews.iter().enumerate() {
+            let ramp = ramp_ns(slew, s);
+            let t = clock_times(s, slew);
+            let first_fall = s.lead + ramp + settle_ns(s, s.sheet_load);
+            let clock = [
+                (0.0, 0.0),
+                (s.lead, 0.0),
+                (s.lead + ramp, vdd),
+                (first_fall, vdd),
+                (first_fall + ramp, 0.0),
+                (t.rise, 0.0),
+                (t.rise + ramp, vdd),
+                (t.fall, vdd),
+                (t.fall + ramp, 0.0),
+            ];
+            script.push(&alter_pwl(&source(&ff.clock), &clock));
+            script.push(&deck::transient(t.end));
+            for (edge, start, end) in [("r", t.rise, t.rise_end), ("f", t.fall, t.end)] {
+                let key = format!("{}_{}_{}", d_high as u8, i, edge);
+                let what = format!("{} {} with {} {}, slew {} ns", ff.clock, if edge == "r" { "rising" } else { "falling" }, ff.data, if d_high { "high" } else { "low" }, slew);
+                script.measure(&format!("pc_{}", key), &format!("integ i(vs) from={:e} to={:e}", (start - 0.5) * 1e-9, end * 1e-9), format!("supply charge of {}", what));
+                script.measure(&format!("pv_{}", key), &format!("find {q} at={:e}", end * 1e-9), format!("level of Q at the end of {}", what));
+                script.measure(&format!("pi_{}", key), &deck::supply_tail(end), format!("supply charge in the tail at the end of {}", what));
+            }
+            script.end_point();
+        }
+    }
+    script.deck(circuit)
+}
+
+/// The four static states: (clock high, D high).
+const STATES: [(bool, bool); 4] = [(false, false), (false, true), (true, false), (true, true)];
+
+fn state_text(ff: &FlipFlop, clock: bool, data: bool) -> String {
+    format!("{}{}&{}{}", if clock { "" } else { "!" }, ff.clock, if data { "" } else { "!" }, ff.data)
+}
+
+/// Leakage at the leakage gmin. A flop has no unique operating point, so for each state the clock moves through a
+/// fine DC sweep, each point starting from the last: the latch that is open at the start follows D, holds it as
+/// the clock passes, and Q ends at D's level, which the collection checks.
+fn leakage_deck(cell: &CellSpec, ff: &FlipFlop, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Deck {
+    let vdd = corner.vdd;
+    let mut circuit = header(&format!("{} leakage", cell.name), corner, s, netlist, models);
+    writeln!(circuit, ".option gmin={:e}", s.leakage_gmin).unwrap();
+    circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &BTreeMap::new()));
+    let mut script = Script::default();
+    for (v, (clock, data)) in STATES.iter().enumerate() {
+        let (from, to, step) = if *clock { (0.0, vdd, 0.01) } else { (vdd, 0.0, -0.01) };
+        script.push(&alter_pwl(&source(&ff.data), &level(*data, vdd)));
+        script.push(&format!("dc {} {} {} {}\n", source(&ff.clock), from, to, step));
+        let at = state_text(ff, *clock, *data);
+        writeln!(script.control, "meas dc lk_{} find i(vs) at={}", v, to).unwrap();
+        script.expect(&format!("lk_{}", v), format!("leakage at {}", at));
+        writeln!(script.control, "meas dc lv_{} find v({}) at={}", v, deck::output_node(&ff.output), to).unwrap();
+        script.expect(&format!("lv_{}", v), format!("level of Q at {}", at));
+        script.end_point();
+    }
+    script.deck(circuit)
+}
 
 /// Tables of a flip-flop from its decks' figures, merged into one map.
 pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMap<String, f64>) -> Result<Characterised, CharError> {
-    let ff = cell.flip_flop.as_ref().ok_or_else(|| CharError(format!("{}: no flip-flop in the functions file", cell.name)))?;
+    let ff = flop(cell)?;
     let name = format!("{} at {}", cell.name, corner.name);
     let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
     let vdd = corner.vdd;
-    let t = flop_times(s);
 
     let mut leakage = Vec::new();
-    for (v, (c, d)) in [(false, false), (false, true), (true, false), (true, true)].iter().enumerate() {
+    for (v, (clock, data)) in STATES.iter().enumerate() {
         let current = get(&format!("lk_{}", v))?;
         let power_nw = -current * vdd * 1e9;
-        let state = format!("{}{}&{}{}", if *c { "" } else { "!" }, ff.clock, if *d { "" } else { "!" }, ff.data);
+        let state = state_text(ff, *clock, *data);
         if power_nw < 0.0 {
             return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, state));
         }
         // after the quasi-static clock edge Q holds D
         let level = get(&format!("lv_{}", v))?;
-        let wanted = if *d { vdd } else { 0.0 };
+        let wanted = if *data { vdd } else { 0.0 };
         if (level - wanted).abs() > 0.1 * vdd {
             return fail(format!("{}: Q is {:.3} V at the operating point of state {}, not D's level", name, level, state));
         }
         leakage.push((state, power_nw));
     }
     let mean_leak_w = leakage.iter().map(|l| l.1).sum::<f64>() / leakage.len() as f64 * 1e-9;
+    let leak_current = largest_leak_current(&leakage, vdd);
+    let capacitance = statics::read_capacitance(cell, corner, figures)?;
 
-    let mut capacitance = BTreeMap::new();
-    for pin in [&ff.clock, &ff.data] {
-        let mut states = Vec::new();
-        for other in ["lo", "hi"] {
-            let rise = -get(&format!("qc_{}_{}_r", pin, other))? / vdd * 1e12;
-            let fall = get(&format!("qc_{}_{}_f", pin, other))? / vdd * 1e12;
-            if rise <= 0.0 || fall <= 0.0 {
-                return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
-            }
-            states.push((rise, fall));
-        }
-        capacitance.insert(pin.clone(), greatest_capacitance(&states));
-    }
-
-    let edges: Vec<bool> = if ff.both_edges { vec![true, false] } else { vec![true] };
     let mut arcs = Vec::new();
-    for clock_rises in edges {
+    for clock_rises in edges(ff) {
         let empty = || Table { values: vec![vec![0.0; s.loads.len()]; s.slews.len()] };
         let (mut cr, mut cf, mut rt, mut ft, mut re, mut fe) = (empty(), empty(), empty(), empty(), empty(), empty());
         for q_rises in [true, false] {
-            let part = format!("{}{}", if clock_rises { "r" } else { "f" }, if q_rises { "r" } else { "f" });
-            for i in 0..s.slews.len() {
+            let part = part(clock_rises, q_rises);
+            for (i, &slew) in s.slews.iter().enumerate() {
                 for (j, &load) in s.loads.iter().enumerate() {
                     let key = format!("{}_{}_{}", part, i, j);
+                    let at = format!(
+                        "CLK {} to Q {} at slew {} ns and load {} pF",
+                        if clock_rises { "rising" } else { "falling" },
+                        if q_rises { "rising" } else { "falling" },
+                        slew,
+                        load
+                    );
+                    if let Err(e) = check_settled(get(&format!("sb_{}", key))?, !q_rises, deck::tail_current(get(&format!("ib_{}", key))?), leak_current, vdd, s) {
+                        return fail(format!("{}: {}: Q has not settled before the measured edge: {}", name, at, e));
+                    }
+                    if let Err(e) = check_settled(get(&format!("sv_{}", key))?, q_rises, deck::tail_current(get(&format!("si_{}", key))?), leak_current, vdd, s) {
+                        return fail(format!("{}: {}: Q has not settled at the end of the energy window: {}", name, at, e));
+                    }
                     let delay = get(&format!("d_{}", key))? * 1e9;
                     let slew_out = get(&format!("t_{}", key))? * 1e9;
                     if slew_out <= 0.0 || delay <= 0.0 {
-                        return fail(format!("{}: CLK to Q at slew {} ns and load {} pF gives delay {} ns and slew {} ns", name, s.slews[i], load, delay, slew_out));
+                        return fail(format!("{}: {} gives delay {} ns and slew {} ns", name, at, delay, slew_out));
                     }
                     let q = get(&format!("q_{}", key))?;
-                    let window = (t.stop - t.edge + 0.5) * 1e-9;
+                    let t = flop_times(s, slew, load);
+                    let window = (t.end - t.edge + 0.5) * 1e-9;
                     let mut energy = -q * vdd - mean_leak_w * window;
                     if q_rises {
                         energy -= load * 1e-12 * vdd * vdd;
@@ -255,5 +269,28 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             fall_energy: fe,
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new() })
+
+    // the clock's own energy, with Q held at D's level
+    let mut pin_power = Vec::new();
+    for d_high in [false, true] {
+        let mut power = PinPower { pin: ff.clock.clone(), when: format!("{}{}", if d_high { "" } else { "!" }, ff.data), rise: Vec::new(), fall: Vec::new() };
+        for (i, &slew) in s.slews.iter().enumerate() {
+            let t = clock_times(s, slew);
+            for (edge, start, end) in [("r", t.rise, t.rise_end), ("f", t.fall, t.end)] {
+                let key = format!("{}_{}_{}", d_high as u8, i, edge);
+                let at = format!("{} {} with {} {} at slew {} ns", ff.clock, if edge == "r" { "rising" } else { "falling" }, ff.data, if d_high { "high" } else { "low" }, slew);
+                if let Err(e) = check_settled(get(&format!("pv_{}", key))?, d_high, deck::tail_current(get(&format!("pi_{}", key))?), leak_current, vdd, s) {
+                    return fail(format!("{}: {}: Q or the supply has not settled with Q held: {}", name, at, e));
+                }
+                let energy = -get(&format!("pc_{}", key))? * vdd - mean_leak_w * (end - start + 0.5) * 1e-9;
+                if edge == "r" {
+                    power.rise.push(energy * 1e12);
+                } else {
+                    power.fall.push(energy * 1e12);
+                }
+            }
+        }
+        pin_power.push(power);
+    }
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance: BTreeMap::new(), constraints: Vec::new(), pin_power })
 }

@@ -12,9 +12,10 @@ pub mod flipflop;
 pub mod pool;
 pub mod run;
 pub mod spec;
+pub mod statics;
 pub mod tristate;
 
 pub use deck::{parse_log, parse_log_with, Deck};
-pub use figures::{greatest_capacitance, lookup, ArcTables, Characterised, ConstraintTables, Table};
-pub use pool::{read_run, run_job, run_pool, Job, JobResult};
+pub use figures::{check_settled, greatest_capacitance, lookup, ArcTables, Characterised, ConstraintTables, PinPower, Table};
+pub use pool::{progress_line, read_run, run_job, run_pool, Job, JobResult, Work};
 pub use spec::{arcs, cell_spec, check_index, read_corners, read_settings, transitions, ArcSpec, CellSpec, CharError, Corner, Effect, FlipFlop, Role, Settings, Transition, SUPPLIES};

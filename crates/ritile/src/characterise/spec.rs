@@ -77,9 +77,18 @@ pub struct Settings {
     /// ns and pF
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
-    pub first_edge: f64,
-    pub second_edge: f64,
-    pub stop: f64,
+    /// the start of a point's first edge, ns
+    pub lead: f64,
+    /// the wait after an edge's ramp for the output and supply to settle: settle + settle_per_pf x load, ns
+    pub settle: f64,
+    pub settle_per_pf: f64,
+    /// how near its rail an output must be, and how far the supply current may lie above the cell's largest
+    /// leakage current, once settled
+    pub settle_pct: f64,
+    pub settle_current_na: f64,
+    /// the `.option` line of every deck, and gmin of the static runs
+    pub options: String,
+    pub leakage_gmin: f64,
     pub capacitance_slew: f64,
     pub sheet_slew: f64,
     pub sheet_load: f64,
@@ -88,6 +97,13 @@ pub struct Settings {
 pub fn read_settings(path: &Path) -> Result<Settings, CharError> {
     let doc = toml_file(path)?;
     let get = |table: &str, key: &str| number(doc.get(table).and_then(|t| t.get(key)), &format!("{}.{}", table, key), path);
+    let positive = |table: &str, key: &str| -> Result<f64, CharError> {
+        let value = get(table, key)?;
+        if !(value.is_finite() && value > 0.0) {
+            return fail(format!("{}: {}.{} must be positive, not {}", path.display(), table, key, value));
+        }
+        Ok(value)
+    };
     let list = |key: &str| -> Result<Vec<f64>, CharError> {
         let values = doc.get("grid").and_then(|t| t.get(key)).and_then(|v| v.as_array()).ok_or_else(|| CharError(format!("{}: grid.{} is missing", path.display(), key)))?;
         let out: Vec<f64> = values.iter().map(|v| number(Some(v), &format!("grid.{}", key), path)).collect::<Result<_, _>>()?;
@@ -100,9 +116,18 @@ pub fn read_settings(path: &Path) -> Result<Settings, CharError> {
         slew_upper_pct: get("thresholds", "slew_upper_pct")?,
         slews: list("slew_ns")?,
         loads: list("load_pf")?,
-        first_edge: get("transient", "first_edge_ns")?,
-        second_edge: get("transient", "second_edge_ns")?,
-        stop: get("transient", "stop_ns")?,
+        lead: positive("transient", "lead_ns")?,
+        settle: positive("transient", "settle_ns")?,
+        settle_per_pf: positive("transient", "settle_ns_per_pf")?,
+        settle_pct: positive("transient", "settle_pct")?,
+        settle_current_na: positive("transient", "settle_current_na")?,
+        options: doc
+            .get("simulation")
+            .and_then(|t| t.get("options"))
+            .and_then(|v| v.as_str())
+            .map(String::from)
+            .ok_or_else(|| CharError(format!("{}: simulation.options is missing", path.display())))?,
+        leakage_gmin: positive("simulation", "leakage_gmin")?,
         capacitance_slew: get("transient", "capacitance_slew_ns")?,
         sheet_slew: get("transient", "datasheet_slew_ns")?,
         sheet_load: get("transient", "datasheet_load_pf")?,
@@ -329,6 +354,16 @@ pub fn arcs(cell: &CellSpec) -> Result<Vec<ArcSpec>, CharError> {
 
 pub(crate) fn ramp_ns(slew: f64, s: &Settings) -> f64 {
     slew / ((s.slew_upper_pct - s.slew_lower_pct) / 100.0)
+}
+
+/// The supply's mean current over the last 2 ns before a reading is what the settling check takes: at a single
+/// time point it rings by a hundred nanoamperes from step to step once the circuit is quiet.
+pub const TAIL_NS: f64 = 2.0;
+
+/// The wait after an edge's ramp for an output with this load to settle, and the tail that the settling check
+/// reads after it, ns.
+pub fn settle_ns(s: &Settings, load: f64) -> f64 {
+    s.settle + s.settle_per_pf * load + TAIL_NS
 }
 
 pub(crate) fn condition(state: &BTreeMap<String, bool>) -> String {

@@ -5,145 +5,143 @@ use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
 
-use super::deck::{capacitance_copies, instance, static_copies, tied, Deck, DeckParts};
-use super::figures::{ArcTables, Characterised, Table};
-use super::spec::{condition, fail, ramp_ns, transitions, CellSpec, CharError, Corner, Effect, Settings, Transition};
+use super::deck::{self, alter_load, alter_pwl, copy, header, level, source, Deck, Script};
+use super::figures::{check_settled, largest_leak_current, ArcTables, Characterised, Table};
+use super::spec::{fail, ramp_ns, settle_ns, transitions, CellSpec, CharError, Corner, Effect, Settings, Transition};
+use super::statics;
 use crate::boolean;
-
 
 fn edge_tag(t: &Transition) -> String {
     let side: String = t.side.iter().map(|(p, v)| format!("{}{}", p, *v as u8)).collect();
     format!("{}_{}_{}{}", t.output, t.related, side, if t.input_rises { "r" } else { "f" })
 }
 
-/// The deck of a cell with three-state outputs. Every input edge that drives, floats or flips an output is a
-/// copy of its own at every grid point. An enabled output starts at the other rail; a disabled one is held
-/// at mid supply by a source whose current, once the driver turns off, falls to half its value, which marks
-/// the disable delay, so that it does not hang on the load.
-pub fn build_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Deck, CharError> {
+/// A run of driven edges: its part, and which edges it takes.
+type Family = (&'static str, fn(&Transition) -> bool);
+
+/// The end of a single edge's energy window, ns: the edge starts at the lead time.
+fn window_end(s: &Settings, slew: f64, load: f64) -> f64 {
+    s.lead + ramp_ns(slew, s) + settle_ns(s, load)
+}
+
+/// The decks of a cell with three-state outputs. Every input edge that drives, floats or flips an output runs at
+/// every grid point, one edge a transient. An enabled output starts at the other rail, so the enables of each
+/// level share a deck of their own. A released output is held at mid supply by a source whose current, once the
+/// driver turns off, falls to half its value, which marks the release delay, so that it does not hang on the
+/// load; the same deck ramps the floating output for its capacitance.
+pub fn build_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Result<Vec<(String, Deck)>, CharError> {
     let vdd = corner.vdd;
-    let mut text = String::new();
-    let mut measures = String::new();
-    let mut expected = Vec::new();
-    let mut meaning = BTreeMap::new();
-    writeln!(text, "* {} characterisation at {}, {} V, {} C", cell.name, corner.name, vdd, corner.temp).unwrap();
-    writeln!(text, ".lib {} {}", models.display(), corner.process).unwrap();
-    writeln!(text, ".include {}", netlist.display()).unwrap();
-    writeln!(text, ".temp {}", corner.temp).unwrap();
-    let mut copy = 0usize;
-    let instance = |text: &mut String, k: usize, pins: &BTreeMap<String, String>| instance(text, cell, vdd, k, pins);
-    // one edge a copy, so the run ends at the combinational decks' second edge
-    let t1 = s.first_edge;
-    let stop = s.second_edge;
     let mid = vdd * s.delay_pct / 100.0;
     let lo = vdd * s.slew_lower_pct / 100.0;
     let hi = vdd * s.slew_upper_pct / 100.0;
-    let mut controls = String::new();
+    let all = transitions(cell)?;
+    let mut decks = Vec::new();
 
-    writeln!(text, "* edge copies").unwrap();
-    for t in transitions(cell)? {
-        let tag = edge_tag(&t);
-        let (v0, v1) = if t.input_rises { (0.0, vdd) } else { (vdd, 0.0) };
-        let ins = if t.input_rises { "rise" } else { "fall" };
-        let what = format!("{} to {} with {} {}", t.related, t.output, t.related, ins.replace("rise", "rising").replace("fall", "falling"));
-        for (i, &slew) in s.slews.iter().enumerate() {
-            let loads: Vec<(usize, f64)> = if t.effect == Effect::Disable { vec![(0, s.loads[0])] } else { s.loads.iter().copied().enumerate().collect() };
-            for (j, load) in loads {
-                let k = copy;
-                copy += 1;
-                let ramp = ramp_ns(slew, s);
-                let mut pins = tied(k, &t.side);
-                pins.insert(t.related.clone(), format!("in{}", k));
-                for (o, _, _) in &cell.outputs {
-                    pins.insert(o.clone(), format!("out{}_{}", k, o));
-                }
-                instance(&mut text, k, &pins);
-                writeln!(text, "vi{} in{} 0 pwl(0 {} {}n {} {}n {})", k, k, v0, t1, v0, t1 + ramp, v1).unwrap();
-                let out = format!("out{}_{}", k, t.output);
-                let key = format!("{}_{}_{}", tag, i, j);
-                match t.effect {
-                    Effect::Disable => {
-                        writeln!(text, "vo{} {} 0 {}", k, out, mid).unwrap();
-                        writeln!(controls, "meas tran i0_{} find i(vo{}) at={}n", key, k, t1 - 0.1).unwrap();
-                        writeln!(controls, "let ih_{} = i0_{} / 2", key, key).unwrap();
-                        writeln!(controls, "meas tran z_{} trig v(in{}) val={} {}=1 targ i(vo{}) val=$&ih_{} cross=1 td={}n", key, k, mid, ins, k, key, t1).unwrap();
-                        meaning.insert(format!("z_{}", key), format!("disable delay of {}, slew {} ns", what, slew));
-                        expected.push(format!("z_{}", key));
-                    }
-                    _ => {
-                        writeln!(text, "cl{} {} 0 {}p", k, out, load).unwrap();
-                        if t.effect == Effect::Enable {
-                            writeln!(text, ".ic v({}) = {}", out, if t.level { 0.0 } else { vdd }).unwrap();
-                        }
-                        let outs = if t.level { "rise" } else { "fall" };
-                        let (from, to) = if t.level { (lo, hi) } else { (hi, lo) };
-                        writeln!(measures, "meas tran d_{} trig v(in{}) val={} {}=1 td={}n targ v({}) val={} {}=1 td={}n", key, k, mid, ins, t1 - 0.5, out, mid, outs, t1 - 0.5).unwrap();
-                        writeln!(measures, "meas tran t_{} trig v({}) val={} {}=1 td={}n targ v({}) val={} {}=1 td={}n", key, out, from, outs, t1 - 0.5, out, to, outs, t1 - 0.5).unwrap();
-                        writeln!(measures, "meas tran q_{} integ i(vs{}) from={}n to={}n", key, k, t1 - 0.5, stop).unwrap();
-                        for (prefix, name) in [("d", "delay"), ("t", "slew"), ("q", "supply charge")] {
-                            meaning.insert(format!("{}_{}", prefix, key), format!("{} of {}, slew {} ns, load {} pF", name, what, slew, load));
-                            expected.push(format!("{}_{}", prefix, key));
-                        }
-                    }
+    // driven edges: enables of each level, and edges between driven levels
+    let families: [Family; 3] = [
+        ("enable_rise", |t| t.effect == Effect::Enable && t.level),
+        ("enable_fall", |t| t.effect == Effect::Enable && !t.level),
+        ("switch", |t| t.effect == Effect::Combinational),
+    ];
+    for (part, member) in &families {
+        let members: Vec<&Transition> = all.iter().filter(|t| member(t)).collect();
+        if members.is_empty() {
+            continue;
+        }
+        let loads: BTreeMap<String, f64> = cell.outputs.iter().map(|(o, _, _)| (o.clone(), s.loads[0])).collect();
+        let mut circuit = header(&format!("{} {}", cell.name, part.replace('_', " ")), corner, s, netlist, models);
+        circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &loads));
+        if part.starts_with("enable") {
+            let start = if *part == "enable_rise" { 0.0 } else { vdd };
+            for (o, _, _) in &cell.outputs {
+                writeln!(circuit, ".ic v({}) = {}", deck::output_node(o), start).unwrap();
+            }
+        }
+        let mut script = Script::default();
+        for t in members {
+            let tag = edge_tag(t);
+            let ins = if t.input_rises { "rise" } else { "fall" };
+            let outs = if t.level { "rise" } else { "fall" };
+            let what = format!("{} to {} with {} {}", t.related, t.output, t.related, if t.input_rises { "rising" } else { "falling" });
+            let out = format!("v({})", deck::output_node(&t.output));
+            let input = format!("v({})", deck::input_node(&t.related));
+            for (pin, high) in &t.side {
+                script.push(&alter_pwl(&source(pin), &level(*high, vdd)));
+            }
+            for (i, &slew) in s.slews.iter().enumerate() {
+                for (j, &load) in s.loads.iter().enumerate() {
+                    let key = format!("{}_{}_{}", tag, i, j);
+                    let end = window_end(s, slew, load);
+                    script.push(&alter_pwl(&source(&t.related), &deck::edge(s.lead, ramp_ns(slew, s), t.input_rises, vdd)));
+                    script.push(&alter_load(&deck::load(&t.output), load));
+                    script.push(&deck::transient(end));
+                    let td = (s.lead - 0.5) * 1e-9;
+                    let point = format!("{}, slew {} ns, load {} pF", what, slew, load);
+                    script.measure(&format!("d_{}", key), &format!("trig {input} val={mid} {ins}=1 td={td:e} targ {out} val={mid} {outs}=1 td={td:e}"), format!("delay of {}", point));
+                    let (from, to) = if t.level { (lo, hi) } else { (hi, lo) };
+                    script.measure(&format!("t_{}", key), &format!("trig {out} val={from} {outs}=1 td={td:e} targ {out} val={to} {outs}=1 td={td:e}"), format!("slew of {}", point));
+                    script.measure(&format!("q_{}", key), &format!("integ i(vs) from={td:e} to={:e}", end * 1e-9), format!("supply charge of {}", point));
+                    script.measure(&format!("sv_{}", key), &format!("find {out} at={:e}", end * 1e-9), format!("output level at the end of {}", point));
+                    script.measure(&format!("si_{}", key), &deck::supply_tail(end), format!("supply charge in the tail at the end of {}", point));
+                    script.end_point();
                 }
             }
         }
+        decks.push((part.to_string(), script.deck(circuit)));
     }
 
-    // input capacitance: each input ramps with the others in a state where the output follows it
-    writeln!(text, "* capacitance copies").unwrap();
-    let all = transitions(cell)?;
-    let sides: Vec<(String, BTreeMap<String, bool>)> = cell.inputs.iter().map(|pin| (pin.clone(), all.iter().find(|t| &t.related == pin).map(|t| t.side.clone()).unwrap_or_default())).collect();
-    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
-    capacitance_copies(&mut parts, cell, vdd, s, &sides, (t1, (t1 + stop) / 2.0, stop));
-
-    // output capacitance with the driver off: the output ramps while the inputs float it
+    // released edges, then the floating output's capacitance
+    let mut circuit = header(&format!("{} release and output capacitance", cell.name), corner, s, netlist, models);
+    circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &BTreeMap::new()));
+    for (o, _, _) in &cell.outputs {
+        writeln!(circuit, "vo_{o} {} 0 pwl(0 {mid} 1 {mid})", deck::output_node(o)).unwrap();
+    }
+    let mut script = Script::default();
+    for t in all.iter().filter(|t| t.effect == Effect::Disable) {
+        let tag = edge_tag(t);
+        let ins = if t.input_rises { "rise" } else { "fall" };
+        let what = format!("{} to {} with {} {}", t.related, t.output, t.related, if t.input_rises { "rising" } else { "falling" });
+        for (pin, high) in &t.side {
+            script.push(&alter_pwl(&source(pin), &level(*high, vdd)));
+        }
+        script.push(&alter_pwl(&format!("vo_{}", t.output), &[(0.0, mid)]));
+        for (i, &slew) in s.slews.iter().enumerate() {
+            let key = format!("{}_{}_0", tag, i);
+            let end = window_end(s, slew, 0.0);
+            script.push(&alter_pwl(&source(&t.related), &deck::edge(s.lead, ramp_ns(slew, s), t.input_rises, vdd)));
+            script.push(&deck::transient(end));
+            let vo = format!("i(vo_{})", t.output);
+            script.push(&format!("meas tran i0_{key} find {vo} at={:e}
+let ih_{key} = i0_{key} / 2
+", (s.lead - 0.1) * 1e-9));
+            script.measure(
+                &format!("z_{}", key),
+                &format!("trig v({}) val={mid} {ins}=1 targ {vo} val=$&ih_{key} cross=1 td={:e}", deck::input_node(&t.related), s.lead * 1e-9),
+                format!("release delay of {}, slew {} ns", what, slew),
+            );
+            script.end_point();
+        }
+    }
     for (o, _, _) in &cell.outputs {
         let Some((floats, _)) = cell.three_state.get(o) else { continue };
         let state = boolean::assignments(&cell.inputs)
             .into_iter()
             .find(|st| floats.eval(st).unwrap_or(false))
             .ok_or_else(|| CharError(format!("{}: output {} never floats", cell.name, o)))?;
-        let k = copy;
-        copy += 1;
-        let mut pins = tied(k, &state);
-        pins.insert(o.clone(), format!("out{}_{}", k, o));
-        instance(&mut text, k, &pins);
-        let ramp = ramp_ns(s.capacitance_slew, s);
-        writeln!(text, "vo{} out{}_{} 0 pwl(0 0 {}n 0 {}n {})", k, k, o, t1, t1 + ramp, vdd).unwrap();
-        writeln!(measures, "meas tran qo_{} integ i(vo{}) from={}n to={}n", o, k, t1 - 0.5, t1 + ramp + 2.0).unwrap();
-        meaning.insert(format!("qo_{}", o), format!("charge into {} with its driver off", o));
-        expected.push(format!("qo_{}", o));
-    }
-
-    // leakage and levels of every input state
-    writeln!(text, "* static copies").unwrap();
-    let mut parts = DeckParts { text: &mut text, measures: &mut measures, expected: &mut expected, meaning: &mut meaning, copy: &mut copy };
-    static_copies(&mut parts, cell, vdd);
-
-    let mut saves = Vec::new();
-    for k in 0..copy {
-        saves.push(format!("i(vs{})", k));
-    }
-    for line in measures.lines().chain(controls.lines()) {
-        for word in line.split_whitespace() {
-            let word = word.trim_start_matches("val=");
-            if word.starts_with("v(") || word.starts_with("i(vi") || word.starts_with("i(vo") {
-                saves.push(word.to_string());
-            }
+        for (pin, high) in &state {
+            script.push(&alter_pwl(&source(pin), &level(*high, vdd)));
         }
+        let ramp = ramp_ns(s.capacitance_slew, s);
+        let end = window_end(s, s.capacitance_slew, 0.0);
+        script.push(&alter_pwl(&format!("vo_{}", o), &deck::edge(s.lead, ramp, true, vdd)));
+        script.push(&deck::transient(end));
+        script.measure(&format!("qo_{}", o), &format!("integ i(vo_{}) from={:e} to={:e}", o, (s.lead - 0.5) * 1e-9, end * 1e-9), format!("charge into {} with its driver off", o));
+        script.end_point();
     }
-    saves.sort();
-    saves.dedup();
-    writeln!(text, ".control").unwrap();
-    writeln!(text, "set num_threads=1").unwrap();
-    writeln!(text, "save {}", saves.join(" ")).unwrap();
-    writeln!(text, "tran 2p {}n 0 2p", stop).unwrap();
-    text.push_str(&measures);
-    text.push_str(&controls);
-    writeln!(text, ".endc").unwrap();
-    writeln!(text, ".end").unwrap();
-    Ok(Deck { text, expected, meaning, may_fail: Vec::new() })
+    decks.push(("release".to_string(), script.deck(circuit)));
+    decks.push(("static".to_string(), statics::leakage_deck(cell, corner, s, netlist, models)));
+    decks.extend(statics::capacitance_decks(cell, corner, s, netlist, models));
+    Ok(decks)
 }
 
 /// Tables of a cell with three-state outputs: enable and combinational edges give delay, slew and energy
@@ -152,41 +150,10 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
     let name = format!("{} at {}", cell.name, corner.name);
     let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
     let vdd = corner.vdd;
-
-    // levels and leakage; a floating output has no level to check
-    let mut leakage = Vec::new();
-    for (v, state) in boolean::assignments(&cell.inputs).iter().enumerate() {
-        let current = get(&format!("lk_{}", v))?;
-        let power_nw = -current * vdd * 1e9;
-        if power_nw < 0.0 {
-            return fail(format!("{}: the supply takes in {:.3e} A at state {}, which is no leakage", name, current, condition(state)));
-        }
-        for (o, expr, text) in &cell.outputs {
-            if let Some((floats, _)) = cell.three_state.get(o) {
-                if floats.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))? {
-                    continue;
-                }
-            }
-            let level = get(&format!("lv_{}_{}", v, o))?;
-            let want = expr.eval(state).map_err(|e| CharError(format!("{}: {}", name, e)))?;
-            let ok = if want { level > 0.9 * vdd } else { level < 0.1 * vdd };
-            if !ok {
-                return fail(format!("{}: {} is {:.3} V at state {}, but its function {} gives {}", name, o, level, condition(state), text, want as u8));
-            }
-        }
-        leakage.push((condition(state), power_nw));
-    }
+    let leakage = statics::read_leakage(cell, corner, figures)?;
     let mean_leak_w = leakage.iter().map(|l| l.1).sum::<f64>() / leakage.len().max(1) as f64 * 1e-9;
-
-    let mut capacitance = BTreeMap::new();
-    for pin in &cell.inputs {
-        let rise = -get(&format!("qc_{}_r", pin))? / vdd * 1e12;
-        let fall = get(&format!("qc_{}_f", pin))? / vdd * 1e12;
-        if rise <= 0.0 || fall <= 0.0 {
-            return fail(format!("{}: pin {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, rise, fall));
-        }
-        capacitance.insert(pin.clone(), (rise, fall));
-    }
+    let leak_current = largest_leak_current(&leakage, vdd);
+    let capacitance = statics::read_capacitance(cell, corner, figures)?;
     let mut output_capacitance = BTreeMap::new();
     for (o, _, _) in &cell.outputs {
         if cell.three_state.contains_key(o) {
@@ -235,7 +202,11 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
                             return fail(format!("{}: slew of {} from {} at slew {} ns and load {} pF is {} ns", name, output, related, s.slews[i], load, slew_out));
                         }
                         let q = get(&format!("q_{}", key))?;
-                        let window = (s.second_edge - s.first_edge + 0.5) * 1e-9;
+                        let end = window_end(s, s.slews[i], load);
+                        if let Err(e) = check_settled(get(&format!("sv_{}", key))?, t.level, deck::tail_current(get(&format!("si_{}", key))?), leak_current, vdd, s) {
+                            return fail(format!("{}: {} from {} at slew {} ns and load {} pF has not settled at the end of its window: {}", name, output, related, s.slews[i], load, e));
+                        }
+                        let window = (end - s.lead + 0.5) * 1e-9;
                         let mut energy = -q * vdd - mean_leak_w * window;
                         if level {
                             energy -= load * 1e-12 * vdd * vdd;
@@ -279,5 +250,5 @@ pub fn collect(cell: &CellSpec, corner: &Corner, s: &Settings, figures: &BTreeMa
             fall_energy: fe,
         });
     }
-    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance, constraints: Vec::new() })
+    Ok(Characterised { cell: cell.name.clone(), corner: corner.name.clone(), capacitance, leakage, arcs, output_capacitance, constraints: Vec::new(), pin_power: Vec::new() })
 }
