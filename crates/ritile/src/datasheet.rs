@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::characterise::{lookup, CellSpec, Characterised, Corner, Effect, Role, Settings};
+use crate::characterise::{lookup, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
 
 /// The datasheet text. `runs` names, for each corner, the run that made its figures.
 pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corner, Option<&Characterised>)], s: &Settings, bench: Option<&str>) -> Result<String, String> {
@@ -126,6 +126,21 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
                 writeln!(out, "| {} of {} to the {} edge of {}, {} {} (ps) | {} |", kind, t.pin, edge, t.related, t.pin, label, cells.join(" | ")).unwrap();
             }
         }
+        // the energy of input edges that move no output, such as the clock's with Q held
+        for (k, power) in data[0].pin_power.iter().enumerate() {
+            for (rises, label) in [(true, "rising"), (false, "falling")] {
+                let cells: Vec<String> = data
+                    .iter()
+                    .map(|d| {
+                        let p = &d.pin_power[k];
+                        let values = if rises { &p.rise } else { &p.fall };
+                        let table = Table { values: values.iter().map(|v| vec![*v]).collect() };
+                        format!("{:.1}", lookup(&table, s, s.sheet_slew, s.loads[0]) * 1e3)
+                    })
+                    .collect();
+                writeln!(out, "| internal energy of {} {} with its outputs held, at {} (fJ) | {} |", power.pin, label, power.when, cells.join(" | ")).unwrap();
+            }
+        }
         for (k, (state, _)) in data[0].leakage.iter().enumerate() {
             let cells: Vec<String> = data.iter().map(|d| format!("{:.3}", d.leakage[k].1)).collect();
             writeln!(out, "| leakage at {} (nW) | {} |", state, cells.join(" | ")).unwrap();
@@ -137,9 +152,9 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
             spec.name,
             spec.name,
             if spec.flip_flop.is_some() {
-                format!("a transient for each clock edge and direction of Q and one run for capacitance and leakage a corner, in build/char/{}/CORNER/PART/", spec.name)
+                format!("one ngspice run for each clock edge and direction of Q, one for the clock's energy with Q held, one for leakage, one for pin capacitance and one for each setup and hold grid point a corner, in build/char/{}/CORNER/PART/", spec.name)
             } else {
-                format!("one transient a corner, in build/char/{}/CORNER/", spec.name)
+                format!("one ngspice run for each timing arc or family of three-state edges, one for leakage and one for pin capacitance a corner, in build/char/{}/CORNER/PART/", spec.name)
             }
         )
         .unwrap();

@@ -3,7 +3,7 @@
 use std::fmt::Write;
 
 use crate::characterise::ConstraintTables;
-use crate::characterise::{check_index, ArcTables, CellSpec, Characterised, Corner, Effect, Role, Settings, Table};
+use crate::characterise::{check_index, ArcTables, CellSpec, Characterised, Corner, Effect, PinPower, Role, Settings, Table};
 
 /// A cell as the Liberty holds it.
 pub struct LibCell<'a> {
@@ -77,6 +77,25 @@ fn write_constraint(out: &mut String, t: &ConstraintTables, grid: Option<&(Vec<f
     Ok(())
 }
 
+/// The internal power of an input's edges that move no output, one value a slew of the grid.
+fn write_pin_power(out: &mut String, power: &PinPower, s: &Settings, at: &str) -> Result<(), String> {
+    for (kind, values) in [("rise_power", &power.rise), ("fall_power", &power.fall)] {
+        if values.len() != s.slews.len() || values.iter().any(|v| !v.is_finite()) {
+            return Err(format!("{}: {} of pin {} when {} does not fit the slew index or holds a value that is not a number", at, kind, power.pin, power.when));
+        }
+    }
+    writeln!(out, "            internal_power () {{").unwrap();
+    writeln!(out, "                when : \"{}\";", power.when).unwrap();
+    for (kind, values) in [("rise_power", &power.rise), ("fall_power", &power.fall)] {
+        writeln!(out, "                {} (\"power_inputs_{}\") {{", kind, s.slews.len()).unwrap();
+        writeln!(out, "                    index_1 (\"{}\");", index(&s.slews)).unwrap();
+        writeln!(out, "                    values (\"{}\");", index(values)).unwrap();
+        writeln!(out, "                }}").unwrap();
+    }
+    writeln!(out, "            }}").unwrap();
+    Ok(())
+}
+
 fn liberty_function(text: &str) -> String {
     format!("({})", text)
 }
@@ -138,6 +157,12 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
     writeln!(out, "        index_1 (\"{}\");", index(&s.slews)).unwrap();
     writeln!(out, "        index_2 (\"{}\");", index(&s.loads)).unwrap();
     writeln!(out, "    }}").unwrap();
+    if cells.iter().filter_map(|c| c.data).any(|d| !d.pin_power.is_empty()) {
+        writeln!(out, "    power_lut_template (\"power_inputs_{}\") {{", s.slews.len()).unwrap();
+        writeln!(out, "        variable_1 : input_transition_time;").unwrap();
+        writeln!(out, "        index_1 (\"{}\");", index(&s.slews)).unwrap();
+        writeln!(out, "    }}").unwrap();
+    }
     // one template for every constraint table of the library
     let constraint_grid = cells.iter().filter_map(|c| c.data).flat_map(|d| d.constraints.iter()).map(|t| (t.d_slews.clone(), t.clock_slews.clone())).next();
     if let Some((d_slews, clock_slews)) = &constraint_grid {
@@ -219,6 +244,9 @@ pub fn write_library(name: &str, corner: &Corner, s: &Settings, cells: &[LibCell
             writeln!(out, "            max_transition : {};", number(*s.slews.last().unwrap())).unwrap();
             for table in data.constraints.iter().filter(|t| &t.pin == pin) {
                 write_constraint(&mut out, table, constraint_grid.as_ref(), &at)?;
+            }
+            for power in data.pin_power.iter().filter(|p| &p.pin == pin) {
+                write_pin_power(&mut out, power, s, &at)?;
             }
             writeln!(out, "        }}").unwrap();
         }
