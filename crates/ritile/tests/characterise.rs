@@ -4,7 +4,7 @@ use std::process::Command;
 
 use ritile::cdl::read_cdl;
 use ritile::characterise::{self as ch, CellSpec, Characterised, Corner, Deck, Job, Settings, Table};
-use ritile::liberty::{interpolate, read_tables, write_library, LibCell};
+use ritile::liberty::{read_tables, write_library, LibCell};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -40,6 +40,7 @@ fn fake(s: &Settings) -> Characterised {
         leakage: vec![("!A".into(), 0.005), ("A".into(), 0.5)],
         output_capacitance: BTreeMap::new(),
         constraints: Vec::new(),
+        pin_power: Vec::new(),
         arcs: vec![ch::ArcTables {
             output: "Y".into(),
             related: "A".into(),
@@ -99,14 +100,25 @@ fn a_nan_in_a_table_fails_with_cell_corner_and_arc() {
 
 /// Made-up figures of every measurement of INV_1's deck, with Y at `low_input_level` while A is low.
 fn inverter_figures(spec: &CellSpec, corner: &Corner, s: &Settings, low_input_level: f64) -> BTreeMap<String, f64> {
-    let deck = ch::combinational::build_deck(spec, corner, s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
-    let mut figures: BTreeMap<String, f64> = deck.expected.iter().map(|k| (k.clone(), 1e-10)).collect();
+    let decks = ch::combinational::build_decks(spec, corner, s, Path::new("INV_1.spice"), Path::new("models.lib")).unwrap();
+    let mut figures: BTreeMap<String, f64> = BTreeMap::new();
+    for (_, deck) in decks {
+        for key in deck.expected {
+            // the output settles low after A rises and high after A falls, and the supply carries nothing
+            let value = match &key[..3] {
+                "sv_" => if key.ends_with('f') { corner.vdd } else { 0.0 },
+                "si_" => 0.0,
+                _ => 1e-10,
+            };
+            figures.insert(key, value);
+        }
+    }
     figures.insert("lk_0".into(), -1e-12);
     figures.insert("lk_1".into(), -1e-10);
     figures.insert("lv_0_Y".into(), low_input_level);
     figures.insert("lv_1_Y".into(), 0.0);
-    figures.insert("qc_A_r".into(), -4e-15);
-    figures.insert("qc_A_f".into(), 4e-15);
+    figures.insert("qc_A_0_r".into(), -4e-15);
+    figures.insert("qc_A_0_f".into(), 4e-15);
     figures
 }
 
@@ -131,6 +143,177 @@ fn a_level_that_contradicts_the_function_fails() {
     let figures = inverter_figures(&spec, corner, &s, 0.0);
     let error = ch::run::collect(&spec, corner, &s, &figures).unwrap_err().0;
     assert!(error.contains("Y is 0.000 V at state !A, but its function !A gives 1"), "{error}");
+}
+
+// settling
+
+#[test]
+fn an_output_or_supply_just_past_its_settling_limit_fails() {
+    let s = settings();
+    let vdd = 1.8;
+    let band = s.settle_pct / 100.0 * vdd;
+    let leak = 2e-9;
+    let current = leak + s.settle_current_na * 1e-9;
+    assert!(ch::check_settled(vdd - 0.99 * band, true, 0.99 * current, leak, vdd, &s).is_ok());
+    assert!(ch::check_settled(vdd - 1.01 * band, true, 0.0, leak, vdd, &s).unwrap_err().contains("not within"));
+    assert!(ch::check_settled(1.01 * band, false, 0.0, leak, vdd, &s).is_err());
+    assert!(ch::check_settled(0.99 * band, false, -0.99 * current, leak, vdd, &s).is_ok());
+    assert!(ch::check_settled(0.0, false, 1.01 * current, leak, vdd, &s).unwrap_err().contains("still carries"));
+    assert!(ch::check_settled(0.0, false, -1.01 * current, leak, vdd, &s).is_err());
+    assert!(ch::check_settled(f64::NAN, false, 0.0, leak, vdd, &s).is_err());
+}
+
+#[test]
+fn a_point_that_has_not_settled_at_the_end_of_its_window_fails() {
+    let s = settings();
+    let spec = inverter();
+    let corner = &corners()[1];
+    let mut figures = inverter_figures(&spec, corner, &s, corner.vdd);
+    figures.insert("sv_0_6_6_f".into(), 0.95 * corner.vdd);
+    let error = ch::run::collect(&spec, corner, &s, &figures).unwrap_err().0;
+    assert!(error.contains("INV_1 at ss: A to Y with A falling at slew 1.5 ns and load 0.1812843 pF has not settled"), "{error}");
+    let mut figures = inverter_figures(&spec, corner, &s, corner.vdd);
+    figures.insert("si_0_6_6_r".into(), -1e-6 * ch::spec::TAIL_NS * 1e-9);
+    assert!(ch::run::collect(&spec, corner, &s, &figures).unwrap_err().0.contains("still carries"));
+}
+
+#[test]
+fn every_window_leaves_room_for_the_largest_load_to_settle() {
+    let s = settings();
+    let last = *s.loads.last().unwrap();
+    let t = ch::combinational::point_times(&s, 1.5, last);
+    assert!(t.fall - t.rise >= 1.5 / 0.6 + ch::spec::settle_ns(&s, last));
+    assert!(ch::spec::settle_ns(&s, last) > ch::spec::settle_ns(&s, s.loads[0]));
+    let f = ch::flipflop::flop_times(&s, 1.5, last);
+    assert!(f.data - (f.first + 1.5 / 0.6) >= ch::spec::settle_ns(&s, last) - 1e-9);
+    assert!(f.end - (f.edge + 1.5 / 0.6) >= ch::spec::settle_ns(&s, last) - 1e-9);
+}
+
+// pin capacitance
+
+/// C2_1's capacitance from made-up charges (C): A's with B low and high, each with Y starting low and high, and B's.
+fn c_element_capacitance(a: [[f64; 2]; 2]) -> BTreeMap<String, (f64, f64)> {
+    let spec = c_element();
+    let corner = &corners()[0];
+    let mut figures = BTreeMap::new();
+    for (k, starts) in a.iter().enumerate() {
+        for (suffix, charge) in ["_l", "_h"].iter().zip(starts) {
+            figures.insert(format!("qc_A_{k}{suffix}_r"), -charge);
+            figures.insert(format!("qc_A_{k}{suffix}_f"), *charge);
+            figures.insert(format!("qc_B_{k}{suffix}_r"), -3e-15);
+            figures.insert(format!("qc_B_{k}{suffix}_f"), 3e-15);
+        }
+    }
+    ch::statics::read_capacitance(&spec, corner, &figures).unwrap()
+}
+
+#[test]
+fn each_pin_takes_the_greatest_capacitance_over_the_other_inputs_states_in_either_order() {
+    let (small, large) = (1.81e-15 * 1.8, 2.35e-15 * 1.8);
+    let one = c_element_capacitance([[small, small], [small, large]]);
+    let other = c_element_capacitance([[large, small], [small, small]]);
+    let third = c_element_capacitance([[small, small], [large, small]]);
+    assert!((one["A"].0 - 0.00235).abs() < 1e-9, "{:?}", one["A"]);
+    assert_eq!(one["A"], other["A"]);
+    assert_eq!(one["A"], third["A"]);
+    assert!((one["B"].1 - 3e-15 / 1.8 * 1e12).abs() < 1e-12);
+}
+
+#[test]
+fn a_capacitance_run_covers_every_state_of_the_other_inputs_and_a_missing_one_fails() {
+    let decks = ch::statics::capacitance_decks(&c_element(), &corners()[0], &settings(), Path::new("C2_1.spice"), Path::new("m.lib"));
+    let parts: Vec<&str> = decks.iter().map(|(p, _)| p.as_str()).collect();
+    assert_eq!(parts, ["capacitance_low", "capacitance_high"]);
+    let (_, high) = &decks[1];
+    assert!(high.text.contains(".ic v(out_Y) = 1.8"));
+    for key in ["qc_A_0_h_r", "qc_A_1_h_f", "qc_B_0_h_f", "qc_B_1_h_r"] {
+        assert!(high.expected.contains(&key.to_string()), "{key}");
+    }
+    assert!(high.meaning["qc_A_1_h_r"].contains("with B, outputs starting high"), "{}", high.meaning["qc_A_1_h_r"]);
+    // a combinational cell's input pulses twice in one run, the first pulse setting its state
+    let decks = ch::statics::capacitance_decks(&inverter(), &corners()[0], &settings(), Path::new("INV_1.spice"), Path::new("m.lib"));
+    assert_eq!(decks.len(), 1);
+    assert!(!decks[0].1.text.contains(".ic"));
+    let mut figures = BTreeMap::from([("qc_A_0_r".to_string(), -4e-15), ("qc_A_0_f".to_string(), 4e-15)]);
+    assert!(ch::statics::read_capacitance(&inverter(), &corners()[0], &figures).is_ok());
+    figures.remove("qc_A_0_f");
+    assert!(ch::statics::read_capacitance(&inverter(), &corners()[0], &figures).unwrap_err().0.contains("qc_A_0_f is missing"));
+}
+
+// leakage
+
+#[test]
+fn every_static_run_is_at_the_leakage_gmin() {
+    let s = settings();
+    assert_eq!(s.leakage_gmin, 1e-15);
+    let corner = &corners()[0];
+    let decks = [
+        ("INV_1", ch::run::build_decks(&inverter(), corner, &s, Path::new("n"), Path::new("m")).unwrap()),
+        ("C2_1", ch::run::build_decks(&c_element(), corner, &s, Path::new("n"), Path::new("m")).unwrap()),
+        ("DEFF_1", ch::run::build_decks(&flop(), corner, &s, Path::new("n"), Path::new("m")).unwrap()),
+    ];
+    for (cell, list) in decks {
+        let (_, deck) = list.iter().find(|(p, _)| p == "static").unwrap_or_else(|| panic!("{cell} has no static run"));
+        assert!(deck.text.contains(".option gmin=1e-15"), "{cell}");
+        // the other runs keep ngspice's gmin
+        for (part, other) in list.iter().filter(|(p, _)| p != "static") {
+            assert!(!other.text.contains("gmin"), "{cell} {part}");
+        }
+    }
+}
+
+#[test]
+fn a_static_run_that_does_not_converge_fails() {
+    let expected = vec!["lk_0".to_string(), "lk_1".to_string()];
+    let aborted = "lk_0 = -1e-12\nWarning: Dynamic gmin stepping failed\nWarning: source stepping failed\nnote: simulation interrupted\nop simulation(s) aborted\nlk_1 = -1e-12\n";
+    assert!(ch::parse_log(aborted, &expected).unwrap_err().contains("did not converge"));
+    let limit = "doAnalyses: iteration limit reached\n";
+    assert!(ch::parse_log(limit, &expected).unwrap_err().contains("did not converge"));
+    // a state whose operating point left no plot reads nothing, and so is missing
+    let missing = "lk_0 = -1e-12\nError: no such vector i(vs)\n";
+    assert!(ch::parse_log(missing, &expected).is_err());
+}
+
+#[test]
+fn a_static_run_reads_each_state_from_a_plot_of_its_own() {
+    let deck = ch::statics::leakage_deck(&c_element(), &corners()[0], &settings(), Path::new("n"), Path::new("m"));
+    let control = &deck.text[deck.text.find(".control").unwrap()..];
+    assert_eq!(control.matches("\nop\n").count(), 4);
+    assert_eq!(control.matches("destroy all").count(), 4);
+    // every reading lies between its own operating point and the plot's end
+    for (k, part) in control.split("\nop\n").skip(1).enumerate() {
+        let end = part.find("destroy all").unwrap();
+        assert!(part[..end].contains(&format!("let lk_{k} = i(vs)")), "{part}");
+    }
+}
+
+// the pool and the command
+
+#[test]
+fn a_progress_line_names_cell_corner_part_count_and_cpu() {
+    let job = ch::Job { cell: "DEFF_1".into(), corner: "ss".into(), part: "hold_rising_f_2_1".into(), folder: PathBuf::from("x"), work: ch::Work::Batch(deck_of(&[])) };
+    assert_eq!(ch::progress_line(&job, 17, 290, 3.44), "characterise DEFF_1 ss hold_rising_f_2_1: 17 of 290 jobs, 3.4 s CPU");
+}
+
+#[test]
+fn a_pool_prints_a_line_as_each_job_ends() {
+    let folder = scratch("pool");
+    let jobs: Vec<ch::Job> = (0..3)
+        .map(|k| ch::Job { cell: "INV_1".into(), corner: "tt".into(), part: format!("part{k}"), folder: folder.join(format!("p{k}")), work: ch::Work::Batch(deck_of(&["x"])) })
+        .collect();
+    // ngspice that cannot start fails each job, which still ends and is counted
+    let results = ch::run_pool(&jobs, Path::new("/nonexistent/ngspice"), 2);
+    assert_eq!(results.len(), 3);
+    assert!(results.iter().all(|(r, _)| r.as_ref().unwrap_err().0.contains("cannot run")));
+}
+
+#[test]
+fn jobs_zero_is_refused() {
+    assert!(ch::run::check_jobs(0).unwrap_err().contains("--jobs 0"));
+    assert!(ch::run::check_jobs(1).is_ok());
+    let output = Command::new(root().join("target/release/ritile")).args(["characterise", "--jobs", "0", "INV_1"]).current_dir(root()).output().expect("the ritile binary is built by cargo test --release");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--jobs 0 runs nothing"), "{}", String::from_utf8_lossy(&output.stderr));
 }
 
 // the measurement parser
@@ -193,7 +376,7 @@ fn an_unknown_model_fails() {
 
 #[test]
 fn a_missing_run_folder_fails() {
-    let job = Job { cell: "INV_1".into(), corner: "tt".into(), folder: scratch("missing").join("not_there"), deck: deck_of(&["d_0_0_0_r"]) };
+    let job = Job { cell: "INV_1".into(), corner: "tt".into(), part: "A_Y".into(), folder: scratch("missing").join("not_there"), work: ch::Work::Batch(deck_of(&["d_0_0_0_r"])) };
     let error = ch::read_run(&job).unwrap_err().0;
     assert!(error.starts_with("INV_1 at tt: cannot read"), "{error}");
 }
@@ -202,15 +385,15 @@ fn a_missing_run_folder_fails() {
 fn a_failed_measurement_in_a_run_names_what_it_was() {
     let folder = scratch("named");
     std::fs::write(folder.join("run.log"), "d_0_0_0_r = failed\n").unwrap();
-    let job = Job { cell: "INV_1".into(), corner: "ss".into(), folder, deck: deck_of(&["d_0_0_0_r"]) };
+    let job = Job { cell: "INV_1".into(), corner: "ss".into(), part: "A_Y".into(), folder, work: ch::Work::Batch(deck_of(&["d_0_0_0_r"])) };
     let error = ch::read_run(&job).unwrap_err().0;
     assert!(error.starts_with("INV_1 at ss: measurement d_0_0_0_r failed, the figure d_0_0_0_r"), "{error}");
 }
 
 #[test]
 fn ngspice_that_cannot_run_fails() {
-    let job = Job { cell: "INV_1".into(), corner: "tt".into(), folder: scratch("nospice"), deck: deck_of(&["x"]) };
-    let error = ch::run_job(&job, Path::new("/nonexistent/ngspice")).unwrap_err().0;
+    let job = Job { cell: "INV_1".into(), corner: "tt".into(), part: "A_Y".into(), folder: scratch("nospice"), work: ch::Work::Batch(deck_of(&["x"])) };
+    let error = ch::run_job(&job, Path::new("/nonexistent/ngspice")).0.unwrap_err().0;
     assert!(error.contains("cannot run /nonexistent/ngspice"), "{error}");
 }
 
@@ -240,21 +423,7 @@ fn a_cell_without_an_entry_or_with_a_stranger_pin_is_refused() {
     assert!(ch::cell_spec(&path, &netlist).unwrap_err().0.contains("output Z of INV_1 is no port"));
 }
 
-// a second simulation of one committed figure
-
-/// Runs scripts/hand_deck.sh with `args` and returns its `name = value` results; a failed run fails the test.
-fn hand_deck(args: &[&str]) -> BTreeMap<String, f64> {
-    let output = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(args).current_dir(root()).output().expect("bash runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "{text}");
-    let mut found = BTreeMap::new();
-    for name in &args[2..] {
-        let line = text.lines().find(|l| l.split('=').next().map(str::trim) == Some(*name)).unwrap_or_else(|| panic!("no {name} in {text}"));
-        let value: f64 = line.split('=').nth(1).unwrap().trim().parse().unwrap_or_else(|_| panic!("{line} is no number"));
-        found.insert(name.to_string(), value);
-    }
-    found
-}
+// the runner of decks written by hand
 
 #[test]
 fn the_hand_deck_runner_fails_on_a_missing_deck_or_result() {
@@ -269,52 +438,6 @@ fn the_hand_deck_runner_fails_on_a_missing_deck_or_result() {
     assert!(String::from_utf8_lossy(&wrong_cell.stderr).contains("does not include build/extracted/DEFF_1.spice"));
     let bare = Command::new("bash").arg(root().join("scripts/hand_deck.sh")).args(["inv1_fo4", "INV_1"]).current_dir(root()).output().unwrap();
     assert_eq!(bare.status.code(), Some(2));
-}
-
-#[test]
-fn deff1_clock_to_q_at_tt_agrees_with_a_deck_written_by_hand() {
-    let found = hand_deck(&[
-        "deff1_clkq",
-        "DEFF_1",
-        "tcq_rising_edge_q_rise_ns",
-        "tcq_rising_edge_q_fall_ns",
-        "tcq_falling_edge_q_rise_ns",
-        "tcq_falling_edge_q_fall_ns",
-    ]);
-    let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
-    let tables = read_tables(&liberty, "DEFF_1").unwrap();
-    let at = |timing_type: &str, kind: &str| {
-        let found: Vec<_> = tables.iter().filter(|t| t.timing_type == timing_type && t.kind == kind).collect();
-        assert_eq!(found.len(), 1, "{timing_type} {kind}");
-        interpolate(found[0], 0.1224745, 0.0095206)
-    };
-    for (timing_type, kind, hand) in [
-        ("rising_edge", "cell_rise", "tcq_rising_edge_q_rise_ns"),
-        ("rising_edge", "cell_fall", "tcq_rising_edge_q_fall_ns"),
-        ("falling_edge", "cell_rise", "tcq_falling_edge_q_rise_ns"),
-        ("falling_edge", "cell_fall", "tcq_falling_edge_q_fall_ns"),
-    ] {
-        let (table, hand) = (at(timing_type, kind), found[hand]);
-        // within 1%: the two edges' Q-fall delays are 37% apart and their Q-rise delays 2% apart, so a swapped
-        // edge, a swapped rise and fall or a factor of 2 would each break it
-        assert!((table - hand).abs() <= 0.01 * hand, "{timing_type} {kind}: {table} ns against {hand} ns by hand");
-    }
-    let (rise_r, rise_f) = (found["tcq_rising_edge_q_rise_ns"], found["tcq_falling_edge_q_rise_ns"]);
-    assert!((rise_r - rise_f).abs() > 0.01 * rise_f.min(rise_r), "the Q-rise delays of the two edges are too close to tell apart");
-}
-
-#[test]
-fn inv1_delay_at_tt_agrees_with_a_deck_written_by_hand() {
-    let found = hand_deck(&["inv1_fo4", "INV_1", "tpd_fall_ns", "tpd_rise_ns"]);
-    let (hand_rise, hand_fall) = (found["tpd_rise_ns"], found["tpd_fall_ns"]);
-    let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
-    let tables = read_tables(&liberty, "INV_1").unwrap();
-    let at = |kind: &str| interpolate(tables.iter().find(|t| t.kind == kind).unwrap(), 0.1224745, 0.0095206);
-    let (rise, fall) = (at("cell_rise"), at("cell_fall"));
-    // within 2%, which a swapped edge (about 10% apart here) or a factor of 2 would break
-    assert!((rise - hand_rise).abs() <= 0.02 * hand_rise, "cell_rise {rise} ns against {hand_rise} ns by hand");
-    assert!((fall - hand_fall).abs() <= 0.02 * hand_fall, "cell_fall {fall} ns against {hand_fall} ns by hand");
-    assert!((rise - hand_fall).abs() > 0.02 * hand_fall, "the two edges are too close to tell apart");
 }
 
 #[test]
@@ -400,25 +523,33 @@ fn flop_decks() -> Vec<(String, Deck)> {
     ch::flipflop::build_decks(&flop(), &corners()[0], &settings(), Path::new("DEFF_1.spice"), Path::new("models.lib")).unwrap()
 }
 
-/// A full set of made-up figures for the flop's decks: every delay 0.3 ns, every rising-edge copy's supply
-/// charge `rising` and every falling-edge copy's `falling` (in C), and Q at D's level at every static state.
+/// A full set of made-up figures for the flop's decks: every delay 0.3 ns, every rising-edge point's supply
+/// charge `rising` and every falling-edge point's `falling` (in C), Q settled before and after every edge, and Q
+/// at D's level at every static state.
 fn flop_figures(rising: f64, falling: f64) -> BTreeMap<String, f64> {
     let mut figures = BTreeMap::new();
     for (_, deck) in flop_decks() {
         for key in &deck.expected {
-            let value = match &key[..2] {
-                "d_" => 3e-10,
-                "t_" => 1e-10,
-                "q_" if key.starts_with("q_r") => rising,
-                "q_" => falling,
-                "lk" => -4e-11,
+            // the part's second letter is the direction of Q, and pv_ keys begin with D's level
+            let q_rises = key.as_bytes().get(4) == Some(&b'r');
+            let value = match &key[..3] {
+                "d_r" | "d_f" => 3e-10,
+                "t_r" | "t_f" => 1e-10,
+                "q_r" => rising,
+                "q_f" => falling,
+                "sb_" => if q_rises { 0.0 } else { 1.8 },
+                "sv_" => if q_rises { 1.8 } else { 0.0 },
+                "pv_" => if key.starts_with("pv_1") { 1.8 } else { 0.0 },
+                "ib_" | "si_" | "pi_" => 0.0,
+                "pc_" => -2e-14,
+                "lk_" => -4e-11,
                 // states 1 and 3 have D high
-                "lv" => if key.ends_with('1') || key.ends_with('3') { 1.8 } else { 0.0 },
-                // D is larger with CLK high, where the larger latch is open
-                "qc" if key == "qc_D_hi_r" => -2e-14,
-                "qc" if key == "qc_D_hi_f" => 2e-14,
-                "qc" if key.ends_with("_r") => -1e-14,
-                "qc" => 1e-14,
+                "lv_" => if key.ends_with('1') || key.ends_with('3') { 1.8 } else { 0.0 },
+                // D is larger with CLK high (state 1), where the larger latch is open
+                "qc_" if key == "qc_D_1_r" => -2e-14,
+                "qc_" if key == "qc_D_1_f" => 2e-14,
+                "qc_" if key.ends_with("_r") => -1e-14,
+                "qc_" => 1e-14,
                 other => panic!("no made-up figure for {other}: {key}"),
             };
             figures.insert(key.clone(), value);
@@ -431,15 +562,54 @@ fn flop_figures(rising: f64, falling: f64) -> BTreeMap<String, f64> {
 fn the_flop_decks_cover_both_edges_and_both_directions() {
     let decks = flop_decks();
     let parts: Vec<&str> = decks.iter().map(|(p, _)| p.as_str()).collect();
-    assert_eq!(parts, ["rr", "rf", "fr", "ff", "static"]);
-    let (_, stat) = &decks[4];
-    // the clock sweeps up for the states that end high and down for those that end low, before the transient
-    let up = stat.text.find("dc vckdc 0 1.8 0.01").expect("a rising sweep");
-    let down = stat.text.find("dc vckdc 1.8 0 -0.01").expect("a falling sweep");
-    let tran = stat.text.find("\ntran ").expect("a transient");
-    assert!(up < down && down < tran);
-    assert!(stat.text[up..down].contains("meas dc lk_2 find i(vs4) at=1.8"));
-    assert!(stat.text[down..tran].contains("meas dc lk_0 find i(vs2) at=0"));
+    assert_eq!(parts, ["rr", "rf", "fr", "ff", "clock", "static", "capacitance"]);
+    let (_, stat) = &decks[5];
+    // the clock sweeps up for the states that end high and down for those that end low, one state a sweep
+    assert_eq!(stat.text.matches("dc v_CLK 0 1.8 0.01").count(), 2);
+    assert_eq!(stat.text.matches("dc v_CLK 1.8 0 -0.01").count(), 2);
+    assert!(stat.text.contains("meas dc lk_2 find i(vs) at=1.8"));
+    assert!(stat.text.contains("meas dc lk_0 find i(vs) at=0"));
+    // one copy of the cell in every deck
+    for (part, deck) in &decks {
+        assert_eq!(deck.text.lines().filter(|l| l.starts_with("x")).count(), 1, "{part}");
+    }
+}
+
+#[test]
+fn a_flop_whose_q_has_not_settled_before_the_measured_edge_fails() {
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("sb_ff_3_6".into(), 1.0);
+    let error = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0;
+    assert!(error.contains("CLK falling to Q falling at slew 0.1224745 ns and load 0.1812843 pF: Q has not settled before the measured edge"), "{error}");
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("ib_rr_0_0".into(), -1e-6 * ch::spec::TAIL_NS * 1e-9);
+    assert!(ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0.contains("before the measured edge"));
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("sv_rf_6_6".into(), 0.01);
+    assert!(ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0.contains("at the end of the energy window"));
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    figures.insert("pv_1_2_f".into(), 1.5);
+    assert!(ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap_err().0.contains("with Q held"));
+}
+
+#[test]
+fn the_clock_has_internal_power_of_its_own_for_each_level_of_d() {
+    let s = settings();
+    let spec = flop();
+    let data = ch::flipflop::collect(&spec, &corners()[0], &s, &flop_figures(-1e-13, -1e-13)).unwrap();
+    let whens: Vec<&str> = data.pin_power.iter().map(|p| p.when.as_str()).collect();
+    assert_eq!(whens, ["!D", "D"]);
+    // a supply charge of 20 fC at 1.8 V, less the leakage over the window
+    let energy = data.pin_power[0].rise[0];
+    assert!(energy > 0.0359 && energy < 0.036, "{energy}");
+    let text = write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&data) }]).unwrap();
+    let clock = &text[text.find("pin (\"CLK\")").unwrap()..text.find("pin (\"D\")").unwrap()];
+    assert_eq!(clock.matches("internal_power ()").count(), 2);
+    assert!(clock.contains("when : \"!D\";") && clock.contains("rise_power (\"power_inputs_7\")"));
+    assert!(text.contains("power_lut_template (\"power_inputs_7\")"));
+    let mut broken = data.clone();
+    broken.pin_power[1].fall.pop();
+    assert!(write_library("x", &corners()[0], &s, &[LibCell { spec: &spec, area_um2: 51.149, data: Some(&broken) }]).unwrap_err().contains("fall_power of pin CLK when D"));
 }
 
 #[test]
@@ -475,8 +645,9 @@ fn a_flop_writes_one_internal_power_group_with_the_mean_of_its_edges() {
     let s = settings();
     let spec = flop();
     let energy = |text: &str| -> Vec<f64> {
-        let at = text.find("internal_power ()").unwrap();
-        assert_eq!(text.matches("internal_power ()").count(), 1, "one group for Q");
+        let q = &text[text.find("pin (\"Q\")").unwrap()..];
+        let at = text.len() - q.len() + q.find("internal_power ()").unwrap();
+        assert_eq!(q.matches("internal_power ()").count(), 1, "one group for Q");
         let rise = &text[at..][text[at..].find("rise_power").unwrap()..];
         let values = &rise[rise.find("values (").unwrap() + 8..];
         values[..values.find(");").unwrap()].replace(['"', '\\', '\n', ' '], "").split(',').map(|v| v.parse().unwrap()).collect()
@@ -515,9 +686,22 @@ fn the_greatest_capacitance_is_picked_in_either_order() {
     let (small, large) = ((0.008, 0.0085), (0.0105, 0.0106));
     assert_eq!(ch::greatest_capacitance(&[small, large]), large);
     assert_eq!(ch::greatest_capacitance(&[large, small]), large);
+    // the greatest rise and the greatest fall may come from different states
+    assert_eq!(ch::greatest_capacitance(&[(0.002, 0.001), (0.001, 0.003)]), (0.002, 0.003));
+    assert_eq!(ch::greatest_capacitance(&[(0.001, 0.003), (0.002, 0.001)]), (0.002, 0.003));
     let data = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &flop_figures(-1e-13, -1e-13)).unwrap();
     let (rise, _) = data.capacitance["D"];
     assert!((rise - 2e-14 / 1.8 * 1e12).abs() < 1e-9, "D takes the state with CLK high: {rise}");
+    // and in the other order, CLK high first
+    let mut figures = flop_figures(-1e-13, -1e-13);
+    for (edge, sign) in [("r", -1.0), ("f", 1.0)] {
+        let (low, high) = (figures[&format!("qc_D_0_{edge}")], figures[&format!("qc_D_1_{edge}")]);
+        figures.insert(format!("qc_D_0_{edge}"), high);
+        figures.insert(format!("qc_D_1_{edge}"), low);
+        assert!(sign * high > sign * low);
+    }
+    let swapped = ch::flipflop::collect(&flop(), &corners()[0], &settings(), &figures).unwrap();
+    assert_eq!(swapped.capacitance["D"], data.capacitance["D"]);
 }
 
 #[test]

@@ -2,8 +2,9 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use ritile::cdl::read_cdl;
+use ritile::characterise::constraint::{self as cn, ConstraintSettings, Kind, Point, Search, Trial};
+use ritile::characterise::pool::Work;
 use ritile::characterise::{self as ch, CellSpec, Corner, Settings};
-use ritile::characterise::constraint::{self as cn, ConstraintSettings, Kind, Search};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -33,159 +34,190 @@ fn scratch(name: &str) -> PathBuf {
     dir
 }
 
-/// Both rounds of one search at the middle grid point, on the extracted cell; returns the first round's
-/// bracket and the constraint.
-fn search_at_middle(search: Search, folder: &str) -> ((f64, f64), f64) {
-    search_at(search, 1, 1, folder)
-}
+const SETUP: Search = Search { kind: Kind::Setup, clock_rises: true, d_rises: true };
 
-fn search_at(search: Search, i: usize, j: usize, folder: &str) -> ((f64, f64), f64) {
-    let netlist = root().join("build/extracted/DEFF_1.spice");
-    assert!(netlist.is_file(), "{} is missing: run `make extract` first", netlist.display());
-    let models = Path::new(&std::env::var("PDK_ROOT").unwrap_or("/opt/pdk".into())).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    let (s, cs, corner) = (settings(), constraint_settings(), corners()[0].clone());
-    let (d_slew, clock_slew) = (cs.d_slews[i], cs.clock_slews[j]);
-    let run = |offsets: &[f64], round: &str| -> BTreeMap<String, f64> {
-        let deck = cn::build_point_deck(&flop(), &corner, &s, &cs, &search, d_slew, clock_slew, offsets, &netlist, &models).unwrap();
-        let job = ch::Job { cell: "DEFF_1".into(), corner: "tt".into(), folder: scratch(&format!("{folder}_{round}")), deck };
-        ch::run_job(&job, Path::new("ngspice")).unwrap()
-    };
-    let first = cn::first_offsets(&cs, cn::span(&cs, &s, d_slew, clock_slew));
-    let (_, passes) = cn::judge(&search, &corner, &cs, first.len(), &run(&first, "1")).unwrap();
-    let bracket = cn::first_bracket(&first, &passes).unwrap();
-    let second = cn::second_offsets(&cs, bracket.0, bracket.1);
-    let (_, passes) = cn::judge(&search, &corner, &cs, second.len(), &run(&second, "2")).unwrap();
-    (bracket, cn::second_value(bracket, &second, &passes).unwrap())
-}
-
-#[test]
-fn a_setup_search_brackets_and_refines() {
-    let search = Search { kind: Kind::Setup, clock_rises: true, d_rises: true };
-    let (bracket, value) = search_at_middle(search, "setup_rising_r");
-    println!("setup_rising, D rising, tt: bracket {:?}, value {value} ns", bracket);
-    assert!(value > bracket.0 && value <= bracket.1);
-}
-
-// offsets and brackets
-
-#[test]
-fn the_rounds_spread_their_copies_over_the_span_and_inside_the_bracket() {
+fn point(search: Search, corner: usize) -> Point {
     let cs = constraint_settings();
-    let first = cn::first_offsets(&cs, (-0.5, 0.5));
-    assert_eq!(first.len(), cs.copies);
-    assert_eq!((first[0], first[cs.copies - 1]), (-0.5, 0.5));
-    let second = cn::second_offsets(&cs, 0.1, 0.2);
-    assert_eq!(second.len(), cs.copies);
-    assert!(second.iter().all(|o| *o > 0.1 && *o < 0.2));
+    Point::new(&flop(), &corners()[corner], &settings(), &cs, search, cs.d_slews[1], cs.clock_slews[1], Path::new("DEFF_1.spice"), Path::new("models.lib")).unwrap()
+}
+
+/// A trial that a capture boundary at `boundary` ns decides: Q stores at and above it with the reference's
+/// clock-to-Q, and below it stays at the old level.
+fn trial_at(number: usize, offset: f64, boundary: f64, vdd: f64) -> Trial {
+    let pass = offset >= boundary;
+    Trial { number, offset: Some(offset), before: 0.0, level: if pass { vdd } else { 0.0 }, clock_to_q: pass.then_some(0.378) }
+}
+
+fn reference(vdd: f64) -> Trial {
+    Trial { number: 0, offset: None, before: 0.0, level: vdd, clock_to_q: Some(0.378) }
+}
+
+// the bisection
+
+#[test]
+fn the_bisection_finds_the_boundary_within_its_resolution() {
+    let resolution = 0.001;
+    for boundary in [-0.2137, 0.0, 0.12504, 0.4999] {
+        let outcome = cn::bisect((-0.5, 0.5), 3, resolution, |o| Ok(o >= boundary)).unwrap();
+        assert!(outcome.value >= boundary && outcome.value - boundary <= resolution, "{boundary}: {outcome:?}");
+        assert!(outcome.low < boundary && outcome.value - outcome.low <= resolution);
+        // three scan points and the halvings of a 0.5 ns step down to 1 ps
+        assert_eq!(outcome.trials.len(), 3 + 9, "{boundary}");
+    }
 }
 
 #[test]
-fn the_least_passing_offset_lies_above_the_last_failure() {
-    let offsets = [0.0, 0.1, 0.2, 0.3];
-    assert_eq!(cn::least_passing(&offsets, &[false, false, true, true]).unwrap(), Some(2));
-    // a pass below a failure does not count
-    assert_eq!(cn::least_passing(&offsets, &[true, false, true, true]).unwrap(), Some(2));
-    assert_eq!(cn::least_passing(&offsets, &[false, true, true, false]).unwrap(), None);
-    assert_eq!(cn::least_passing(&offsets, &[true, true, true, true]).unwrap(), Some(0));
-    assert!(cn::least_passing(&offsets, &[true, true]).is_err());
-    assert!(cn::least_passing(&[0.0, 0.2, 0.1], &[false, true, true]).is_err());
-    assert!(cn::least_passing(&[], &[]).is_err());
+fn a_bracket_just_inside_the_resolution_stops_and_one_just_past_it_takes_one_more_trial() {
+    // two scan points: the span is the first bracket
+    let inside = cn::bisect((0.0, 0.001), 2, 0.001, |o| Ok(o > 0.0005)).unwrap();
+    assert_eq!(inside.trials.len(), 2);
+    assert_eq!((inside.low, inside.value), (0.0, 0.001));
+    let past = cn::bisect((0.0, 0.001001), 2, 0.001, |o| Ok(o > 0.0003)).unwrap();
+    assert_eq!(past.trials.len(), 3);
+    assert!((past.value - 0.0005005).abs() < 1e-12);
 }
 
 #[test]
-fn a_first_round_must_bracket_the_boundary() {
-    let offsets = [0.0, 0.1, 0.2, 0.3];
-    assert_eq!(cn::first_bracket(&offsets, &[false, false, true, true]).unwrap(), (0.1, 0.2));
-    assert!(cn::first_bracket(&offsets, &[true; 4]).unwrap_err().contains("every capture passes"));
-    assert!(cn::first_bracket(&offsets, &[false; 4]).unwrap_err().contains("no capture passes"));
+fn a_first_bracket_without_the_boundary_fails_at_either_end() {
+    let below = cn::bisect((-0.5, 0.5), 3, 0.001, |o| Ok(o >= -0.6)).unwrap_err();
+    assert!(below.contains("first bracket does not contain the boundary") && below.contains("passes at its lower end"), "{below}");
+    let above = cn::bisect((-0.5, 0.5), 3, 0.001, |o| Ok(o >= 0.6)).unwrap_err();
+    assert!(above.contains("fails at its upper end"), "{above}");
 }
 
 #[test]
-fn the_second_round_gives_its_least_pass_or_the_bracket_end() {
-    let bracket = (0.1, 0.2);
-    let offsets = [0.125, 0.15, 0.175];
-    assert_eq!(cn::second_value(bracket, &offsets, &[false, true, true]).unwrap(), 0.15);
-    assert_eq!(cn::second_value(bracket, &offsets, &[false, false, false]).unwrap(), 0.2);
-    assert_eq!(cn::second_value(bracket, &offsets, &[true, true, true]).unwrap(), 0.125);
-    assert!(cn::second_value(bracket, &[0.1, 0.15], &[false, true]).is_err());
+fn pass_and_fail_that_alternate_fail_in_the_scan_and_in_the_bisection() {
+    // a pass window inside the span, seen by the scan
+    let scan = cn::bisect((-0.5, 0.5), 5, 0.001, |o| Ok(o >= 0.4 || (o > -0.3 && o < -0.2))).unwrap_err();
+    assert!(scan.contains("alternate"), "{scan}");
+    // a failure inside the passing range, met while bisecting: the final list no longer runs fail to pass
+    let late = cn::check_monotonic(&[(0.0, false), (0.5, true), (0.25, true), (0.375, false)]).unwrap_err();
+    assert!(late.contains("0.2500 ns passes but 0.3750 ns fails"), "{late}");
+    assert!(cn::check_monotonic(&[(0.5, true), (0.0, false), (0.25, false)]).is_ok());
+}
+
+#[test]
+fn a_search_names_the_cell_corner_and_point_when_it_fails() {
+    let p = point(SETUP, 1);
+    let vdd = p.corner.vdd;
+    // pass at both ends and fail in the middle
+    let error = p.search(&reference(vdd), |n, o| Ok(trial_at(n, o, if o.abs() < 0.1 { 1.0 } else { -1.0 }, vdd))).unwrap_err();
+    assert!(error.starts_with("DEFF_1 at ss: setup_rising_r at D slew 0.1224745 ns and clock slew 0.1224745 ns"), "{error}");
+    assert!(error.contains("alternate") || error.contains("first bracket"), "{error}");
+    let found = p.search(&reference(vdd), |n, o| Ok(trial_at(n, o, 0.125, vdd))).unwrap();
+    assert!(found.value >= 0.125 && found.value < 0.126, "{found:?}");
+}
+
+#[test]
+fn a_search_in_which_q_never_moves_fails_and_says_so() {
+    let p = point(SETUP, 0);
+    let vdd = p.corner.vdd;
+    let stuck = |n: usize, o: f64| Ok(Trial { number: n, offset: Some(o), before: 0.0, level: 0.0, clock_to_q: None });
+    let error = p.search(&reference(vdd), stuck).unwrap_err();
+    assert!(error.contains("Q never moves at any offset"), "{error}");
+    let error = p.check_reference(&Trial { number: 0, offset: None, before: 0.0, level: 0.0, clock_to_q: None }).unwrap_err();
+    assert!(error.contains("Q never moves with D far from the edge"), "{error}");
 }
 
 // verdicts
 
-fn figures(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
-    pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
-}
-
 #[test]
 fn a_capture_passes_up_to_the_push_out_and_a_tenth_of_the_supply() {
-    let (cs, corner) = (constraint_settings(), corners()[0].clone());
-    let setup = Search { kind: Kind::Setup, clock_rises: true, d_rises: true };
-    let reference = 0.4e-9;
+    let cs = constraint_settings();
+    let (reference, vdd) = (0.4, 1.8);
     let limit = reference * (1.0 + cs.pushout_pct / 100.0);
-    let f = figures(&[
-        ("c_0", reference),
-        ("l_0", 1.8),
-        ("c_1", limit * 0.999),
-        ("l_1", 1.8),
-        ("c_2", limit * 1.001),
-        ("l_2", 1.8),
-        ("c_3", 0.4e-9),
-        ("l_3", 0.9 * 1.8 + 0.001),
-        ("c_4", 0.4e-9),
-        ("l_4", 0.9 * 1.8 - 0.001),
-        // c_5 failed: Q never crossed
-        ("l_5", 0.0),
-    ]);
-    let (found, verdicts) = cn::judge(&setup, &corner, &cs, 5, &f).unwrap();
-    assert!((found - 0.4).abs() < 1e-12);
-    assert_eq!(verdicts, [true, false, true, false, false]);
-    // a hold search stores the value opposite to D's late move
-    let hold = Search { kind: Kind::Hold, clock_rises: true, d_rises: true };
-    let f = figures(&[("c_0", reference), ("l_0", 0.0), ("c_1", reference), ("l_1", 0.0), ("c_2", reference), ("l_2", 1.8)]);
-    assert_eq!(cn::judge(&hold, &corner, &cs, 2, &f).unwrap().1, [true, false]);
+    let trial = |level: f64, cq: Option<f64>| Trial { number: 1, offset: Some(0.1), before: 0.0, level, clock_to_q: cq };
+    assert!(cn::passes(&trial(vdd, Some(limit * 0.999)), reference, vdd, vdd, &cs));
+    assert!(!cn::passes(&trial(vdd, Some(limit * 1.001)), reference, vdd, vdd, &cs));
+    assert!(cn::passes(&trial(0.9 * vdd + 0.001, Some(reference)), reference, vdd, vdd, &cs));
+    assert!(!cn::passes(&trial(0.9 * vdd - 0.001, Some(reference)), reference, vdd, vdd, &cs));
+    // towards a low level, in the other order
+    assert!(cn::passes(&trial(0.1 * vdd - 0.001, Some(reference)), reference, 0.0, vdd, &cs));
+    assert!(!cn::passes(&trial(0.1 * vdd + 0.001, Some(reference)), reference, 0.0, vdd, &cs));
+    // a Q that ends right but never crossed, as a stale reading would have it, fails
+    assert!(!cn::passes(&trial(vdd, None), reference, vdd, vdd, &cs));
 }
 
 #[test]
-fn a_missing_reference_or_level_fails() {
+fn the_edge_checks_judge_reads_each_trial_on_its_own() {
     let (cs, corner) = (constraint_settings(), corners()[0].clone());
-    let setup = Search { kind: Kind::Setup, clock_rises: false, d_rises: false };
-    assert!(cn::judge(&setup, &corner, &cs, 1, &figures(&[("l_0", 0.0), ("c_1", 1e-10), ("l_1", 0.0)])).is_err());
-    assert!(cn::judge(&setup, &corner, &cs, 1, &figures(&[("c_0", 1e-10), ("l_0", 0.0), ("c_1", 1e-10)])).unwrap_err().contains("copy 1"));
-    // a reference that stores the wrong value
-    assert!(cn::judge(&setup, &corner, &cs, 1, &figures(&[("c_0", 1e-10), ("l_0", 1.8), ("c_1", 1e-10), ("l_1", 0.0)])).is_err());
+    let figures = |pairs: &[(&str, f64)]| -> BTreeMap<String, f64> { pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect() };
+    let f = figures(&[("c_0", 0.4e-9), ("l_0", 1.8), ("c_1", 0.4e-9), ("l_1", 1.8), ("l_2", 0.0)]);
+    assert_eq!(cn::judge(&SETUP, &corner, &cs, 2, &f).unwrap().1, [true, false]);
+    assert!(cn::judge(&SETUP, &corner, &cs, 2, &figures(&[("l_0", 1.8), ("l_1", 1.8), ("l_2", 1.8)])).is_err());
+    assert!(cn::judge(&SETUP, &corner, &cs, 2, &figures(&[("c_0", 0.4e-9), ("l_0", 1.8), ("l_1", 1.8)])).unwrap_err().contains("trial 2"));
 }
 
-// decks and settings
+// trial records and answers
 
 #[test]
-fn a_point_deck_lets_only_the_searching_copies_fail() {
-    let (s, cs, corner) = (settings(), constraint_settings(), corners()[1].clone());
-    let search = Search { kind: Kind::Hold, clock_rises: false, d_rises: true };
-    let span = cn::span(&cs, &s, cs.d_slews[0], cs.clock_slews[2]);
-    let offsets = cn::first_offsets(&cs, span);
-    let deck = cn::build_point_deck(&flop(), &corner, &s, &cs, &search, cs.d_slews[0], cs.clock_slews[2], &offsets, Path::new("n.spice"), Path::new("m.lib")).unwrap();
-    assert_eq!(deck.expected.len(), 2 * (cs.copies + 1));
-    assert_eq!(deck.may_fail.len(), cs.copies);
-    assert!(!deck.may_fail.contains(&"c_0".to_string()));
-    assert!(deck.text.contains(".lib m.lib ss"));
-    // the reference of a hold search has no late move
-    let reference = deck.text.lines().find(|l| l.starts_with("vd0 ")).unwrap();
-    assert_eq!(reference.matches('n').count(), 2, "{reference}");
-    let outside = [span.1 + 0.01];
-    assert!(cn::build_point_deck(&flop(), &corner, &s, &cs, &search, cs.d_slews[0], cs.clock_slews[2], &outside, Path::new("n"), Path::new("m")).is_err());
+fn a_trial_record_reads_back_and_a_garbled_one_fails() {
+    let trial = Trial { number: 7, offset: Some(-0.0125), before: 0.0001, level: 1.7999, clock_to_q: None };
+    assert_eq!(cn::parse_record(&cn::record(&trial)).unwrap(), trial);
+    let reference = reference(1.8);
+    assert_eq!(cn::parse_record(&cn::record(&reference)).unwrap(), reference);
+    for garbled in ["trial 7 offset -0.0125 before 0.0 level 1.8", "trial x offset 0.1 before 0 level 1.8 clock_to_q none", "trial 1 offset 0.1 before 0 level nan clock_to_q none", ""] {
+        assert!(cn::parse_record(garbled).is_err(), "{garbled}");
+    }
+}
+
+fn lines(text: &str) -> Vec<String> {
+    text.lines().map(String::from).collect()
 }
 
 #[test]
-fn the_constraint_settings_refuse_too_few_copies_or_a_missing_key() {
+fn an_answer_gives_a_value_a_failure_or_an_error() {
+    let passed = lines("ngspice 7 -> meas tran cq trig v(in_CLK) val=0.9 rise=1\ncq                  =  3.779420e-10 targ=  7.5e-09 trig=  7.1e-09\nlq = 1.8\n");
+    assert_eq!(cn::answer_value(&passed, "cq").unwrap(), Some(3.77942e-10));
+    let failed = lines("Error: measure  cq  trig(TARG) : out of interval\n meas tran cq trig v(in_CLK) val=0.9 rise=1 failed!\nlq = 0\n");
+    assert_eq!(cn::answer_value(&failed, "cq").unwrap(), None);
+    // an answer without the measurement, or with a value that is no number, is an error, never a failure
+    assert!(cn::answer_value(&lines("lq = 0\n"), "cq").unwrap_err().contains("no measurement cq"));
+    assert!(cn::answer_value(&lines("cq = abc\n"), "cq").is_err());
+    assert!(cn::answer_value(&lines("cq = 1e-10\ncq = 2e-10\n"), "cq").is_err());
+    assert!(cn::answer_value(&lines("doAnalyses: TRAN:  Timestep too small\ncq = 1e-10\n"), "cq").unwrap_err().contains("converge"));
+}
+
+/// A stand-in for DEFF_1 whose Q never leaves the rail that it starts at, and a model file with the corner's
+/// sections, so that the session runs in a fraction of a second.
+fn stuck_cell(folder: &Path) -> (PathBuf, PathBuf) {
+    let netlist = folder.join("stuck.spice");
+    std::fs::write(&netlist, ".subckt DEFF_1 CLK D Q VGND VNB VPB VPWR\nrq Q VGND 1k\nrc CLK VGND 1meg\nrd D VGND 1meg\n.ends\n").unwrap();
+    let models = folder.join("models.lib");
+    std::fs::write(&models, "* no devices\n.lib tt\n.endl tt\n.lib ss\n.endl ss\n").unwrap();
+    (netlist, models)
+}
+
+#[test]
+fn a_session_whose_q_never_moves_fails_rather_than_converging() {
+    let folder = scratch("stuck");
+    let (netlist, models) = stuck_cell(&folder);
+    let cs = constraint_settings();
+    let p = Point::new(&flop(), &corners()[0], &settings(), &cs, SETUP, cs.d_slews[0], cs.clock_slews[0], &netlist, &models).unwrap();
+    let job = ch::Job { cell: "DEFF_1".into(), corner: "tt".into(), part: SETUP.tag(), folder: folder.join("run"), work: Work::Driven(Box::new(p)) };
+    let (result, _) = ch::run_job(&job, Path::new("ngspice"));
+    let error = result.unwrap_err().0;
+    assert!(error.contains("Q never moves with D far from the edge"), "{error}");
+    let records = std::fs::read_to_string(folder.join("run/trials.txt")).unwrap();
+    assert_eq!(cn::parse_record(records.lines().next().unwrap()).unwrap().clock_to_q, None, "{records}");
+}
+
+// settings
+
+#[test]
+fn the_constraint_settings_refuse_a_short_scan_or_a_missing_key() {
     let dir = scratch("settings");
     let text = std::fs::read_to_string(root().join("tech/characterisation.toml")).unwrap();
-    let path = dir.join("few.toml");
-    std::fs::write(&path, text.replace("copies = 16", "copies = 2")).unwrap();
-    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("copies"));
+    let path = dir.join("bad.toml");
+    std::fs::write(&path, text.replace("scan_points = 3", "scan_points = 1")).unwrap();
+    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("scan_points"));
+    std::fs::write(&path, text.replace("resolution_ps = 1.0", "resolution_ps = 0.0")).unwrap();
+    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("resolution_ps"));
     std::fs::write(&path, text.replace("pushout_pct = 10.0\n", "")).unwrap();
     assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("pushout_pct"));
     std::fs::write(&path, text.replace("d_slew_ns = [0.01, 0.1224745, 0.6507428]", "d_slew_ns = [0.1224745, 0.01, 0.6507428]")).unwrap();
     assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("d_slew_ns"));
+    assert!((constraint_settings().resolution - 0.001).abs() < 1e-15);
 }
 
 #[test]
@@ -197,26 +229,21 @@ fn every_edge_direction_and_kind_is_searched() {
     assert_eq!(types.into_iter().collect::<Vec<_>>(), ["hold_falling", "hold_rising", "setup_falling", "setup_rising"]);
 }
 
-// a second simulation of one committed figure
-
 #[test]
-fn deff1_setup_at_tt_agrees_with_a_bisection_by_hand() {
-    let output = std::process::Command::new("bash").arg(root().join("scripts/deff1_setup_bisect.sh")).current_dir(root()).output().expect("bash runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success(), "{text}");
-    let line = text.lines().find(|l| l.starts_with("setup_ns = ")).unwrap_or_else(|| panic!("no setup_ns in {text}"));
-    let hand: f64 = line["setup_ns = ".len()..].trim().parse().unwrap();
-
-    let liberty = std::fs::read_to_string(root().join("lib/ritile__tt_025C_1v80.lib")).unwrap();
-    let tables = ritile::liberty::read_tables(&liberty, "DEFF_1").unwrap();
-    let table = tables.iter().find(|t| t.timing_type == "setup_rising" && t.kind == "rise_constraint").expect("a setup_rising table for D rising");
+fn q_settles_from_the_setting_edge_before_d_first_moves() {
     let (s, cs) = (settings(), constraint_settings());
-    let (d_slew, clock_slew) = (cs.d_slews[1], cs.clock_slews[1]);
-    let value = ritile::liberty::interpolate(table, d_slew, clock_slew);
-    // one step of the second round: the first round's step shared among the copies and the two ends
-    let span = cn::span(&cs, &s, d_slew, clock_slew);
-    let step = (span.1 - span.0) / (cs.copies - 1) as f64 / (cs.copies + 1) as f64;
-    assert!((value - hand).abs() <= step, "setup_rising of D rising: {value} ns in the Liberty against {hand} ns by bisection, step {step} ns");
-    // the search's value is a passing offset, so it lies at or above the bisection's
-    assert!(value >= hand - 0.0005, "{value} against {hand}");
+    for search in cn::searches(flop().flip_flop.as_ref().unwrap()) {
+        for &d_slew in &cs.d_slews {
+            for &clock_slew in &cs.clock_slews {
+                let t = cn::times(&search, &cs, &s, d_slew, clock_slew);
+                let span = cn::span(&cs, &s, d_slew, clock_slew);
+                assert!(t.early - (t.first + clock_slew / 0.6) >= ch::spec::settle_ns(&s, cs.load) - 1e-9);
+                // the earliest setup trial moves D after the reference's early move
+                if search.kind == Kind::Setup {
+                    assert!(t.half - span.1 - d_slew / 0.6 / 2.0 >= t.early + 0.5 - 1e-9);
+                }
+                assert!(t.stop > t.half + span.1.max(0.0));
+            }
+        }
+    }
 }

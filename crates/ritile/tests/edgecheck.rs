@@ -70,8 +70,7 @@ fn runs(value: f64, boundary: f64, rising: (f64, f64), falling: (f64, f64)) -> (
             }
             f.insert(format!("l_{}", k + 1), if pass { stored } else { 1.8 - stored });
         }
-        let deck = Deck { text: String::new(), expected: Vec::new(), meaning: BTreeMap::new(), may_fail: Vec::new() };
-        decks.push(CheckDeck { search, value, offsets, deck });
+        decks.push(CheckDeck { search, value, offsets });
         figures.push(f);
     }
     (decks, figures)
@@ -185,8 +184,9 @@ fn a_missing_run_folder_or_liberty_fails() {
     let job = ch::Job {
         cell: "DEFF_1".into(),
         corner: "tt".into(),
+        part: "setup_rising_r".into(),
         folder: PathBuf::from("/nonexistent/edge"),
-        deck: Deck { text: String::new(), expected: vec!["c_0".into()], meaning: BTreeMap::new(), may_fail: Vec::new() },
+        work: ch::Work::Batch(Deck { text: String::new(), expected: vec!["c_0".into()], meaning: BTreeMap::new(), may_fail: Vec::new() }),
     };
     assert!(ch::read_run(&job).unwrap_err().0.contains("cannot read"));
     let output = Command::new(root().join("target/release/ritile"))
@@ -198,6 +198,9 @@ fn a_missing_run_folder_or_liberty_fails() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("/nonexistent/lib"));
     let output = Command::new(root().join("target/release/ritile")).args(["edge-check", "INV_1"]).current_dir(root()).output().unwrap();
     assert!(String::from_utf8_lossy(&output.stderr).contains("not a flip-flop"));
+    let output = Command::new(root().join("target/release/ritile")).args(["edge-check", "--jobs", "0", "DEFF_1"]).current_dir(root()).output().unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("--jobs 0 runs nothing"));
     let _ = Path::new("");
     let _ = Search { kind: Kind::Setup, clock_rises: true, d_rises: true };
 }
