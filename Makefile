@@ -136,9 +136,12 @@ c2-loop:
 deff1-sizing:
 	scripts/deff1_sizing.sh
 
-# INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
+# INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty in build/lib,
+# within 2%, which a swapped edge (about 10% apart here) or a factor of 2 would break
 inv1-fo4: extract
 	scripts/hand_deck.sh inv1_fo4 INV_1 tpd_fall_ns tpd_rise_ns
+	scripts/liberty_point.py build/lib/ritile__tt_025C_1v80.lib INV_1 Y A combinational cell_rise 3 3 $$(scripts/hand_value.sh inv1_fo4 tpd_rise_ns) 2%
+	scripts/liberty_point.py build/lib/ritile__tt_025C_1v80.lib INV_1 Y A combinational cell_fall 3 3 $$(scripts/hand_value.sh inv1_fo4 tpd_fall_ns) 2%
 
 # INV_1 and DEFF_1 against the kit's inv_1 and dfxtp_1 at tt on equal loads, all extracted; reported, not gated
 kit-compare: extract
@@ -149,9 +152,29 @@ kit-compare: extract
 edge-check: tools
 	$(RITILE) edge-check DEFF_1
 
-# second simulation: DEFF_1 clock to Q on each edge at tt, a deck written by hand
+# second simulation: DEFF_1 clock to Q on each edge at tt, a deck written by hand, against build/lib within 1%;
+# the two edges' Q-fall delays are 37% apart and their Q-rise delays 2%, so an exchanged edge breaks it
 deff1-clkq: extract
 	scripts/hand_deck.sh deff1_clkq DEFF_1 tcq_rising_edge_q_rise_ns tcq_rising_edge_q_fall_ns tcq_falling_edge_q_rise_ns tcq_falling_edge_q_fall_ns
+	for edge in rising falling; do for q in rise fall; do \
+	  scripts/liberty_point.py build/lib/ritile__tt_025C_1v80.lib DEFF_1 Q CLK $${edge}_edge cell_$$q 3 3 \
+	    $$(scripts/hand_value.sh deff1_clkq tcq_$${edge}_edge_q_$${q}_ns) 1%; \
+	done; done
+
+.PHONY: deff1-clkq-ss deff1-setup-point
+
+# second simulation: DEFF_1 at ss, falling CLK edge, Q falling into the largest load, by a deck written by hand
+# that gives Q 40 ns to settle, against build/lib within 2%
+deff1-clkq-ss: extract
+	scripts/hand_deck.sh deff1_clkq_ss DEFF_1 tcq_ns q_before
+	scripts/liberty_point.py build/lib/ritile__ss_100C_1v60.lib DEFF_1 Q CLK falling_edge cell_fall 3 6 $$(scripts/hand_value.sh deff1_clkq_ss tcq_ns) 2%
+
+# second simulation: DEFF_1's setup at the rising edge for D rising at the middle grid point at tt, bisected to
+# 0.5 ps on a deck written by hand with a 1 ps step, against build/lib within the characteriser's 1 ps
+deff1-setup-point: extract
+	scripts/deff1_setup_bisect.sh | tee build/bench/deff1_setup_point.txt
+	scripts/liberty_point.py build/lib/ritile__tt_025C_1v80.lib DEFF_1 D CLK setup_rising rise_constraint 1 1 \
+	  $$(sed -nE 's/^setup_ns = ([-0-9.e+]+)$$/\1/p' build/bench/deff1_setup_point.txt) 0.001ns
 
 # study: every pair of cells corner to corner in filled rows, through the kit's KLayout deck (not in CI)
 study-diagonal: layouts
