@@ -68,9 +68,12 @@ what the build has just written, so a change to the generator or the characteris
 ## Characterisation
 
 `make lib` runs `ritile characterise` on the extracted netlists that `signoff extract` writes, at the tt and
-ss corners of the specification, with ngspice runs in build/char/ (one a combinational cell and corner; for
-DEFF_1 one for each clock edge and direction of Q, a static run, and two rounds of constraint searches at
-each grid point) and a pool of runs with one ngspice thread each. The design note "Characterisation"
+ss corners of the specification, with ngspice runs in build/char/CELL/CORNER/PART (one for each timing arc or
+family of three-state edges, one for leakage and one or two for pin capacitance; for DEFF_1 one for each
+clock edge and direction of Q, one for the clock's energy with Q held, and one bisection session at each
+setup and hold grid point) and a pool of runs with one ngspice thread each, which prints a line as each run
+ends. `make inv1-fo4`, `make deff1-clkq`, `make deff1-clkq-ss` and `make deff1-setup-point` hold figures of
+build/lib to decks written by hand. The design note "Characterisation"
 describes the method and the checks of its figures. `make kit-compare` extracts the kit's inv_1 and
 dfxtp_1 into build/kit and compares INV_1 and DEFF_1 with them at tt; it is a report and not part of CI.
 

@@ -17,40 +17,71 @@ windows are in tech/characterisation.toml.
 
 ## Method
 
-A cell at a corner is one ngspice run in its own folder (build/char/CELL/CORNER). Each point of a delay table
-is a copy of the cell in that deck with its own input ramp, load capacitor and supply source. The related
-input rises at 1 ns and falls at 9 ns, so one transient gives the rise and fall delays, output slews and
-supply charges of all 49 points of a 7 by 7 table. Inputs are straight ramps whose 20% to 80% time is the
-slew index, delays are taken at 50% of the supply, and output slews between 20% and 80%, which is what
-signoff's arcs check simulates again. The transient takes steps of at most 2 ps, so that the fastest output
-slews (about 11 ps at the smallest load) agree with a finer run to well under a picosecond.
+Each deck holds one copy of the cell, with its own supply source, a PWL source on every input and a
+capacitor on every output. One ngspice process runs every point of a table in turn for one cell, corner and
+arc family, and between transients its control script gives the sources new points and the capacitor a new
+value with `alter`, so the models are read once for the whole table. Each point's figures have names of their
+own, and the point's vectors are dropped before the next one runs, so that no reading can come from another
+point. The runs are in build/char/CELL/CORNER/PART, one folder a run, and each deck reads the model library
+with ngspice's model check off (`set ng_nomodcheck` in the folder's own startup file).
+
+A transient has no fixed maximum step. Its accuracy comes from `.option reltol=1e-5 trtol=1 abstol=1e-13
+chgtol=1e-16` (the [simulation] table of the settings), and its largest step is a hundredth of the run, which
+only limits the quiet stretches. Inputs are straight ramps whose 20% to 80% time is the slew index, delays
+are taken at 50% of the supply, and output slews between 20% and 80%, which is what signoff's arcs check
+simulates again.
+
+For a combinational arc the related input rises and, once the output has settled, falls again, so one
+transient gives the rise and fall delays, slews and supply charges of a point. Every edge is followed by a
+wait of 2 ns plus 80 ns for each pF of load and a tail of 2 ns, which gives the largest load (0.181 pF)
+about 18.5 ns. At the end of each energy window the output must lie within 0.05% of its rail, and the
+supply's mean current over the tail must lie within 150 nA of the cell's largest leakage current, or the
+run fails with the cell, corner and point named. The mean over the tail is used because the current at a
+single time point rings from step to step once the circuit is quiet, and the 150 nA leave room for the
+noise of about 60 nA that the charge tolerance leaves in that mean. The internal energy of an output edge is
+the supply's energy over its window, less the leakage over the window and, where the supply charges the
+load, less the load's CV2.
 
 Where a cell has several side states for an arc, every state is simulated and each grid point takes the
-slowest. Pin capacitance is the charge that the input source delivers over its swing, with the outputs
-unloaded. Leakage is read at the transient's first point, the operating point, for every input state, and
-the level of every output there must agree with the cell's function, or the run fails. The internal energy
-of an output edge is the supply's energy over that edge's window, less the leakage over the window and,
-where the supply charges the load, less the load's CV2.
+slowest. Pin capacitance is the charge that the input source delivers over the second of two pulses, with
+the outputs unloaded, at every state of the other inputs, and the Liberty takes the greatest rise and the
+greatest fall over those states, which a driver must be sized for. The first pulse sets the cell's state, so
+that a flip-flop's Q does not move during the measured pulse. A three-state output keeps the level it had
+when it floats, and an edge that drives it from the other rail takes the most charge, so a three-state cell
+has two capacitance runs, one with its outputs starting low and one starting high by an initial condition,
+each measuring the first pulse. C2_1's A takes its greatest rise with B high and Y starting high, when A's
+edge pulls Y down.
 
-The runs go through a pool with as many jobs as the machine has cores, one ngspice thread each. Every figure
-that a deck asks for must come back from the log as a finite number. A missing or failed measurement, an
-ngspice error, a missing model or a run folder without a log stops the characterisation with the cell,
-corner and arc named. `make bench` prints the step time and build/char/report.txt.
+Leakage is the supply current at the operating point of every input state, in a run of its own at a gmin of
+1e-15 S. ngspice's default gmin of 1e-12 S puts a current on every node that is several times a flip-flop's
+own leakage. The level of every driven output at that operating point must agree with the cell's function.
+Each state's figures are read from the plot of its own operating point, so a state that does not converge
+has no figures, and a log that reports a failed convergence fails the run.
+
+The runs go through a pool with as many jobs as the machine has cores (`--jobs`, at least one), one ngspice
+thread each, and the characteriser prints a line as each job ends with the cell, corner, part, the count of
+jobs done and the ngspice CPU seconds of that job. Every figure that a deck asks for must come back from the
+log as a finite number. A missing or failed measurement, an ngspice error, a missing model or a run folder
+without a log stops the characterisation with the cell, corner and arc named. build/char/report.txt gives
+the wall time, the CPU seconds of each corner, and the jobs, CPU seconds and longest job of each cell and
+corner.
 
 ## Three-state cells
 
 C2_1's output floats while its inputs differ (`three_state : "(A^B)"`), so no single input edge moves it from
 one driven level to the other. Every input edge is then one of two kinds. An enabling edge drives the
-floating output (A rising while B is high drives Y low, for example), and its copy starts the output at the
-other rail, as signoff's arcs check does. Its delay, slew and energy tables are measured as for a
-combinational arc. A releasing edge lets a driven output float. Its copy holds the output at mid supply with a
-source, and the delay runs from the input's 50% point to the moment that the source's current falls to half,
-when the driver has turned off. That delay does not depend on the load, so each row of the table repeats it,
+floating output (A rising while B is high drives Y low, for example), and its transient starts the output at
+the other rail by an initial condition, as signoff's arcs check does. The starting level is part of the deck,
+so the enables that drive the output high share one run (enable_rise) and those that drive it low another
+(enable_fall). Their delay, slew and energy tables are measured as for a combinational arc, one edge a
+transient, with the same settling check at the end of each window. A releasing edge lets a driven output
+float. In the release run the output is held at mid supply by a source, and the delay runs from the input's
+50% point to the moment that the source's current falls to half, when the driver has turned off. That delay does not depend on the load, so each row of the table repeats it,
 and the slews of a floating output are written as zero. It can be negative, because a series device turns off
 before its gate reaches the midpoint (C2_1's A releases Y 36 ps before A's 50% point at tt). Each arc's timing_sense is that of the related pin
 towards the enable, as Liberty defines it for three-state arcs, so C2_1's arcs are non-unate (A enables the
 output rising when B is high and falling when B is low). The output's capacitance is measured with its driver
-off, by a ramp on the floating output. signoff's arcs check simulates the enable arcs again and leaves the
+off, by a ramp on the floating output at the end of the release run. signoff's arcs check simulates the enable arcs again and leaves the
 release arcs out, as its notes say.
 
 ## The dual-edge flip-flop
@@ -83,69 +114,97 @@ and each tool said:
 So DEFF_1 keeps `clocked_on_also` with no `vectors`. Since signoff does not simulate the constraints of
 such a cell, our own edge check holds them (below).
 
-**Runs.** A corner is five runs, one a part, in build/char/DEFF_1/CORNER/PART: `rr`, `rf`, `fr` and `ff`
-(clock edge, then the direction of Q), each a transient with one copy of the cell for every point of the 7 by
-7 grid, and `static`. Each copy's clock starts at the measured edge's far level, so that its first edge, the
-other kind, stores the first value of D; D then moves 1.5 ns before the measured edge, whose ramp is the slew
-index. Delay, slew and the supply charge from 0.5 ns before that edge to the end of the run are measured as
-for a combinational arc.
+**Runs.** A corner is seven runs of the cell's own tables and one run for each setup and hold grid point, in
+build/char/DEFF_1/CORNER/PART. The runs `rr`, `rf`, `fr` and `ff` (clock edge, then the direction of Q) each
+take the 49 points of the 7 by 7 grid in turn. In each point the clock starts at the measured edge's far
+level, so that its first edge, the other kind, stores D's first level. Q then has the settling wait of its
+load, D moves to its new level with the smallest slew of the grid, and 4 ns later (the 2 ns wait and the 2 ns
+tail) the measured edge moves Q. Just before that edge Q must lie within 0.05% of its old rail and the
+supply's mean current over the tail must be within the settling limit, and the same holds at the end of the
+energy window, or the run fails with the point named. Delay, slew and the supply charge from 0.5 ns before
+the measured edge to the end of its window are measured as for a combinational arc. The first release
+measured the edge 5 ns after the setting edge with no such check, and at ss with the largest load Q was
+still about 0.5 V short of the rail then, so its falling edge's Q-fall delays there came out about 10% short.
 
-**Pin capacitance** is measured for CLK with D low and high and for D with CLK low and high, and the Liberty
-takes the state with the larger mean, which a driver must be sized for: D sees latch a's input gate while
-CLK is low and latch b's larger one while CLK is high.
+**Pin capacitance** is measured as for every cell, CLK with D low and high and D with CLK low and high, and
+the Liberty takes the greater rise and the greater fall. D sees latch a's input gate while CLK is low and latch b's
+larger one while CLK is high. The first of the two pulses stores D at both clock edges, so Q does not move
+during the measured pulse of CLK.
 
 **Leakage.** A flop has no unique operating point: at the first transient point the holding latch can sit
 at its metastable midpoint (Q came out at 0.9 V with CLK low), and after a transient edge the stack nodes
-between clocked and data devices still drift by tens of picoamperes for microseconds. So in the static run
-the clock moves through a DC sweep in 10 mV steps, each point starting from the last: the latch that is open
-at the start follows D, holds it as the clock passes, and at the sweep's end Q must be within 10% of D's
-level, or the run fails. Each of the four states (CLK and D low or high) is read at the end of a sweep that
-leaves the clock at its level. Only that last point counts. In a probe of the static deck with
-ngspice-45, Q jumped between the rails and a metastable 0.8 V from one 10 mV step to the next along the
-sweep, so the method leans on the check at its end: there the holding latch shows on Q, which must be at
-D's level, and the other latch is open and follows D. A run whose last point lands elsewhere fails rather
-than giving a figure.
+between clocked and data devices still drift by tens of picoamperes for microseconds. So in the static run,
+at the leakage gmin, each of the four states (CLK and D low or high) is a DC sweep of the clock in 10 mV
+steps that leaves the clock at its level, each point starting from the last: the latch that is open at the
+start follows D, holds it as the clock passes, and at the sweep's end Q must be within 10% of D's level, or
+the run fails. Only that last point counts. In a probe of the static deck with ngspice-45, Q jumped between
+the rails and a metastable 0.8 V from one 10 mV step to the next along the sweep, so the method leans on the
+check at its end: there the holding latch shows on Q, which must be at D's level, and the other latch is
+open and follows D. A run whose last point lands elsewhere fails rather than giving a figure.
 
 **Internal power.** An internal_power group has no timing_type, so Q has one group from CLK whose rise_power
 and fall_power are the mean of the two edges' energies. Two groups, one an edge, made signoff's energy item
-count both (227.5 fJ against 100 to 126 fJ from ngspice). The datasheet gives each edge's own energy.
+count both (227.5 fJ against 100 to 126 fJ from ngspice). Two groups told apart by `when : "CLK"` and
+`when : "!CLK"` are read by OpenSTA and pass signoff, but signoff judged only the first of them, against the
+same simulation as the single group, and a condition on the related pin's own level does not say which edge
+a group belongs to. So Q keeps the single group, and the datasheet gives each edge's own energy.
+
+CLK has internal power of its own, for a clock edge that moves no output, as a power analysis needs for a
+clock that runs while D holds. In the `clock` run D is held low, then high, while the clock pulses twice at
+each slew of the grid. The first pulse stores D, and the supply energy of the second pulse's rising and
+falling edges, less the leakage over each window, is the figure. CLK's pin gets two internal_power groups,
+`when : "!D"` and `when : "D"`, each with rise_power and fall_power against the clock's slew. Q's energy
+from CLK is that of the whole edge, the clock buffers included, so a tool that adds CLK's own energy at every
+clock edge counts the clock buffers twice at the edges that move Q.
 
 ## Setup and hold
 
 DEFF_1's Liberty has setup_rising, hold_rising, setup_falling and hold_falling groups on D, related to CLK,
 each with a rise_constraint (D rising) and a fall_constraint (D falling) on a 3 by 3 grid of D's slew and
-CLK's slew (0.01, 0.122 and 0.651 ns), with Q loaded by 9.52 fF. The grid and the criterion are in the
-[constraint] table of the characterisation settings.
+CLK's slew (0.01, 0.122 and 0.651 ns), with Q loaded by 9.52 fF. The grid, the criterion and the search are
+in the [constraint] table of the characterisation settings.
 
 A capture passes when Q ends within 10% of the supply of the value that the edge stores and its clock-to-Q
-is at most 10% longer than a reference copy's, whose D moves far from the edge. Setup is the least offset of
+is at most 10% longer than a reference trial's, whose D moves far from the edge. Setup is the least offset of
 D's 50% point before the clock's 50% point at which a capture passes, with every larger offset passing too.
 Hold is the least offset of D's move after the clock's 50% point at which the captured value survives, Q
 having moved to it at that edge. Both may be negative.
 
-Each grid point of a search is a deck of its own with the reference copy and sixteen copies, each moving D
-at its own offset. The first round spreads the offsets over a span of 0.3 ns plus half of each ramp on either
-side of the edge, and the run fails if no copy passes or if all do, since the boundary would then lie outside
-the span. The second round spreads sixteen copies inside the step in which the first round went from failing
-to passing, so a value is resolved to a seventeenth of that step (3.95 ps at the middle point). A copy whose
-Q never crosses fails its clock-to-Q measurement, and only those measurements may fail in these runs.
-At one corner this is 8 searches by 9 points by 2 rounds, 144 runs of 17 copies.
+Each grid point of a search is one ngspice session with one copy of the cell, which the characteriser drives
+through ngspice's pipe, one trial a transient. The reference trial comes first, and it must store its value
+with a clock-to-Q, or the search fails (a Q that never moves fails here). Three trials then scan a span of
+0.3 ns plus half of each ramp on either side of the edge, and the search fails if its lower end passes or its
+upper end fails, since the boundary would then lie outside the span. Bisection then halves the step where the
+captures start to pass until it is at most 1 ps wide, and the constraint is its passing end. That takes 13 to
+15 trials a point.
 
-As a second simulation, benches/deff1_setup.sp is a deck written by hand with one D offset a run, and
-scripts/deff1_setup_bisect.sh bisects the setup of the rising edge for D rising at the middle point at tt
-in eleven runs, each in its own folder, to a bracket of 0.4 ps. It gave 125.0 ps with a reference
-clock-to-Q of 378.0 ps, and the Liberty gives 128.5 ps, within the second round's step of 3.95 ps, which a
-Rust test holds. With D falling it gave 57.0 ps against the Liberty's 57.3 ps. The rising-D failure is sharp:
-below 114 ps Q does not capture at all, and between 114 and 124 ps it captures with a clock-to-Q of up to
-0.64 ns.
+In a loop of ngspice commands a `meas` that finds no crossing leaves the last value of that name in place,
+and ngspice still exits with 0, so a failed capture could read as a pass. So every trial starts from a
+clean slate (`destroy all`), its clock-to-Q, Q's final level and Q's level before D first moves are read
+from that trial's own answer, where a measurement must either give a number or report its failure, and each
+trial is written as one line of trials.txt in the run folder (trial number, offset, both levels and the
+clock-to-Q or "none"). The verdict comes from Q's final level and the clock-to-Q together. Before D first
+moves, Q must have settled within 0.05% of the value that the setting edge stored. After the search, the
+verdicts in order of offset must run from failing to passing, or the search fails naming the cell, corner
+and point, and the final bracket's ends must be one failure and one pass. A search in which Q never leaves
+its old level at any offset says so.
+
+As a second simulation, benches/deff1_setup.sp is a deck written by hand with one D offset a run and a fixed
+1 ps step, and scripts/deff1_setup_bisect.sh bisects the setup of the rising edge for D rising at the middle
+point at tt in eleven runs, each in its own folder, to a bracket of 0.4 ps. `make deff1-setup-point` runs it
+and holds the Liberty's value in build/lib to it within the characteriser's 1 ps. The first release's
+value there, a passing copy of its second round, lay 3.5 ps above the boundary that the bisection finds. The
+rising-D failure is sharp: below 114 ps Q does not capture at all, and between 114 and 124 ps it captures
+with a clock-to-Q of up to 0.64 ns.
 
 ## The edge check
 
 `ritile edge-check DEFF_1` (`make edge-check`, a step of `make check`) reads the Liberty in build/lib at
-each corner and simulates the extracted cell at the middle grid point. Every setup and hold is tried at its
+each corner and simulates the extracted cell at the middle grid point, one session a search as in the
+characterisation, with a reference trial and two trials of its own. Every setup and hold is tried at its
 table value, where the capture must pass, and with D moved towards less margin by the larger of 30% of the
 value and 10 ps, where it must fail. The larger of the two keeps the move meaningful for a negative or zero
-constraint. The clock-to-Q of each edge and direction of Q, from the setup searches' reference copies, must
+constraint. The clock-to-Q of each edge and direction of Q, from the setup searches' reference trials, must
 lie nearer that edge's table than the other edge's. A missing edge or constraint, a table that does not fit
 its indices, or a missing run fails the check. It writes build/reports/edge_check.txt.
 
@@ -162,25 +221,32 @@ the closest being the output slew at the smallest load (table 10.71 ps against n
 As a second simulation, benches/inv1_fo4.sp is a deck written by hand that drives the extracted INV_1 with a
 straight ramp of 0.122 ns (20% to 80%) into 9.52 fF at tt. It gives 102.58 ps rising and 93.12 ps falling
 (`make inv1-fo4`, which runs scripts/hand_deck.sh). The Liberty's cell_rise and cell_fall at that grid point are 102.6 ps and 93.1 ps, and
-a Rust test holds the two within 2%, which a swapped edge or a factor of 2 would break.
+the same make step holds the two in build/lib within 2% (scripts/liberty_point.py), which a swapped edge or a
+factor of 2 would break.
 
 In the signoff run after the characterisation of `make views` (the one that this change was committed with),
 DEFF_1's arcs items all pass at both corners. The delays agree within 1.2 ps (ss, Q rising: table 498.8 ps,
 ngspice 500.0 ps), the slews within 0.8 ps, D's capacitance is 10.62 fF against 10.61 fF at tt, and the
 energy of Q from CLK is 113.8 fJ against 126.4 fJ at tt and 91.65 fJ against 101 fJ at ss, inside signoff's
 factor of 1.35. Leakage is 57 to 71 pW at tt, and signoff's ngspice gives 70 pW at its configured gmin but
-17 to 18 pW at a gmin of 1e-15 S: most of DEFF_1's leakage figure is the conductance that ngspice puts on
-every node, which the characterisation keeps at ngspice's default. INV_1 and C2_1 show the same in their
-low-leakage states (INV_1 with A low: 4.7 pW against 1.5 pW at 1e-15 S). The figures are what the kit's
-models give at ngspice's default gmin, and they overstate a flip-flop's true leakage by about four.
+17 to 18 pW at a gmin of 1e-15 S: most of that leakage figure was the conductance that ngspice puts on
+every node at its default gmin. INV_1 and C2_1 show the same in their low-leakage states (INV_1 with A low:
+4.7 pW against 1.5 pW at 1e-15 S). The characterisation therefore takes leakage at 1e-15 S (see Method).
 
 As a second simulation of DEFF_1, benches/deff1_clkq.sp is a deck written by hand that clocks the extracted
 cell with straight ramps of 0.122 ns (20% to 80%) into 9.52 fF at tt, with D set 1.5 ns before each edge, and
 measures one Q rise and one Q fall after each kind of edge (`make deff1-clkq`). It gives 377.8 ps and 300.7
 ps after the rising edge and 370.4 ps and 411.8 ps after the falling edge; the Liberty's rising_edge and
-falling_edge tables give 377.9, 300.7, 370.4 and 411.7 ps at that point. A Rust test holds each within 1%.
+falling_edge tables give 377.9, 300.7, 370.4 and 411.7 ps at that point. `make deff1-clkq` holds each in
+build/lib within 1%.
 The two edges' Q-fall delays are 37% apart, so an exchanged edge shows there at once; their Q-rise delays
 are 2% apart, which the 1% bound still tells apart.
+
+The slowest point of that table needs Q to settle first. benches/deff1_clkq_ss.sp is a deck written by hand
+that stores D high at a rising edge of CLK at ss, gives Q 40 ns to settle into 0.181 pF, lowers D and then
+measures Q falling after the falling edge, with the clock's slew at 0.122 ns and a fixed 1 ps step. `make
+deff1-clkq-ss` holds falling_edge's cell_fall at that point in build/lib to it within 2%. Against the first
+release's Liberty, which measured the edge before Q had settled, the two differ by about 9%.
 
 ## Dual-edge capture bench
 
