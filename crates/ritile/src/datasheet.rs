@@ -138,7 +138,7 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
                         format!("{:.1}", lookup(&table, s, s.sheet_slew, s.loads[0]) * 1e3)
                     })
                     .collect();
-                writeln!(out, "| internal energy of {} {} with its outputs held, at {} (fJ) | {} |", power.pin, label, power.when, cells.join(" | ")).unwrap();
+                writeln!(out, "| internal energy of {} {} with no output moving, when {} (fJ) | {} |", power.pin, label, power.when, cells.join(" | ")).unwrap();
             }
         }
         for (k, (state, _)) in data[0].leakage.iter().enumerate() {

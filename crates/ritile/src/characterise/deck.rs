@@ -175,10 +175,11 @@ pub fn parse_log(log: &str, expected: &[String]) -> Result<BTreeMap<String, f64>
     parse_log_with(log, expected, &[])
 }
 
-/// Lines of ngspice that mean an analysis did not converge or could not run.
+/// Lines of ngspice that mean an analysis did not converge or could not run. A failed gmin stepping alone is
+/// not one, since source stepping may still find the operating point.
 pub fn failed_analysis(line: &str) -> bool {
     let lower = line.to_ascii_lowercase();
-    ["timestep too small", "simulation(s) aborted", "no convergence", "iteration limit reached", "singular matrix", "gmin stepping failed"]
+    ["timestep too small", "simulation(s) aborted", "no convergence", "iteration limit reached", "singular matrix"]
         .iter()
         .any(|m| lower.contains(m))
 }
