@@ -247,3 +247,39 @@ fn q_settles_from_the_setting_edge_before_d_first_moves() {
         }
     }
 }
+
+// a recorded search
+
+/// The trials of DEFF_1's setup_rising_r search at the middle grid point at tt, as a run wrote them.
+fn recorded() -> Vec<Trial> {
+    let text = std::fs::read_to_string(root().join("tests/cases/constraint/setup_rising_r_1_1_tt.txt")).unwrap();
+    text.lines().map(|l| cn::parse_record(l).unwrap()).collect()
+}
+
+/// Replays recorded trials: each offset that the search asks for must be one that the run recorded.
+fn replay(p: &Point, trials: &[Trial]) -> Result<cn::Outcome, String> {
+    p.check_reference(&trials[0])?;
+    p.search(&trials[0], |_, offset| {
+        trials.iter().find(|t| t.offset.is_some_and(|o| (o - offset).abs() < 5e-7)).cloned().ok_or_else(|| format!("no recorded trial at {offset} ns"))
+    })
+}
+
+#[test]
+fn a_recorded_search_gives_the_same_value_again_and_a_garbled_record_fails() {
+    let trials = recorded();
+    let p = point(SETUP, 0);
+    let outcome = replay(&p, &trials).unwrap();
+    assert_eq!(outcome.trials.len(), trials.len() - 1);
+    // the least offset that passes, by Q's level and the push-out, here a trial whose Q came 9.7% late
+    let (cs, vdd, reference) = (constraint_settings(), p.corner.vdd, trials[0].clock_to_q.unwrap());
+    let least = trials[1..].iter().filter(|t| cn::passes(t, reference, vdd, vdd, &cs)).map(|t| t.offset.unwrap()).fold(f64::INFINITY, f64::min);
+    assert!((outcome.value - least).abs() < 5e-7 && (least - 0.125046).abs() < 5e-7, "{outcome:?}");
+    assert!(outcome.value - outcome.low <= 0.001);
+    // a record of the run cut short, and one with a level that is no number
+    let text = std::fs::read_to_string(root().join("tests/cases/constraint/setup_rising_r_1_1_tt.txt")).unwrap();
+    let cut = &text[..text.len() - 12];
+    assert!(cut.lines().map(cn::parse_record).any(|r| r.is_err()));
+    assert!(cn::parse_record(&text.lines().nth(1).unwrap().replace("level 0.000000", "level -")).is_err());
+    let short: Vec<Trial> = trials[..trials.len() - 1].to_vec();
+    assert!(replay(&p, &short).unwrap_err().contains("no recorded trial"));
+}
