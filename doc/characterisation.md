@@ -18,7 +18,7 @@ windows are in tech/characterisation.toml.
 ## Method
 
 Each deck holds one copy of the cell, with its own supply source, a PWL source on every input and a
-capacitor on every output. One ngspice process runs every point of a table in turn for one cell, corner and
+capacitor on every loaded output. One ngspice process runs every point of a table in turn for one cell, corner and
 arc family, and between transients its control script gives the sources new points and the capacitor a new
 value with `alter`, so the models are read once for the whole table. Each point's figures have names of their
 own, and the point's vectors are dropped before the next one runs, so that no reading can come from another
