@@ -22,7 +22,14 @@ KIT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools layouts views check-layouts mag extract lib block routed-loop c2-loop test signoff check steps bench bench-table deff1-sizing deff1-clkq edge-check inv1-fo4 kit-compare study-diagonal clean
+# two-core figures: `make bench-2core` holds the Rust build, the Rust tests and the characterisation steps
+# to cores 0 and 1 with two jobs
+ifdef TWO_CORES
+PIN := --cores 0,1
+JOBS := 2
+endif
+
+.PHONY: all tools rust-build rust-tests layouts views check-layouts mag extract lib block routed-loop c2-loop test signoff check steps bench bench-2core bench-table deff1-sizing deff-edges deff1-clkq edge-check inv1-fo4 kit-compare study-diagonal clean
 
 all: layouts
 	$(MAKE) --no-print-directory check-layouts mag extract lib block
@@ -37,6 +44,11 @@ $(Z3):
 tools: $(Z3)
 	$(CARGO) build --release --locked
 
+# release binaries and test binaries
+rust-build:
+	$(CARGO) build --release --locked $(if $(JOBS),-j $(JOBS))
+	$(CARGO) test --release --locked --workspace --no-run $(if $(JOBS),-j $(JOBS))
+
 # layouts: one model, one sat question and one set of views a cell, all in build/
 layouts: tools
 	$(RITILE) layout --z3 $(Z3) $(CELLS)
@@ -48,7 +60,7 @@ extract:
 
 # Liberty at every corner, Verilog and datasheets, from ngspice on the extracted netlists
 lib: tools
-	$(RITILE) characterise $(LIB_CELLS)
+	$(RITILE) characterise $(if $(JOBS),--jobs $(JOBS)) $(LIB_CELLS)
 
 # routed block of every row cell, placed and routed by flow/pnr.tcl and streamed by KLayout into build/block,
 # then its taps checked against the template from the DEF
@@ -84,7 +96,11 @@ mag:
 # the tests read the extracted INV_1 for their second simulation of the Liberty, so layouts and extraction come first
 test:
 	$(MAKE) --no-print-directory layouts extract
-	RITILE_Z3=$(CURDIR)/$(Z3) $(CARGO) test --release --locked --workspace
+	$(MAKE) --no-print-directory rust-tests
+
+rust-tests:
+	RITILE_Z3=$(CURDIR)/$(Z3) $(CARGO) test --release --locked --workspace \
+	  $(if $(JOBS),-j $(JOBS) -- --test-threads=$(JOBS))
 
 # sign-off: only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
 signoff:
@@ -94,32 +110,34 @@ signoff:
 	cat signoff/pending
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-check:
+check bench:
 	rm -f build/bench.txt
-	scripts/timed.sh "Rust build and tests" $(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory steps bench-table
 
-bench:
-	rm -f build/bench.txt
-	scripts/timed.sh "tools and Rust build" $(MAKE) --no-print-directory tools
-	$(MAKE) --no-print-directory steps bench-table
+bench-2core:
+	command -v taskset > /dev/null || { echo "bench-2core: taskset is not on PATH (Debian package util-linux)" >&2; exit 1; }
+	$(MAKE) --no-print-directory bench TWO_CORES=1
 
-# every build step, timed into build/bench.txt
+# every step of CI, timed into build/bench.txt; tech/budget.toml names the budget line of each
 steps:
+	scripts/timed.sh $(PIN) "Rust build" $(MAKE) --no-print-directory rust-build
 	scripts/timed.sh "layouts" $(MAKE) --no-print-directory layouts
+	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
+	scripts/timed.sh $(PIN) "Rust tests" $(MAKE) --no-print-directory rust-tests
 	scripts/timed.sh "layout check" $(MAKE) --no-print-directory check-layouts
 	scripts/timed.sh "Magic views" $(MAKE) --no-print-directory mag
 	scripts/timed.sh "routed block" $(MAKE) --no-print-directory block
 	scripts/timed.sh "routed loop" $(MAKE) --no-print-directory routed-loop
-	scripts/timed.sh "extraction" $(MAKE) --no-print-directory extract
-	scripts/timed.sh "characterisation" $(MAKE) --no-print-directory lib
-	scripts/timed.sh "edge check" $(MAKE) --no-print-directory edge-check
+	scripts/timed.sh $(PIN) "characterisation" $(MAKE) --no-print-directory lib
+	scripts/timed.sh $(PIN) "edge check" $(MAKE) --no-print-directory edge-check
+	scripts/timed.sh $(PIN) "DEFF_1 sizing" $(MAKE) --no-print-directory deff1-sizing
+	scripts/timed.sh $(PIN) "deff_edges" $(MAKE) --no-print-directory deff-edges
 	scripts/timed.sh "loop study" $(MAKE) --no-print-directory c2-loop
 	scripts/timed.sh "signoff run" $(MAKE) --no-print-directory signoff
 
 bench-table:
 	echo "cores: $$(nproc)"
-	cat build/bench.txt
+	scripts/bench_table.py
 	cat build/layout_report.txt
 	cat build/char/report.txt
 
@@ -128,13 +146,28 @@ bench-table:
 routed-loop:
 	scripts/routed_loop.sh
 
-# the sign channel's loop of extracted C2_1 and INV_1 at tt and ss: it must oscillate, and its period T0 is printed
+# the sign channel's loop of extracted C2_1 and INV_1 at tt and ss: it must oscillate, and its period T0 is printed.
+# The bench must also call a loop with an inverter after MCswap latched and refuse garbled results.
 c2-loop:
 	scripts/c2_loop.sh
+	scripts/expect.sh fail --line "loop tt: latched" --line "loop ss: latched" \
+	  --says "tt has 0 rising PD edges" --says "ss has 0 rising PD edges" --not oscillates \
+	  -- scripts/c2_loop.sh tests/cases/loop/c2_loop_inverted.sp
+	scripts/expect.sh fail --says "no single numeric t0_ns line" --says "no single numeric t_low_ns line" \
+	  --not oscillates --not latched -- scripts/c2_loop.sh tests/cases/loop/c2_loop_garbled.sp
+	scripts/expect.sh fail --says "which do not make up T0 = 1.0 ns" --not oscillates \
+	  -- scripts/c2_loop.sh tests/cases/loop/c2_loop_halves.sp
 
-# DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss (also run by the Rust tests)
+# DEFF_1 setup, hold and clock-to-Q on the schematic at tt and ss; it must capture at both edges
 deff1-sizing:
 	scripts/deff1_sizing.sh
+
+# deff_edges at tt: the extracted DEFF_1 captures at both edges, a rising-only DEFF_1 at one, and a netlist
+# without DEFF_1 stops the bench
+deff-edges:
+	scripts/expect.sh pass --line "edges_captured = 2" -- scripts/deff_edges.sh
+	scripts/expect.sh pass --line "edges_captured = 1" -- scripts/deff_edges.sh tests/cases/deff_edges/DEFF_1_rising_only.spice
+	scripts/expect.sh fail --says "ngspice failed" --not edges_captured -- scripts/deff_edges.sh tests/cases/deff_edges/no_deff.spice
 
 # INV_1's delay at one grid point from a deck written by hand, the second simulation of its Liberty
 inv1-fo4: extract

@@ -67,6 +67,17 @@ for corner in $corners; do
     status=1
     continue
   fi
-  echo "loop $corner: oscillates, T0 = $(value t0_ns "$text") ns"
+
+  # the two half periods make up the period
+  t0=$(value t0_ns "$text")
+  high=$(value t_high_ns "$text")
+  low=$(value t_low_ns "$text")
+  if ! awk -v t0="$t0" -v high="$high" -v low="$low" \
+    'BEGIN { gap = high + low - t0; exit !(t0 > 0 && high > 0 && low > 0 && gap < 1e-3 * t0 && -gap < 1e-3 * t0) }'; then
+    echo "c2_loop: $text has half periods of $high and $low ns, which do not make up T0 = $t0 ns" >&2
+    status=1
+    continue
+  fi
+  echo "loop $corner: oscillates, T0 = $t0 ns"
 done
 exit $status

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Runs the DEFF_1 sizing bench at tt and ss into build/bench and checks every result line.
+# Runs the DEFF_1 sizing bench at tt and ss into build/bench, checks every result line, and fails unless
+# DEFF_1 captures at both edges at both corners.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -61,6 +62,19 @@ for corner in tt ss; do
       status=1
     fi
   done
+
+  # capture at both edges, after a positive clock-to-Q
+  for edge in rise fall; do
+    if ! grep -qx "capture $edge pass" "$text"; then
+      echo "deff1_sizing: $corner does not capture at the $edge edge" >&2
+      status=1
+    fi
+  done
+  if ! awk -v corner="$corner" '$1 == "tcq" && !($4 > 0) {
+      print "deff1_sizing: " corner " has a clock-to-Q that is not positive: " $0 > "/dev/stderr"; bad = 1 }
+    END { exit bad }' "$text"; then
+    status=1
+  fi
   grep -E '^(capture|tcq|setup|hold|window) ' "$text"
 done
 exit $status

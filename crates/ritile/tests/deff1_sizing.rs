@@ -1,8 +1,9 @@
 use std::collections::HashMap;
 use std::path::PathBuf;
-use std::process::Command;
 
 use ritile::cdl::{read_cdl, Netlist};
+
+mod common;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -213,61 +214,7 @@ fn changed_nets_model_and_extra_device_are_caught() {
     assert_eq!(differences(&cell, &extra), ["XMN14 of the bench is not in the CDL"]);
 }
 
-/// Result lines of one corner, keyed by everything before the value.
-fn results(corner: &str) -> HashMap<String, String> {
-    let path = root().join(format!("build/bench/deff1_sizing_{corner}.txt"));
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("cannot read {}: {e}", path.display()));
-    let mut found = HashMap::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let key_words = match words.first() {
-            Some(&"capture") | Some(&"window") => 2,
-            Some(&"tcq") | Some(&"setup") | Some(&"hold") => 3,
-            _ => continue,
-        };
-        if words.len() > key_words {
-            found.insert(words[..key_words].join(" "), words[key_words].to_string());
-        }
-    }
-    found
-}
-
-fn number(found: &HashMap<String, String>, key: &str, corner: &str) -> f64 {
-    let value = found.get(key).unwrap_or_else(|| panic!("no '{key}' line at {corner}"));
-    let parsed: f64 = value.parse().unwrap_or_else(|_| panic!("'{key} {value}' at {corner} is no number"));
-    assert!(parsed.is_finite(), "'{key} {value}' at {corner}");
-    parsed
-}
-
 #[test]
-fn bench_captures_at_both_edges_at_tt_and_ss() {
-    let version = Command::new("ngspice").arg("-v").output();
-    assert!(version.is_ok_and(|o| o.status.success()), "ngspice must be on PATH for the DEFF_1 sizing bench");
-
-    let output = Command::new("bash")
-        .arg(root().join("scripts/deff1_sizing.sh"))
-        .current_dir(root())
-        .output()
-        .expect("cannot start bash");
-    assert!(
-        output.status.success(),
-        "scripts/deff1_sizing.sh failed:\n{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-
-    for corner in ["tt", "ss"] {
-        let found = results(corner);
-        for edge in ["rise", "fall"] {
-            let capture = found.get(&format!("capture {edge}")).map(String::as_str);
-            assert_eq!(capture, Some("pass"), "capture at the {edge} edge at {corner}");
-            number(&found, &format!("window {edge}"), corner);
-            for dir in ["rise", "fall"] {
-                let tcq = number(&found, &format!("tcq {edge} D_{dir}"), corner);
-                assert!(tcq > 0.0, "clock-to-Q {tcq} ps at the {edge} edge, D {dir}, at {corner}");
-                number(&found, &format!("setup {edge} D_{dir}"), corner);
-                number(&found, &format!("hold {edge} D_{dir}"), corner);
-            }
-        }
-    }
+fn missing_ngspice_fails() {
+    common::assert_fails_without_ngspice("deff1_sizing.sh", None);
 }
