@@ -121,12 +121,13 @@ signoff:
 	cat signoff/pending
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-check bench:
+bench:
 	rm -f build/bench.txt
 	$(MAKE) --no-print-directory steps bench-table
 
-bench-2core:
-	command -v taskset > /dev/null || { echo "bench-2core: taskset is not on PATH (Debian package util-linux)" >&2; exit 1; }
+# CI measures the budget's two-core figures on whatever machine it has
+check bench-2core:
+	command -v taskset > /dev/null || { echo "$@: taskset is not on PATH (Debian package util-linux)" >&2; exit 1; }
 	$(MAKE) --no-print-directory bench TWO_CORES=1
 
 # every step of CI, timed into build/bench.txt; tech/budget.toml names the budget line of each

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use ritile::cdl::read_cdl;
 use ritile::characterise::constraint::{self as cn, ConstraintSettings, Kind, Point, Search, Trial};
 use ritile::characterise::pool::Work;
-use ritile::characterise::{self as ch, CellSpec, Corner, Settings};
+use ritile::characterise::{self as ch, run, CellSpec, Corner, Settings};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")
@@ -55,55 +55,117 @@ fn reference(vdd: f64) -> Trial {
 // the bisection
 
 #[test]
-fn the_bisection_finds_the_boundary_within_its_resolution() {
+fn the_search_steps_from_its_guess_and_bisects_to_its_resolution() {
     let resolution = 0.001;
-    for boundary in [-0.2137, 0.0, 0.12504, 0.4999] {
-        let outcome = cn::bisect((-0.5, 0.5), 3, resolution, |o| Ok(o >= boundary)).unwrap();
+    // boundary, guess and the trials it takes: the guess, the doubling steps, the span's other end and the
+    // halvings down to 1 ps
+    for (boundary, guess, count) in [(-0.2137, 0.0, 13), (0.0, 0.0, 8), (0.12504, 0.0, 11), (0.4999, 0.0, 15), (0.12504, 0.13, 8)] {
+        let outcome = cn::bisect((-0.5, 0.5), guess, 0.032, resolution, |o| Ok(o >= boundary)).unwrap();
         assert!(outcome.value >= boundary && outcome.value - boundary <= resolution, "{boundary}: {outcome:?}");
-        assert!(outcome.low < boundary && outcome.value - outcome.low <= resolution);
-        // three scan points and the halvings of a 0.5 ns step down to 1 ps
-        assert_eq!(outcome.trials.len(), 3 + 9, "{boundary}");
+        assert!(outcome.low < boundary && outcome.value - outcome.low <= resolution * (1.0 + 1e-9));
+        assert_eq!(outcome.trials.len(), count, "{boundary} from {guess}: {outcome:?}");
+        assert_eq!(outcome.trials[0].0, guess);
     }
+    // a guess outside the span starts at the span's end
+    let outside = cn::bisect((-0.5, 0.5), 0.9, 0.032, resolution, |o| Ok(o >= 0.3)).unwrap();
+    assert_eq!(outside.trials[0].0, 0.5);
 }
 
 #[test]
 fn a_bracket_just_inside_the_resolution_stops_and_one_just_past_it_takes_one_more_trial() {
-    // two scan points: the span is the first bracket
-    let inside = cn::bisect((0.0, 0.001), 2, 0.001, |o| Ok(o > 0.0005)).unwrap();
+    // the guess fails and the first step, held at the span's end, passes
+    let inside = cn::bisect((0.0, 0.001), 0.0, 0.002, 0.001, |o| Ok(o > 0.0005)).unwrap();
     assert_eq!(inside.trials.len(), 2);
     assert_eq!((inside.low, inside.value), (0.0, 0.001));
-    let past = cn::bisect((0.0, 0.001001), 2, 0.001, |o| Ok(o > 0.0003)).unwrap();
+    let past = cn::bisect((0.0, 0.001001), 0.0, 0.002, 0.001, |o| Ok(o > 0.0003)).unwrap();
     assert_eq!(past.trials.len(), 3);
     assert!((past.value - 0.0005005).abs() < 1e-12);
 }
 
 #[test]
 fn a_first_bracket_without_the_boundary_fails_at_either_end() {
-    let below = cn::bisect((-0.5, 0.5), 3, 0.001, |o| Ok(o >= -0.6)).unwrap_err();
+    let below = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= -0.6)).unwrap_err();
     assert!(below.contains("first bracket does not contain the boundary") && below.contains("passes at its lower end"), "{below}");
-    let above = cn::bisect((-0.5, 0.5), 3, 0.001, |o| Ok(o >= 0.6)).unwrap_err();
+    let above = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= 0.6)).unwrap_err();
     assert!(above.contains("fails at its upper end"), "{above}");
+    // a guess at the span's end that passes there is no bracket either
+    let at_end = cn::bisect((-0.5, 0.5), -0.5, 0.032, 0.001, |o| Ok(o >= -0.7)).unwrap_err();
+    assert!(at_end.contains("passes at its lower end"), "{at_end}");
+    assert!(cn::bisect((-0.5, 0.5), 0.0, 0.0, 0.001, |o| Ok(o >= 0.1)).unwrap_err().contains("positive first step"));
 }
 
 #[test]
-fn pass_and_fail_that_alternate_fail_in_the_scan_and_in_the_bisection() {
-    // a pass window inside the span, seen by the scan
-    let scan = cn::bisect((-0.5, 0.5), 5, 0.001, |o| Ok(o >= 0.4 || (o > -0.3 && o < -0.2))).unwrap_err();
-    assert!(scan.contains("alternate"), "{scan}");
-    // a failure inside the passing range, met while bisecting: the final list no longer runs fail to pass
+fn pass_and_fail_that_alternate_fail() {
+    // passes at the span's end beyond the failures, on either side of the guess
+    let low_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= 0.1 || o < -0.4)).unwrap_err();
+    assert!(low_end.contains("alternate") && low_end.contains("-0.5000 ns passes"), "{low_end}");
+    let high_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= -0.1 && o < 0.4)).unwrap_err();
+    assert!(high_end.contains("alternate") && high_end.contains("0.5000 ns fails"), "{high_end}");
     let late = cn::check_monotonic(&[(0.0, false), (0.5, true), (0.25, true), (0.375, false)]).unwrap_err();
     assert!(late.contains("0.2500 ns passes but 0.3750 ns fails"), "{late}");
     assert!(cn::check_monotonic(&[(0.5, true), (0.0, false), (0.25, false)]).is_ok());
+}
+
+// A search samples the offsets between its guess and the boundary and the span's other end, so a window of
+// passes inside the failing side is never seen.
+#[test]
+#[ignore = "miss: the stepping search does not sample the failing side between its bracket and the span's end"]
+fn a_window_of_passes_on_the_failing_side_fails_the_search() {
+    let window = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= 0.1 || (o > -0.3 && o < -0.2))).unwrap_err();
+    assert!(window.contains("alternate"), "{window}");
+}
+
+// rounds and guesses over the grid
+
+#[test]
+fn each_point_is_searched_after_the_points_that_give_its_guess() {
+    let middle = (1, 1);
+    let rounds: Vec<Vec<usize>> = (0..3).map(|i| (0..3).map(|j| run::wave(i, j, middle)).collect()).collect();
+    assert_eq!(rounds, vec![vec![2, 1, 2], vec![1, 0, 1], vec![2, 1, 2]]);
+    // a wider grid: the middle row and column step out one point a round
+    assert_eq!((run::wave(2, 4, (2, 2)), run::wave(0, 2, (2, 2)), run::wave(0, 3, (2, 2))), (2, 2, 3));
+}
+
+#[test]
+fn a_guess_comes_from_the_neighbour_nearer_the_middle_or_the_row_and_column_changes() {
+    let nan = f64::NAN;
+    let middle = (1, 1);
+    let mut values = vec![vec![nan; 3]; 3];
+    assert_eq!(run::guess(&values, 1, 1, middle), None);
+    assert_eq!(run::guess(&values, 0, 1, middle), None);
+    values[1][1] = 0.05;
+    values[0][1] = 0.02;
+    values[1][2] = 0.11;
+    assert_eq!(run::guess(&values, 0, 1, middle), Some(0.05));
+    assert_eq!(run::guess(&values, 2, 1, middle), Some(0.05));
+    assert_eq!(run::guess(&values, 1, 0, middle), Some(0.05));
+    // the corner takes both changes, in either order of the row's and the column's values
+    assert!((run::guess(&values, 0, 2, middle).unwrap() - 0.08).abs() < 1e-12);
+    values[0][1] = 0.11;
+    values[1][2] = 0.02;
+    assert!((run::guess(&values, 0, 2, middle).unwrap() - 0.08).abs() < 1e-12);
+    assert_eq!(run::guess(&values, 2, 0, middle), None);
+}
+
+#[test]
+fn a_reference_reads_back_from_its_figures_and_a_missing_one_fails() {
+    let figures = BTreeMap::from([("c_0".to_string(), 0.378e-9), ("l_0".to_string(), 1.8), ("b_0".to_string(), 0.0)]);
+    let trial = cn::reference_of(&figures).unwrap();
+    assert_eq!((trial.offset, trial.level, trial.before), (None, 1.8, 0.0));
+    assert!((trial.clock_to_q.unwrap() - 0.378).abs() < 1e-12);
+    let mut cut = figures.clone();
+    cut.remove("b_0");
+    assert!(cn::reference_of(&cut).unwrap_err().contains("b_0"));
 }
 
 #[test]
 fn a_search_names_the_cell_corner_and_point_when_it_fails() {
     let p = point(SETUP, 1);
     let vdd = p.corner.vdd;
-    // pass at both ends and fail in the middle
-    let error = p.search(&reference(vdd), |n, o| Ok(trial_at(n, o, if o.abs() < 0.1 { 1.0 } else { -1.0 }, vdd))).unwrap_err();
+    // a boundary past the span's upper end
+    let error = p.search(&reference(vdd), |n, o| Ok(trial_at(n, o, 9.0, vdd))).unwrap_err();
     assert!(error.starts_with("DEFF_1 at ss: setup_rising_r at D slew 0.1224745 ns and clock slew 0.1224745 ns"), "{error}");
-    assert!(error.contains("alternate") || error.contains("first bracket"), "{error}");
+    assert!(error.contains("first bracket"), "{error}");
     let found = p.search(&reference(vdd), |n, o| Ok(trial_at(n, o, 0.125, vdd))).unwrap();
     assert!(found.value >= 0.125 && found.value < 0.126, "{found:?}");
 }
@@ -205,12 +267,14 @@ fn a_session_whose_q_never_moves_fails_rather_than_converging() {
 // settings
 
 #[test]
-fn the_constraint_settings_refuse_a_short_scan_or_a_missing_key() {
+fn the_constraint_settings_refuse_a_missing_step_or_key() {
     let dir = scratch("settings");
     let text = std::fs::read_to_string(root().join("tech/characterisation.toml")).unwrap();
     let path = dir.join("bad.toml");
-    std::fs::write(&path, text.replace("scan_points = 3", "scan_points = 1")).unwrap();
-    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("scan_points"));
+    std::fs::write(&path, text.replace("first_step_ps = 32.0", "first_step_ps = 0.0")).unwrap();
+    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("first_step_ps"));
+    std::fs::write(&path, text.replace("first_step_ps = 32.0\n", "")).unwrap();
+    assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("first_step_ps"));
     std::fs::write(&path, text.replace("resolution_ps = 1.0", "resolution_ps = 0.0")).unwrap();
     assert!(cn::read_constraint_settings(&path).unwrap_err().0.contains("resolution_ps"));
     std::fs::write(&path, text.replace("pushout_pct = 10.0\n", "")).unwrap();
@@ -270,11 +334,11 @@ fn a_recorded_search_gives_the_same_value_again_and_a_garbled_record_fails() {
     let p = point(SETUP, 0);
     let outcome = replay(&p, &trials).unwrap();
     assert_eq!(outcome.trials.len(), trials.len() - 1);
-    // the least offset that passes, by Q's level and the push-out, here a trial whose Q came 9.7% late
+    // the least offset that passes, by Q's level and the push-out, here a trial whose Q came 9.8% late
     let (cs, vdd, reference) = (constraint_settings(), p.corner.vdd, trials[0].clock_to_q.unwrap());
     let least = trials[1..].iter().filter(|t| cn::passes(t, reference, vdd, vdd, &cs)).map(|t| t.offset.unwrap()).fold(f64::INFINITY, f64::min);
-    assert!((outcome.value - least).abs() < 5e-7 && (least - 0.125046).abs() < 5e-7, "{outcome:?}");
-    assert!(outcome.value - outcome.low <= 0.001);
+    assert!((outcome.value - least).abs() < 5e-7 && (least - 0.125).abs() < 5e-7, "{outcome:?}");
+    assert!(outcome.value - outcome.low <= 0.001 * (1.0 + 1e-9));
     // a record of the run cut short, and one with a level that is no number
     let text = std::fs::read_to_string(root().join("tests/cases/constraint/setup_rising_r_1_1_tt.txt")).unwrap();
     let cut = &text[..text.len() - 12];

@@ -1,9 +1,10 @@
 // Setup and hold of a flip-flop, found by bisection.
 //
 // Each grid point of D's and the clock's slews is one ngspice session with one copy of the cell, driven through
-// ngspice's pipe: a reference trial with D far from the edge gives the clock-to-Q, a scan of the span finds the
-// step where captures start to pass, and bisection narrows it to the resolution. Every trial is read from its own
-// answer and written as a record of its own, and its verdict comes from Q's final level.
+// ngspice's pipe: a reference trial with D far from the edge gives the clock-to-Q, steps that double away from a
+// first guess find two offsets on either side of the boundary, and bisection narrows them to the resolution.
+// Every trial is read from its own answer and written as a record of its own, and its verdict comes from Q's
+// final level.
 
 use std::collections::BTreeMap;
 use std::fmt::Write;
@@ -22,8 +23,8 @@ pub struct ConstraintSettings {
     pub load: f64,
     /// a capture passes while its clock-to-Q is at most this much longer than the reference's
     pub pushout_pct: f64,
-    /// offsets of the first scan over the span, both ends included
-    pub scan_points: usize,
+    /// the first step away from the guess, ns; each further step is twice the last
+    pub first_step: f64,
     /// the bisection stops once its bracket is no wider, ns
     pub resolution: f64,
     /// the span reaches this far beyond the two half ramps on each side of the edge, ns
@@ -42,21 +43,17 @@ pub fn read_constraint_settings(path: &Path) -> Result<ConstraintSettings, CharE
         check_index(&out).map_err(|e| CharError(format!("{}: constraint.{}: {}", path.display(), key, e)))?;
         Ok(out)
     };
-    let scan = get("scan_points")?;
-    if scan < 2.0 || scan.fract() != 0.0 {
-        return fail(format!("{}: constraint.scan_points must be a whole number of at least 2, not {}", path.display(), scan));
-    }
     let settings = ConstraintSettings {
         d_slews: list("d_slew_ns")?,
         clock_slews: list("clock_slew_ns")?,
         load: get("load_pf")?,
         pushout_pct: get("pushout_pct")?,
-        scan_points: scan as usize,
+        first_step: get("first_step_ps")? / 1000.0,
         resolution: get("resolution_ps")? / 1000.0,
         margin: get("margin_ns")?,
         tail: get("tail_ns")?,
     };
-    for (name, value) in [("load_pf", settings.load), ("pushout_pct", settings.pushout_pct), ("resolution_ps", settings.resolution), ("margin_ns", settings.margin), ("tail_ns", settings.tail)] {
+    for (name, value) in [("load_pf", settings.load), ("pushout_pct", settings.pushout_pct), ("first_step_ps", settings.first_step), ("resolution_ps", settings.resolution), ("margin_ns", settings.margin), ("tail_ns", settings.tail)] {
         if !(value.is_finite() && value > 0.0) {
             return fail(format!("{}: constraint.{} must be positive, not {}", path.display(), name, value));
         }
@@ -117,7 +114,7 @@ pub fn searches(ff: &FlipFlop) -> Vec<Search> {
     out
 }
 
-/// The span of offsets that a grid point's search first scans, ns: D's and the clock's half ramps and the margin, on
+/// The span of offsets within which a grid point's search looks, ns: D's and the clock's half ramps and the margin, on
 /// each side of the edge.
 pub fn span(cs: &ConstraintSettings, s: &Settings, d_slew: f64, clock_slew: f64) -> (f64, f64) {
     let half = cs.margin + ramp_ns(d_slew, s) / 2.0 + ramp_ns(clock_slew, s) / 2.0;
@@ -236,29 +233,53 @@ pub struct Outcome {
     pub trials: Vec<(f64, bool)>,
 }
 
-/// Scans the span and bisects the step where captures start to pass, down to the resolution. `verdict` runs
-/// one trial at an offset. It fails where the span's ends do not bracket the boundary, where pass and fail
-/// alternate along the offsets, and where the final bracket's ends are not one failure and one pass.
-pub fn bisect<F: FnMut(f64) -> Result<bool, String>>(span: (f64, f64), scan_points: usize, resolution: f64, mut verdict: F) -> Result<Outcome, String> {
-    let usable = resolution > 0.0 && span.1 > span.0;
-    if scan_points < 2 || !usable {
-        return Err(format!("a search needs two scan points, a positive resolution and a span, not {} points, {} ns and {:?}", scan_points, resolution, span));
+/// Finds where captures start to pass, down to the resolution, in the span. The first trial is at the guess
+/// (held inside the span); from there each trial steps away from it, the first step `first_step` and every
+/// other twice the last, towards failures while the captures pass and towards passes while they fail, and
+/// the span's end stands in for a step that would pass it. The span's other end is tried once too, and
+/// bisection then narrows the two nearest offsets of opposite verdict. `verdict` runs one trial at an offset.
+/// It fails where the span's end that the steps reach has the guess's verdict, where pass and fail alternate
+/// along the offsets, and where the final bracket's ends are not one failure and one pass.
+pub fn bisect<F: FnMut(f64) -> Result<bool, String>>(span: (f64, f64), guess: f64, first_step: f64, resolution: f64, mut verdict: F) -> Result<Outcome, String> {
+    let usable = resolution > 0.0 && first_step > 0.0 && span.1 > span.0 && guess.is_finite();
+    if !usable {
+        return Err(format!("a search needs a span, a guess, a positive first step and resolution, not {:?}, {} ns, {} ns and {} ns", span, guess, first_step, resolution));
     }
-    let mut trials = Vec::new();
-    for k in 0..scan_points {
-        let offset = span.0 + (span.1 - span.0) * k as f64 / (scan_points - 1) as f64;
-        trials.push((offset, verdict(offset)?));
+    let start = guess.clamp(span.0, span.1);
+    let first = verdict(start)?;
+    let mut trials = vec![(start, first)];
+    let (mut low, mut high) = if first { (f64::NEG_INFINITY, start) } else { (start, f64::INFINITY) };
+    let mut step = first_step;
+    while low == f64::NEG_INFINITY || high == f64::INFINITY {
+        let offset = if first {
+            if high <= span.0 {
+                return Err(format!("the first bracket does not contain the boundary: the capture passes at its lower end, {:.4} ns", span.0));
+            }
+            (start - step).max(span.0)
+        } else {
+            if low >= span.1 {
+                return Err(format!("the first bracket does not contain the boundary: the capture fails at its upper end, {:.4} ns", span.1));
+            }
+            (start + step).min(span.1)
+        };
+        let pass = verdict(offset)?;
+        trials.push((offset, pass));
+        if pass {
+            high = high.min(offset);
+        } else {
+            low = low.max(offset);
+        }
+        step *= 2.0;
+    }
+
+    // the span's end on the side that the steps left alone must agree with the guess's side
+    let far = if first { span.1 } else { span.0 };
+    if !trials.iter().any(|t| t.0 == far) {
+        trials.push((far, verdict(far)?));
     }
     check_monotonic(&trials)?;
-    if trials[0].1 {
-        return Err(format!("the first bracket does not contain the boundary: the capture passes at its lower end, {:.4} ns", span.0));
-    }
-    if !trials[scan_points - 1].1 {
-        return Err(format!("the first bracket does not contain the boundary: the capture fails at its upper end, {:.4} ns", span.1));
-    }
-    let mut low = trials.iter().filter(|t| !t.1).map(|t| t.0).fold(f64::NEG_INFINITY, f64::max);
-    let mut high = trials.iter().filter(|t| t.1).map(|t| t.0).fold(f64::INFINITY, f64::min);
-    while high - low > resolution {
+    // a bracket of exactly the resolution, less the rounding of its halvings, is done
+    while high - low > resolution * (1.0 + 1e-9) {
         let middle = (low + high) / 2.0;
         let pass = verdict(middle)?;
         trials.push((middle, pass));
@@ -317,6 +338,11 @@ pub struct Point {
     pub flip_flop: FlipFlop,
     /// the trials to run in place of a search, for the edge check
     pub fixed: Option<Vec<f64>>,
+    /// where the search starts, ns; zero without one
+    pub guess: Option<f64>,
+    /// the reference trial of an earlier point with the same clock slew, whose clock-to-Q with D far from the
+    /// edge does not depend on D's slew; without one the session runs its own
+    pub shared_reference: Option<Trial>,
     circuit: String,
 }
 
@@ -344,7 +370,7 @@ impl Point {
         let drive = BTreeMap::from([(ff.clock.clone(), clock.to_vec()), (ff.data.clone(), data_wave(&search, &t, None, ramp_ns(d_slew, s), vdd))]);
         circuit.push_str(&copy(cell, vdd, &drive, &BTreeMap::from([(ff.output.clone(), cs.load)])));
         writeln!(circuit, ".end").unwrap();
-        Ok(Point { cell: cell.name.clone(), corner: corner.clone(), search, d_slew, clock_slew, settings: s.clone(), constraint: cs.clone(), flip_flop: ff, fixed: None, circuit })
+        Ok(Point { cell: cell.name.clone(), corner: corner.clone(), search, d_slew, clock_slew, settings: s.clone(), constraint: cs.clone(), flip_flop: ff, fixed: None, guess: None, shared_reference: None, circuit })
     }
 
     /// The cell, corner and point, for messages.
@@ -443,9 +469,16 @@ impl Driver for Point {
 
     fn drive(&self, session: &mut Session) -> Result<BTreeMap<String, f64>, String> {
         let name = self.name();
-        let reference = self.reference(session).map_err(|e| format!("{}: {}", name, e))?;
+        let reference = match &self.shared_reference {
+            Some(trial) => {
+                self.check_reference(trial).map_err(|e| format!("{}: {}", name, e))?;
+                session.record(&record(trial))?;
+                trial.clone()
+            }
+            None => self.reference(session).map_err(|e| format!("{}: {}", name, e))?,
+        };
         let reference_cq = reference.clock_to_q.unwrap_or(f64::NAN);
-        let mut figures = BTreeMap::from([("c_0".to_string(), reference_cq * 1e-9), ("l_0".to_string(), reference.level)]);
+        let mut figures = BTreeMap::from([("c_0".to_string(), reference_cq * 1e-9), ("l_0".to_string(), reference.level), ("b_0".to_string(), reference.before)]);
 
         // the edge check's fixed trials
         if let Some(offsets) = &self.fixed {
@@ -476,7 +509,7 @@ impl Point {
         let span = span(&self.constraint, &self.settings, self.d_slew, self.clock_slew);
         let mut number = 0;
         let mut moved = false;
-        let outcome = bisect(span, self.constraint.scan_points, self.constraint.resolution, |offset| {
+        let outcome = bisect(span, self.guess.unwrap_or(0.0), self.constraint.first_step, self.constraint.resolution, |offset| {
             number += 1;
             let trial = run(number, offset)?;
             moved |= (trial.level - target).abs() <= 0.5 * vdd;
@@ -506,4 +539,11 @@ pub fn judge(search: &Search, corner: &Corner, cs: &ConstraintSettings, trials: 
         verdicts.push(passes(&trial(k)?, reference_cq, target, vdd, cs));
     }
     Ok((reference_cq, verdicts))
+}
+
+/// The reference trial that a session's figures (`c_0` in s, `l_0` and `b_0` in V) describe.
+pub fn reference_of(figures: &BTreeMap<String, f64>) -> Result<Trial, String> {
+    let get = |key: &str| figures.get(key).copied().ok_or_else(|| format!("the figures hold no {}", key));
+    let clock_to_q = get("c_0")? * 1e9;
+    Ok(Trial { number: 0, offset: None, before: get("b_0")?, level: get("l_0")?, clock_to_q: clock_to_q.is_finite().then_some(clock_to_q) })
 }

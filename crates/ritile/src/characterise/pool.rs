@@ -228,8 +228,14 @@ pub fn progress_line(job: &Job, done: usize, total: usize, cpu: f64) -> String {
 /// Runs every job, as many at once as `workers`, printing a line as each ends, and returns the results in the
 /// jobs' order, each with the CPU seconds of its ngspice.
 pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<(JobResult, f64)> {
+    run_pool_counted(jobs, ngspice, workers, 0, jobs.len())
+}
+
+/// As run_pool, for jobs that are part of a larger run: the progress lines count on from `before` jobs done
+/// of `total`.
+pub fn run_pool_counted(jobs: &[Job], ngspice: &Path, workers: usize, before: usize, total: usize) -> Vec<(JobResult, f64)> {
     let next = AtomicUsize::new(0);
-    let done = AtomicUsize::new(0);
+    let done = AtomicUsize::new(before);
     let results: Mutex<Vec<Option<(JobResult, f64)>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
     std::thread::scope(|scope| {
         for _ in 0..workers.min(jobs.len()) {
@@ -240,7 +246,7 @@ pub fn run_pool(jobs: &[Job], ngspice: &Path, workers: usize) -> Vec<(JobResult,
                 }
                 let (result, cpu) = run_job(&jobs[k], ngspice);
                 let count = done.fetch_add(1, Ordering::SeqCst) + 1;
-                println!("{}", progress_line(&jobs[k], count, jobs.len(), cpu));
+                println!("{}", progress_line(&jobs[k], count, total, cpu));
                 results.lock().unwrap()[k] = Some((result, cpu));
             });
         }

@@ -26,12 +26,17 @@ datasheets of the characterised cells):
 
     make
 
-Run everything that CI runs (Rust tests, the build, and `signoff run signoff/ritile.toml`):
+Run everything that CI runs (the build, the Rust tests, the benches and `signoff run signoff/ritile.toml`):
 
     make check
 
-Both install what they need first: z3 from the z3-solver package (pinned) into build/venv, and the Rust crates
-through cargo. `make bench` prints the time of each step and the core count.
+Both install what they need first: z3 from the z3-solver package (pinned) into build/venv, the Rust crates
+through cargo, and the model library that every deck reads (`make models`, trimmed from the kit's own to the
+devices of our cells and of the kit cells that `make kit-compare` extracts). `make check` holds the Rust build
+and tests and the characterisation steps to two cores with `taskset -c 0,1` (Debian's util-linux), so that
+it measures the figures of the time budget on any machine, and ends by printing each step's time beside its
+budget line (tech/budget.toml), marking a line that is exceeded. `make bench` prints the same table with every
+step free to use the whole machine, and `make bench-2core` is the same as `make check`.
 
 `make block` places and routes the block of every row cell (flow/block.v) with our own OpenROAD script
 (flow/pnr.tcl) on the sky130hs technology settings, runs OpenROAD's antenna check on it, streams its GDS with
@@ -41,9 +46,12 @@ T0 and the capacitance of MUL+ bar and MUL- bar. The design note "Routed block" 
 
 `ritile plan CELL` prints a cell's column plan (gate tracks, pads, poly jogs and the nodes between), and
 `make deff1-sizing` runs DEFF_1's schematic sizing bench at tt and ss (scripts/deff1_sizing.sh, ngspice with one
-thread a run); the Rust tests run it too. `make inv1-fo4` and `make deff1-clkq` run the decks written by hand
-that the Rust tests compare with the Liberty at one grid point (INV_1's delays, DEFF_1's clock-to-Q at each
-edge), and a Rust test runs DEFF_1's Verilog model against a reference sequence in Icarus Verilog.
+thread a run), which must capture at both edges. `make second-simulations` runs the decks written by hand that
+hold the Liberty in build/lib at one grid point each (`make inv1-fo4`, INV_1's delays; `make deff1-clkq`,
+DEFF_1's clock-to-Q at each edge; `make deff1-clkq-ss`, DEFF_1's slowest falling-edge point at ss; `make
+deff1-setup-point`, a setup bisected on a deck with a fixed 1 ps step), and `make models-check` runs one short
+deck of each cell with the trimmed and with the kit's full model library, which must give the same figures. A
+Rust test runs DEFF_1's Verilog model against a reference sequence in Icarus Verilog.
 `make edge-check` runs our own check of DEFF_1's two clock edges and their setup and hold on the Liberty in
 build/lib, which signoff does not simulate for a dual-edge cell; `make check` runs it after the
 characterisation.

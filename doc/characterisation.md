@@ -172,11 +172,23 @@ having moved to it at that edge. Both may be negative.
 
 Each grid point of a search is one ngspice session with one copy of the cell, which the characteriser drives
 through ngspice's pipe, one trial a transient. The reference trial comes first, and it must store its value
-with a clock-to-Q, or the search fails (a Q that never moves fails here). Three trials then scan a span of
-0.3 ns plus half of each ramp on either side of the edge, and the search fails if its lower end passes or its
-upper end fails, since the boundary would then lie outside the span. Bisection then halves the step where the
-captures start to pass until it is at most 1 ps wide, and the constraint is its passing end. That takes 13 to
-15 trials a point.
+with a clock-to-Q, or the search fails (a Q that never moves fails here). The first trial of the search is at
+a guess, and each further one steps away from it, first by 32 ps and then by twice the last step, towards the
+failures while the captures pass and towards the passes while they fail, until two offsets of opposite
+verdict bracket the boundary. The steps stop at the end of a span of 0.3 ns plus half of each ramp on either
+side of the edge, and the search fails if that end still has the guess's verdict, since the boundary would
+then lie outside the span. The span's other end is tried once as well. Bisection then halves the bracket
+until it is at most 1 ps wide, and the constraint is its passing end.
+
+The guess comes from the points already found, so the points of a grid run in rounds. The middle point of
+each search goes first, with a guess of zero and alongside every other deck of the run. Each point of the
+middle row and column then starts at the value of its neighbour nearer the middle, and each remaining point
+at its row's value plus its column's value less the middle one's, so that both slews' effects add. A point
+also takes the reference trial of the first point searched at its clock slew, because the clock-to-Q with D
+far from the edge does not depend on D's slew. In the run of `make lib` whose figures are committed a search took
+8 to 15 trials after its reference, 8 at most points, where a scan of the whole span and bisection took 13
+to 15. The guess changes where the search looks and not what it accepts, so a
+value may differ from a search from another guess by up to the 1 ps resolution.
 
 In a loop of ngspice commands a `meas` that finds no crossing leaves the last value of that name in place,
 and ngspice still exits with 0, so a failed capture could read as a pass. So every trial starts from a
