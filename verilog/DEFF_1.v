@@ -26,9 +26,9 @@ module DEFF_1 (
     assign Q = state;
     specify
         (posedge CLK => (Q +: D)) = (0.3779, 0.3007);
-        (negedge CLK => (Q +: D)) = (0.3704, 0.4117);
-        $setuphold(posedge CLK, D, 0.1285, 0.0771);
-        $setuphold(negedge CLK, D, 0.1245, -0.0257);
+        (negedge CLK => (Q +: D)) = (0.3703, 0.4117);
+        $setuphold(posedge CLK, D, 0.1250, 0.0770);
+        $setuphold(negedge CLK, D, 0.1220, -0.0280);
     endspecify
 endmodule
 `endcelldefine

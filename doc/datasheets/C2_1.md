@@ -9,8 +9,8 @@ The pull-up stack is 1.205 um wide and the pull-down 0.42 um, a ratio of 2.87. W
 
 | pin | direction | capacitance, rise / fall (fF) |
 |---|---|---|
-| A | input | tt 1.81 / 1.86, ss 1.81 / 1.86 |
-| B | input | tt 2.05 / 2.04, ss 2.02 / 2.01 |
+| A | input | tt 2.25 / 1.86, ss 2.23 / 1.86 |
+| B | input | tt 2.12 / 2.04, ss 2.10 / 2.03 |
 | Y | output | tt 3.25 with its driver off, ss 3.47 with its driver off |
 | VGND | supply | - |
 | VNB | supply | - |
@@ -23,23 +23,23 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 |---|---|---|
 | enable delay A to Y, Y rising (ps) | 154.2 | 190.3 |
 | enable delay A to Y, Y falling (ps) | 128.4 | 203.6 |
-| slew of Y rising from A (ps) | 152.7 | 200.2 |
-| slew of Y falling from A (ps) | 107.4 | 187.8 |
+| slew of Y rising from A (ps) | 152.7 | 200.3 |
+| slew of Y falling from A (ps) | 107.5 | 187.9 |
 | internal energy, Y rising from A (fJ) | 7.7 | 6.0 |
-| internal energy, Y falling from A (fJ) | 0.7 | 0.8 |
-| release A to Y, Y leaving low (ps) | -36.2 | -42.2 |
-| release A to Y, Y leaving high (ps) | -43.9 | -43.6 |
-| enable delay B to Y, Y rising (ps) | 163.0 | 204.8 |
-| enable delay B to Y, Y falling (ps) | 113.9 | 188.1 |
-| slew of Y rising from B (ps) | 152.9 | 200.5 |
-| slew of Y falling from B (ps) | 108.5 | 187.8 |
+| internal energy, Y falling from A (fJ) | 0.8 | 0.8 |
+| release A to Y, Y leaving low (ps) | -36.2 | -42.3 |
+| release A to Y, Y leaving high (ps) | -43.8 | -43.6 |
+| enable delay B to Y, Y rising (ps) | 163.0 | 204.9 |
+| enable delay B to Y, Y falling (ps) | 113.9 | 188.2 |
+| slew of Y rising from B (ps) | 153.0 | 200.6 |
+| slew of Y falling from B (ps) | 108.5 | 187.9 |
 | internal energy, Y rising from B (fJ) | 8.8 | 7.1 |
-| internal energy, Y falling from B (fJ) | -0.6 | -0.3 |
+| internal energy, Y falling from B (fJ) | -2.2 | -1.5 |
 | release B to Y, Y leaving low (ps) | -19.6 | -24.6 |
 | release B to Y, Y leaving high (ps) | -20.0 | -14.8 |
-| leakage at !A&!B (nW) | 0.004 | 0.008 |
-| leakage at !A&B (nW) | 0.004 | 0.013 |
-| leakage at A&!B (nW) | 0.009 | 0.019 |
-| leakage at A&B (nW) | 0.011 | 0.220 |
+| leakage at !A&!B (nW) | 0.000 | 0.005 |
+| leakage at !A&B (nW) | 0.001 | 0.010 |
+| leakage at A&!B (nW) | 0.001 | 0.012 |
+| leakage at A&B (nW) | 0.007 | 0.217 |
 
-Every figure comes from `ritile characterise C2_1` (run by `make lib`) on build/extracted/C2_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one transient a corner, in build/char/C2_1/CORNER/. The full tables are in the Liberty of each corner.
+Every figure comes from `ritile characterise C2_1` (run by `make lib`) on build/extracted/C2_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one ngspice run for each timing arc or family of three-state edges, one for leakage and one for pin capacitance a corner, in build/char/C2_1/CORNER/PART/. The full tables are in the Liberty of each corner.

@@ -9,7 +9,7 @@ Q takes D at both edges of CLK: latch a holds the value of the rising edge, latc
 
 | pin | direction | capacitance, rise / fall (fF) |
 |---|---|---|
-| CLK | input | tt 5.69 / 5.69, ss 5.60 / 5.60 |
+| CLK | input | tt 5.74 / 5.73, ss 5.66 / 5.65 |
 | D | input | tt 10.62 / 10.62, ss 10.99 / 10.99 |
 | Q | output | - |
 | VGND | supply | - |
@@ -23,27 +23,31 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 |---|---|---|
 | rising-edge delay CLK to Q, Q rising (ps) | 377.9 | 574.2 |
 | rising-edge delay CLK to Q, Q falling (ps) | 300.7 | 483.9 |
-| slew of Q rising from the rising edge of CLK (ps) | 138.6 | 196.2 |
-| slew of Q falling from the rising edge of CLK (ps) | 66.1 | 104.0 |
+| slew of Q rising from the rising edge of CLK (ps) | 138.6 | 196.3 |
+| slew of Q falling from the rising edge of CLK (ps) | 66.1 | 104.1 |
 | internal energy, Q rising from the rising edge of CLK (fJ) | 34.9 | 28.7 |
-| internal energy, Q falling from the rising edge of CLK (fJ) | 65.5 | 52.9 |
-| falling-edge delay CLK to Q, Q rising (ps) | 370.4 | 546.0 |
+| internal energy, Q falling from the rising edge of CLK (fJ) | 65.4 | 52.9 |
+| falling-edge delay CLK to Q, Q rising (ps) | 370.3 | 546.0 |
 | falling-edge delay CLK to Q, Q falling (ps) | 411.7 | 634.0 |
 | slew of Q rising from the falling edge of CLK (ps) | 137.2 | 193.1 |
-| slew of Q falling from the falling edge of CLK (ps) | 72.7 | 112.9 |
-| internal energy, Q rising from the falling edge of CLK (fJ) | 49.9 | 40.3 |
+| slew of Q falling from the falling edge of CLK (ps) | 72.7 | 113.0 |
+| internal energy, Q rising from the falling edge of CLK (fJ) | 49.8 | 40.3 |
 | internal energy, Q falling from the falling edge of CLK (fJ) | 75.4 | 60.2 |
-| hold of D to the falling edge of CLK, D rising (ps) | -25.7 | -41.5 |
-| hold of D to the falling edge of CLK, D falling (ps) | -96.9 | -108.7 |
-| hold of D to the rising edge of CLK, D rising (ps) | 77.1 | 85.0 |
-| hold of D to the rising edge of CLK, D falling (ps) | -21.7 | -21.7 |
-| setup of D to the falling edge of CLK, D rising (ps) | 65.2 | 104.8 |
-| setup of D to the falling edge of CLK, D falling (ps) | 124.5 | 148.3 |
-| setup of D to the rising edge of CLK, D rising (ps) | 128.5 | 168.0 |
-| setup of D to the rising edge of CLK, D falling (ps) | 57.3 | 81.1 |
-| leakage at !CLK&!D (nW) | 0.071 | 0.099 |
-| leakage at !CLK&D (nW) | 0.057 | 0.078 |
-| leakage at CLK&!D (nW) | 0.069 | 0.098 |
-| leakage at CLK&D (nW) | 0.057 | 0.076 |
+| hold of D to the falling edge of CLK, D rising (ps) | -28.0 | -44.0 |
+| hold of D to the falling edge of CLK, D falling (ps) | -97.0 | -110.0 |
+| hold of D to the rising edge of CLK, D rising (ps) | 77.0 | 84.0 |
+| hold of D to the rising edge of CLK, D falling (ps) | -24.0 | -25.0 |
+| setup of D to the falling edge of CLK, D rising (ps) | 63.0 | 105.0 |
+| setup of D to the falling edge of CLK, D falling (ps) | 122.0 | 148.0 |
+| setup of D to the rising edge of CLK, D rising (ps) | 125.0 | 166.0 |
+| setup of D to the rising edge of CLK, D falling (ps) | 57.0 | 80.0 |
+| internal energy of CLK rising with no output moving, when !D (fJ) | 22.7 | 18.6 |
+| internal energy of CLK falling with no output moving, when !D (fJ) | 41.4 | 32.9 |
+| internal energy of CLK rising with no output moving, when D (fJ) | 24.6 | 20.0 |
+| internal energy of CLK falling with no output moving, when D (fJ) | 40.0 | 31.8 |
+| leakage at !CLK&!D (nW) | 0.018 | 0.057 |
+| leakage at !CLK&D (nW) | 0.017 | 0.046 |
+| leakage at CLK&!D (nW) | 0.016 | 0.056 |
+| leakage at CLK&D (nW) | 0.017 | 0.044 |
 
-Every figure comes from `ritile characterise DEFF_1` (run by `make lib`) on build/extracted/DEFF_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: a transient for each clock edge and direction of Q and one run for capacitance and leakage a corner, in build/char/DEFF_1/CORNER/PART/. The full tables are in the Liberty of each corner.
+Every figure comes from `ritile characterise DEFF_1` (run by `make lib`) on build/extracted/DEFF_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one ngspice run for each clock edge and direction of Q, one for the clock's energy with Q held, one for leakage, one for pin capacitance and one for each setup and hold grid point a corner, in build/char/DEFF_1/CORNER/PART/. The full tables are in the Liberty of each corner.

@@ -7,7 +7,7 @@ Area 4.7952 um2, 3 sites of 0.48 um on the 3.33 um row.
 
 | pin | direction | capacitance, rise / fall (fF) |
 |---|---|---|
-| A | input | tt 2.28 / 2.29, ss 2.25 / 2.25 |
+| A | input | tt 2.29 / 2.29, ss 2.27 / 2.26 |
 | Y | output | - |
 | VGND | supply | - |
 | VNB | supply | - |
@@ -20,11 +20,11 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 |---|---|---|
 | delay A to Y, Y rising (ps) | 102.6 | 120.0 |
 | delay A to Y, Y falling (ps) | 93.1 | 133.7 |
-| slew of Y rising from A (ps) | 83.2 | 99.6 |
-| slew of Y falling from A (ps) | 73.4 | 106.1 |
+| slew of Y rising from A (ps) | 83.2 | 99.7 |
+| slew of Y falling from A (ps) | 73.4 | 106.2 |
 | internal energy, Y rising from A (fJ) | 6.9 | 5.5 |
 | internal energy, Y falling from A (fJ) | -1.0 | -0.6 |
-| leakage at !A (nW) | 0.005 | 0.013 |
-| leakage at A (nW) | 0.539 | 2.841 |
+| leakage at !A (nW) | 0.001 | 0.010 |
+| leakage at A (nW) | 0.536 | 2.838 |
 
-Every figure comes from `ritile characterise INV_1` (run by `make lib`) on build/extracted/INV_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one transient a corner, in build/char/INV_1/CORNER/. The full tables are in the Liberty of each corner.
+Every figure comes from `ritile characterise INV_1` (run by `make lib`) on build/extracted/INV_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one ngspice run for each timing arc or family of three-state edges, one for leakage and one for pin capacitance a corner, in build/char/INV_1/CORNER/PART/. The full tables are in the Liberty of each corner.
