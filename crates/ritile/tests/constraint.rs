@@ -97,9 +97,9 @@ fn a_first_bracket_without_the_boundary_fails_at_either_end() {
 #[test]
 fn pass_and_fail_that_alternate_fail() {
     // passes at the span's end beyond the failures, on either side of the guess
-    let low_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= 0.1 || o < -0.4)).unwrap_err();
+    let low_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(!(-0.4..0.1).contains(&o))).unwrap_err();
     assert!(low_end.contains("alternate") && low_end.contains("-0.5000 ns passes"), "{low_end}");
-    let high_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok(o >= -0.1 && o < 0.4)).unwrap_err();
+    let high_end = cn::bisect((-0.5, 0.5), 0.0, 0.032, 0.001, |o| Ok((-0.1..0.4).contains(&o))).unwrap_err();
     assert!(high_end.contains("alternate") && high_end.contains("0.5000 ns fails"), "{high_end}");
     let late = cn::check_monotonic(&[(0.0, false), (0.5, true), (0.25, true), (0.375, false)]).unwrap_err();
     assert!(late.contains("0.2500 ns passes but 0.3750 ns fails"), "{late}");
