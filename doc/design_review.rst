@@ -2,17 +2,20 @@ Design review findings
 ======================
 
 This page tracks the failing cases found in the design review of the ritile
-plan, and the two cases of the second review of the plan. Each row
-gives the case, its severity, the fix in the plan, the test or signoff run that
-must cover it, and where the build stands. Rows 1 to 9 are the findings of the
+plan, and the two cases of the second review of the plan. Each row gives the
+case, its severity, the fix in the plan, the test or signoff run that must
+cover it, and where the build stands. Rows 1 to 9 are the findings of the
 design review in its own order, rows 10 to 12 come from the review of the
-changed layout step, rows S1 and S2 are the second review's cases, and rows R1
-to R3 come from the first review of the built cells, which placed and routed
-blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them, and rows R4 to
-R7 from the held-out probes of the first release (single edits of every cell,
-a 300-instance routed block and the sign channel's loop). A row marked "not built yet" names the part of the library that has to
-exist before the case can be tested, and every such part is a row in
-signoff/pending.
+changed layout step, and rows 15 and 17 from the review of the third revision
+(its rows 13, 14 and 16 concern the second band of gate pads and the OTA tile,
+and join the table with them). Rows S1 and S2 are the second review's cases,
+rows R1 to R3 come from the first review of the built cells, which placed and
+routed blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them, rows R4
+to R7 from the held-out probes of the first release (single edits of every
+cell, a 300-instance routed block and the sign channel's loop), and row R8
+from a second probe of its Liberty. A row marked "not built yet" names the
+part of the library that has to exist before the case can be tested, and every
+such part is a row in signoff/pending.
 
 The library so far holds INV_1, C2_1, TAP, FILL_1 and DEFF_1 with their GDS,
 LEF and Magic views, Liberty at tt and ss, Verilog models and datasheets, the
@@ -158,34 +161,22 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
      - Characterising DEFF4_1 with one transient for each bisection step takes
        about 52 minutes on two cores, which breaks the CI time budget.
      - high
-     - Constraint searches run sixteen copies in one transient, two rounds a
-       point, on a 3 x 3 grid. One DEFF4_1 bit is characterised in full and
-       the other three are held at one grid point. ``make bench`` measures
-       every step against its budget line.
-     - ``make bench`` in the CI output
-     - The combinational part is built: a cell at a corner is one transient
-       with a copy of the cell for each point of its 7 by 7 tables, and the
-       runs go through a pool with one ngspice thread each. INV_1 takes two
-       runs, 29 s to 45 s of wall time on this machine, printed by
-       ``make bench``. DEFF_1's clock-to-Q part is built: five runs a corner
-       (four transients of 49 copies, one for each clock edge and direction
-       of Q, and one static run). In the run of ``make views`` on this
-       8-core machine they took 1175 s of ngspice at tt and 1180 s at ss,
-       the longest run 296 s and 301 s, and the whole characterisation of
-       five cells at two corners 459 s of wall time; build/char/report.txt,
-       printed by ``make bench``, gives each cell and corner. The constraint
-       searches are built for DEFF_1: a deck a grid point with a
-       reference and sixteen copies, two rounds, on a 3 by 3 grid, which is
-       288 runs for both corners. In the ``make views`` run that wrote the
-       committed Liberty (302 jobs on 8 workers, sharing the machine with
-       other runs) the characterisation took 1536 s, DEFF_1 6016 s of
-       ngspice at tt and 5634 s at ss. On an idle machine one constraint run
-       takes 20 to 24 s, of which 8.6 s is ngspice reading the kit's models.
-       DEFF4_1 is not built yet, so its one-bit rule is not in use. The
-       budget is not met: the characterisation's 12145 s of ngspice would
-       take about 100 minutes on two cores against its line of 15, and
-       ``make bench`` does not print the lines beside the times. Both are
-       rows in signoff/pending.
+     - The plan now characterises one copy a transient with the points
+       changed by ``alter`` in one ngspice process, reads a model library
+       trimmed to the cells' devices, and finds setup and hold by bisection
+       in one session a grid point. One DEFF4_1 bit is characterised in
+       full and the other three are held at one grid point. ``make bench``
+       measures every step against its budget line.
+     - ``make check``, which prints the characterisation's two-core time
+       beside its budget line
+     - Covered for the five cells. Each search starts from a guess taken
+       from the grid points already found and steps out to a bracket before
+       it bisects to 1 ps, and a point reuses the reference trial of the
+       first point at its clock slew. In the run of ``make check`` before
+       this change was committed (``taskset -c 0,1``, two jobs) the
+       characterisation of the five cells took 342 s, against 8 minutes
+       asked for them and the plan's 18 for all fourteen core cells.
+       DEFF4_1 is not built yet, so its one-bit rule is not in use.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
        gates are on different clock nets has no legal pad, and DEFF_1's one
@@ -230,6 +221,31 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        DEFF_1 meets its window with L = 0.15 um devices by moving two latch
        input gates to CLK, not by a longer L. The OTA tile and channel_sign
        are not built yet.
+   * - 15
+     - In a one-process ngspice loop a ``meas`` that finds no crossing keeps
+       the previous trial's value and ngspice exits with 0, so a failed
+       capture could read as a pass and the bisection converge on a wrong
+       setup or hold.
+     - medium
+     - Every trial starts with ``destroy all``, its figures are read from
+       its own answer (a number or a reported failure), it is written as a
+       record of its own, the verdict comes from Q's final level, and both
+       ends of the final bracket are checked.
+     - the constraint tests: a session whose Q never moves fails rather
+       than converging, a recorded search replays to its value and a cut or
+       garbled record fails
+     - Covered.
+   * - 17
+     - One full DEFF4_1 bit plus three one-point checks, added to the other
+       thirteen cells, costs 15 to 18 minutes on two cores, over a
+       15-minute line.
+     - medium
+     - The budget gives characterisation 18 minutes and sign-off 22, and
+       ``make bench`` measures the two-core figure under taskset.
+     - ``make check``, which runs the characterisation under
+       ``taskset -c 0,1`` and prints it beside the 18-minute line
+     - Covered for the five cells built (342 s). The fourteen cells are not
+       built yet.
    * - S1
      - With vD held at +20 mV and equal pull-up and pull-down, MUL- bar stays
        high for only about two gate delays (INV plus MCswap), whatever C_MUL or
@@ -363,6 +379,25 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        oscillates.
      - ``make routed-loop`` in CI and the routed-loop fault
      - Covered (T0 in row 1).
+   * - R8
+     - A second probe found three wrong figures in the first release's
+       Liberty: DEFF_1's falling-edge Q-fall delay at ss into the largest
+       load 9.6% fast, because Q had not settled before the measured edge;
+       internal power going negative in the largest-load column at ss
+       (C2_1 -17.7 fJ, DEFF_1 -32 fJ); and pin capacitance taken in one
+       state of the other inputs (C2_1's A 1.81 fF against 2.35 fF with B
+       high). DEFF_1's leakage was also 3 to 4 times its own at ngspice's
+       default gmin.
+     - medium
+     - Every window ends only after the output and the supply current have
+       settled, checked in the run, and Q must have settled before each
+       measured edge; each pin takes the greatest capacitance over the other
+       inputs' states; leakage is taken at a gmin of 1e-15 S.
+     - ``make deff1-clkq-ss`` (a deck written by hand with 40 ns of settling
+       against the Liberty within 2%), the characteriser's tests of the
+       settling check, the capacitance and leakage picks in both orders, and
+       signoff arcs
+     - Covered.
 
 The design review also checked a number of the plan's figures and found them
 sound. The ones that concern the cells built so far are held by our own checks

@@ -1,8 +1,11 @@
 # Characterisation
 
 The timing and power views of the row cells come from our own ngspice runs on the netlist that
-`signoff extract` writes (build/extracted/CELL.spice), with the kit's combined models at the two corners of
-the specification.
+`signoff extract` writes (build/extracted/CELL.spice), at the two corners of the specification. Every deck
+reads build/models/sky130.lib.spice, which `make models` writes from the kit's own sky130.lib.spice: for each
+corner, the kit's device cards of the devices that our cells and the kit cells of `make kit-compare` use, and
+the parameters that those cards need, with no other device. `make models-check` runs one short deck of each
+cell with it and with the kit's full library, and every figure must print the same.
 
 | corner | process | supply | temperature | Liberty |
 |---|---|---|---|---|
@@ -236,14 +239,15 @@ straight ramp of 0.122 ns (20% to 80%) into 9.52 fF at tt. It gives 102.58 ps ri
 the same make step holds the two in build/lib within 2% (scripts/liberty_point.py), which a swapped edge or a
 factor of 2 would break.
 
-In the signoff run after the characterisation of `make views` (the one that this change was committed with),
-DEFF_1's arcs items all pass at both corners. The delays agree within 1.2 ps (ss, Q rising: table 498.8 ps,
-ngspice 500.0 ps), the slews within 0.8 ps, D's capacitance is 10.62 fF against 10.61 fF at tt, and the
-energy of Q from CLK is 113.8 fJ against 126.4 fJ at tt and 91.65 fJ against 101 fJ at ss, inside signoff's
-factor of 1.35. Leakage is 57 to 71 pW at tt, and signoff's ngspice gives 70 pW at its configured gmin but
-17 to 18 pW at a gmin of 1e-15 S: most of that leakage figure was the conductance that ngspice puts on
-every node at its default gmin. INV_1 and C2_1 show the same in their low-leakage states (INV_1 with A low:
-4.7 pW against 1.5 pW at 1e-15 S). The characterisation therefore takes leakage at 1e-15 S (see Method).
+In the signoff run of `make check` after the characterisation that the committed views come from, DEFF_1's
+arcs items all pass at both corners. The delays agree within 1.3 ps (ss, Q rising: table 498.7 ps, ngspice
+500.0 ps), the slews within 0.8 ps, D's capacitance is 10.62 fF against 10.61 fF at tt, CLK's energy with D
+low is 66.06 fJ against 67.47 fJ at tt, and the energy of Q from CLK is 113.8 fJ against 126.4 fJ at tt and
+91.55 fJ against 101 fJ at ss, inside signoff's factor of 1.35. Leakage is 15.7 to 18.3 pW at tt, against
+15.7 to 18.5 pW in signoff's ngspice at a gmin of 1e-15 S and about 70 pW at its configured gmin. At ss the
+Liberty gives 44.2 to 56.9 pW and signoff's runs 55 to 63 pW at 1e-15 S, inside its factor. INV_1 and C2_1
+pass every item at both corners, INV_1's closest being the output slew at the largest load (table 1058 ps,
+ngspice 1061 ps at tt).
 
 As a second simulation of DEFF_1, benches/deff1_clkq.sp is a deck written by hand that clocks the extracted
 cell with straight ramps of 0.122 ns (20% to 80%) into 9.52 fF at tt, with D set 1.5 ns before each edge, and
@@ -260,6 +264,16 @@ measures Q falling after the falling edge, with the clock's slew at 0.122 ns and
 deff1-clkq-ss` holds falling_edge's cell_fall at that point in build/lib to it within 2%. Against the first
 release's Liberty, which measured the edge before Q had settled, the two differ by about 9%.
 
+## Cost
+
+`make check` runs the characterisation under `taskset -c 0,1` with two jobs, so that it measures the
+two-core figure of the time budget on any machine. In the run of `make check` before the committed views,
+the five cells took 342 s there, against the plan's 18 minutes for all fourteen core cells and 8 minutes for
+these five. DEFF_1 is nearly all of it: 337 s of ngspice at tt and 325 s at ss, of which its 144 constraint
+sessions took 524 s. The same run on eight jobs (`make views`) took 90 s. The first release's
+method, with 49 copies of a cell in a transient, a 2 ps step and searches of sixteen copies, took 1,065 to
+1,265 s of CI on eight cores.
+
 ## Dual-edge capture bench
 
 The deff_edges bench checks that the extracted DEFF_1 takes a new D at both kinds of clock edge, and signoff
@@ -273,7 +287,7 @@ below 20%. The figure is 1 if both rising edges give the right level at both rea
 edges do, so a correct cell scores 2, a flop of one edge (or a latch) scores 1, and a stuck Q or a buffer 0.
 `signoff sim signoff/ritile.toml deff_edges --corner tt` and `--corner ss` both printed
 `edges_captured=2` with `rising_ok=1` and `falling_ok=1`, and the slowest clock-to-Q in the bench at ss is
-0.63 ns, well inside the 1.5 ns read. A Rust test runs the deck in plain ngspice at tt (scripts/deff_edges.sh)
+0.63 ns, well inside the 1.5 ns read. `make deff-edges` runs the deck in plain ngspice at tt (scripts/deff_edges.sh)
 on the extracted cell, which gives 2, and on a copy of the schematic wired as a rising-edge master-slave flop,
 which gives 1.
 
