@@ -6,7 +6,7 @@
 // table carries a `rules only` line and is checked alone against the rule
 // table only, while a whole cell meets the row template as well.
 
-mod common;
+use crate::common;
 
 use std::fs;
 use std::path::{Path, PathBuf};

@@ -1,6 +1,6 @@
 // Tap reach cases from tests/cases/taps: DEF placements of the case cells.
 
-mod common;
+use crate::common;
 
 use std::fs;
 

@@ -1,6 +1,6 @@
 // Cut report cases from tests/cases/cuts, each written as a GDS cell.
 
-mod common;
+use crate::common;
 
 use std::fs;
 

@@ -1,4 +1,4 @@
-mod common;
+use crate::common;
 
 #[test]
 fn missing_ngspice_fails() {

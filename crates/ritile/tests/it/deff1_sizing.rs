@@ -3,7 +3,7 @@ use std::path::PathBuf;
 
 use ritile::cdl::{read_cdl, Netlist};
 
-mod common;
+use crate::common;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../..")

@@ -1,0 +1,6 @@
+// Every integration test in one binary, which links once.
+
+mod common;
+mod check;
+mod cuts;
+mod taps;
