@@ -268,8 +268,9 @@ release's Liberty, which measured the edge before Q had settled, the two differ 
 
 `make check` runs the characterisation under `taskset -c 0,1` with two jobs, so that it measures the
 two-core figure of the time budget on any machine. In the run of `make check` before the committed views,
-the five cells took 342 s there, against the plan's 18 minutes for all fourteen core cells and 8 minutes for
-these five. DEFF_1 is nearly all of it: 337 s of ngspice at tt and 325 s at ss, of which its 144 constraint
+the five cells took 342 s there, and in the CI run of the same commit on a fresh clone 487 s, when the same
+jobs took 38% more ngspice CPU on this shared eight-core machine. The plan's line is 18 minutes for all
+fourteen core cells, and 8 minutes were asked for these five. DEFF_1 is nearly all of it: 337 s of ngspice at tt and 325 s at ss, of which its 144 constraint
 sessions took 524 s. The same run on eight jobs (`make views`) took 90 s. The first release's
 method, with 49 copies of a cell in a transient, a 2 ps step and searches of sixteen copies, took 1,065 to
 1,265 s of CI on eight cores.
