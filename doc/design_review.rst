@@ -174,8 +174,9 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        it bisects to 1 ps, and a point reuses the reference trial of the
        first point at its clock slew. In the run of ``make check`` before
        this change was committed (``taskset -c 0,1``, two jobs) the
-       characterisation of the five cells took 342 s, against 8 minutes
-       asked for them and the plan's 18 for all fourteen core cells.
+       characterisation of the five cells took 342 s, and 487 s in the CI
+       run of that commit on a fresh clone, against 8 minutes asked for
+       them and the plan's 18 for all fourteen core cells.
        DEFF4_1 is not built yet, so its one-bit rule is not in use.
    * - 10
      - The row has room for one gate-pad row only, so a column whose n and p
