@@ -208,10 +208,18 @@ deff1-clkq: models extract
 	    $$(scripts/hand_value.sh deff1_clkq tcq_$${edge}_edge_q_$${q}_ns) 1%; \
 	done; done
 
-.PHONY: deff1-clkq-ss deff1-setup-point second-simulations
+.PHONY: deff1-clkq-ss deff1-setup-point c2-cap-fall second-simulations
 
 # every deck written by hand against the Liberty that make lib has just written
-second-simulations: inv1-fo4 deff1-clkq deff1-clkq-ss deff1-setup-point
+second-simulations: inv1-fo4 deff1-clkq deff1-clkq-ss deff1-setup-point c2-cap-fall
+
+# second simulation: C2_1's A falling with B low and Y starting low, so that A's edge drives Y up from low, at tt
+# and ss by decks written by hand, against A's fall_capacitance in build/lib within 5%
+c2-cap-fall: models extract
+	scripts/hand_deck.sh c2_cap_fall C2_1 cap_pf y_end cap_still_pf
+	scripts/liberty_point.py build/lib/ritile__tt_025C_1v80.lib C2_1 A fall_capacitance $$(scripts/hand_value.sh c2_cap_fall cap_pf) 5%
+	scripts/hand_deck.sh c2_cap_fall_ss C2_1 cap_pf y_end cap_still_pf
+	scripts/liberty_point.py build/lib/ritile__ss_100C_1v60.lib C2_1 A fall_capacitance $$(scripts/hand_value.sh c2_cap_fall_ss cap_pf) 5%
 
 # second simulation: DEFF_1 at ss, falling CLK edge, Q falling into the largest load, by a deck written by hand
 # that gives Q 40 ns to settle, against build/lib within 2%

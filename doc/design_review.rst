@@ -12,8 +12,8 @@ and join the table with them). Rows S1 and S2 are the second review's cases,
 rows R1 to R3 come from the first review of the built cells, which placed and
 routed blocks of INV_1, TAP and FILL_1 and ran the kit's deck on them, rows R4
 to R7 from the held-out probes of the first release (single edits of every
-cell, a 300-instance routed block and the sign channel's loop), and row R8
-from a second probe of its Liberty. A row marked "not built yet" names the
+cell, a 300-instance routed block and the sign channel's loop), and rows R8
+and R9 from later probes of its Liberty. A row marked "not built yet" names the
 part of the library that has to exist before the case can be tested, and every
 such part is a row in signoff/pending.
 
@@ -398,6 +398,13 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        against the Liberty within 2%), the characteriser's tests of the
        settling check, the capacitance and leakage picks in both orders, and
        signoff arcs
+     - Covered.
+   * - R9
+     - C2_1's A fall capacitance was 18% under a hand deck: no falling edge
+       driving Y up from low was simulated.
+     - medium
+     - Three-state cells add falling-first runs from both rails.
+     - ``make c2-cap-fall`` at tt and ss
      - Covered.
 
 The design review also checked a number of the plan's figures and found them

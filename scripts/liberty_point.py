@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Compares one figure of a deck written by hand with the table entry of a Liberty file at a grid point.
+"""Compares one figure of a deck written by hand with the table entry of a Liberty file at a grid point, or
+with a pin's attribute.
 
     scripts/liberty_point.py LIB CELL PIN RELATED TIMING_TYPE TABLE ROW COLUMN VALUE_NS TOLERANCE
+    scripts/liberty_point.py LIB CELL PIN ATTRIBUTE VALUE TOLERANCE
 
-TOLERANCE is a percentage (2%) or a time (0.001ns). The run fails on a missing file, cell, group or table, on
-an index past the table, and on a difference over the tolerance.
+TOLERANCE is a percentage (2%) or, for a table, a time (0.001ns). A pin's VALUE is in the Liberty's own unit
+of that attribute (pF for a capacitance). The run fails on a missing file, cell, pin, group, table or
+attribute, on an attribute given more than once or not as a number, on an index past the table, and on a
+difference over the tolerance.
 """
 import re
 import sys
@@ -27,7 +31,7 @@ def groups(text, start):
     fail("a group does not close")
 
 
-def table_value(text, cell, pin, related, timing_type, table, row, column):
+def pin_group(text, cell, pin):
     at = text.find(f'cell ("{cell}")')
     if at < 0:
         fail(f"no cell {cell}")
@@ -35,7 +39,21 @@ def table_value(text, cell, pin, related, timing_type, table, row, column):
     at = body.find(f'pin ("{pin}")')
     if at < 0:
         fail(f"{cell} has no pin {pin}")
-    pin_body = groups(body, body.index("{", at))
+    return groups(body, body.index("{", at))
+
+
+def attribute_value(text, cell, pin, attribute):
+    found = re.findall(rf"^\s*{re.escape(attribute)} : ([^;]*);", pin_group(text, cell, pin), re.M)
+    if len(found) != 1:
+        fail(f"{len(found)} {attribute} attributes in {cell}.{pin}, wanted one")
+    try:
+        return float(found[0])
+    except ValueError:
+        fail(f"{cell}.{pin} {attribute} is {found[0]!r}, not a number")
+
+
+def table_value(text, cell, pin, related, timing_type, table, row, column):
+    pin_body = pin_group(text, cell, pin)
     found = []
     for m in re.finditer(r"timing \(\) \{", pin_body):
         group = groups(pin_body, m.end() - 1)
@@ -53,24 +71,46 @@ def table_value(text, cell, pin, related, timing_type, table, row, column):
     return rows[row][column]
 
 
-def main():
-    if len(sys.argv) != 11:
-        fail(__doc__.strip().splitlines()[2].strip())
-    path, cell, pin, related, timing_type, table, row, column, hand, tolerance = sys.argv[1:]
+def limit_of(tolerance, hand, time_allowed):
+    if tolerance.endswith("%"):
+        return float(tolerance[:-1]) / 100 * abs(hand)
+    if time_allowed and tolerance.endswith("ns"):
+        return float(tolerance[:-2])
+    if time_allowed:
+        fail(f"tolerance {tolerance} is neither a percentage nor a time in ns")
+    fail(f"tolerance {tolerance} of a pin's attribute is not a percentage")
+
+
+def read(path):
     try:
-        text = open(path).read()
+        return open(path).read()
     except OSError as e:
         fail(str(e))
-    value = table_value(text, cell, pin, related, timing_type, table, int(row), int(column))
-    hand = float(hand)
-    if tolerance.endswith("%"):
-        limit = float(tolerance[:-1]) / 100 * abs(hand)
-    elif tolerance.endswith("ns"):
-        limit = float(tolerance[:-2])
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"the value {text!r} is not a number")
+
+
+def main():
+    usage = __doc__.strip().splitlines()
+    if len(sys.argv) == 7:
+        path, cell, pin, attribute, hand, tolerance = sys.argv[1:]
+        value = attribute_value(read(path), cell, pin, attribute)
+        hand = number(hand)
+        verdict = "agrees" if abs(value - hand) <= limit_of(tolerance, hand, False) else "differs"
+        print(f"{cell} {pin} {attribute}: Liberty {value:.7f}, by hand {hand:.7f}, {verdict} within {tolerance}")
+    elif len(sys.argv) == 11:
+        path, cell, pin, related, timing_type, table, row, column, hand, tolerance = sys.argv[1:]
+        value = table_value(read(path), cell, pin, related, timing_type, table, int(row), int(column))
+        hand = number(hand)
+        verdict = "agrees" if abs(value - hand) <= limit_of(tolerance, hand, True) else "differs"
+        print(f"{cell} {pin} {timing_type} {table} [{row}][{column}]: Liberty {value:.6f} ns, by hand {hand:.6f} ns, {verdict} within {tolerance}")
     else:
-        fail(f"tolerance {tolerance} is neither a percentage nor a time in ns")
-    verdict = "agrees" if abs(value - hand) <= limit else "differs"
-    print(f"{cell} {pin} {timing_type} {table} [{row}][{column}]: Liberty {value:.6f} ns, by hand {hand:.6f} ns, {verdict} within {tolerance}")
+        fail("usage: " + " or ".join(line.strip() for line in usage[3:5]))
     if verdict != "agrees":
         sys.exit(1)
 

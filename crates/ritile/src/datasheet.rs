@@ -153,6 +153,8 @@ pub fn write_sheet(spec: &CellSpec, area_um2: f64, sites: i64, corners: &[(&Corn
             spec.name,
             if spec.flip_flop.is_some() {
                 format!("one ngspice run for each clock edge and direction of Q, one for the clock's energy with Q held, one for leakage, one for pin capacitance and one for each setup and hold grid point a corner, in build/char/{}/CORNER/PART/", spec.name)
+            } else if !spec.three_state.is_empty() {
+                format!("one ngspice run for each family of three-state edges, one for leakage and four for pin capacitance (the outputs starting at either rail, with the measured pulse rising or falling first) a corner, in build/char/{}/CORNER/PART/", spec.name)
             } else {
                 format!("one ngspice run for each timing arc or family of three-state edges, one for leakage and one for pin capacitance a corner, in build/char/{}/CORNER/PART/", spec.name)
             }

@@ -70,29 +70,46 @@ fn other_states(cell: &CellSpec, pin: &str) -> Vec<BTreeMap<String, bool>> {
     boolean::assignments(&others)
 }
 
-/// Times of the capacitance runs, ns: a first pulse sets the cell's state, and the second, which rises at
-/// `rise` and falls at `fall`, is measured until `stop`. A run that starts a floating output at a rail by an
-/// initial condition measures its first pulse.
+/// Times of the capacitance runs, ns: a first pulse sets the cell's state, and the second, whose edges are at
+/// `first` and `second`, is measured until `stop`. A run that starts a floating output at a rail by an initial
+/// condition measures its first pulse.
 pub struct PulseTimes {
-    pub rise: f64,
-    pub fall: f64,
+    pub first: f64,
+    pub second: f64,
     pub stop: f64,
 }
 
 pub fn pulse_times(s: &Settings, first_pulse: bool) -> PulseTimes {
     let step = ramp_ns(s.capacitance_slew, s) + settle_ns(s, 0.0);
-    let rise = if first_pulse { s.lead } else { s.lead + 2.0 * step };
-    PulseTimes { rise, fall: rise + step, stop: rise + 2.0 * step }
+    let first = if first_pulse { s.lead } else { s.lead + 2.0 * step };
+    PulseTimes { first, second: first + step, stop: first + 2.0 * step }
 }
 
-/// The runs of a cell's pin capacitance, each with its part and the suffix of its figures. A three-state
-/// output holds whatever level it had when it floats, and an input's edge that drives it from the other rail
-/// takes the most charge, so such a cell has one run with its outputs starting low and one starting high.
-pub fn capacitance_runs(cell: &CellSpec) -> Vec<(&'static str, &'static str, Option<bool>)> {
+/// One run of a cell's pin capacitance: its part, the suffix of its figures, the rail at which an initial
+/// condition starts the outputs, and whether the measured pulse falls first.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct CapacitanceRun {
+    pub part: &'static str,
+    pub suffix: &'static str,
+    pub start: Option<bool>,
+    pub falls_first: bool,
+}
+
+/// The runs of a cell's pin capacitance. A three-state output holds whatever level it had when it floats, and
+/// an input's edge that drives it from the other rail takes the most charge. Such an edge can be either edge
+/// of the input and either rail of the output, so a three-state cell has a run for each starting rail of its
+/// outputs with the measured pulse rising first, and one for each with it falling first.
+pub fn capacitance_runs(cell: &CellSpec) -> Vec<CapacitanceRun> {
+    let run = |part, suffix, start, falls_first| CapacitanceRun { part, suffix, start, falls_first };
     if cell.three_state.is_empty() {
-        vec![("capacitance", "", None)]
+        vec![run("capacitance", "", None, false)]
     } else {
-        vec![("capacitance_low", "_l", Some(false)), ("capacitance_high", "_h", Some(true))]
+        vec![
+            run("capacitance_low", "_l", Some(false), false),
+            run("capacitance_high", "_h", Some(true), false),
+            run("capacitance_low_fall", "_lf", Some(false), true),
+            run("capacitance_high_fall", "_hf", Some(true), true),
+        ]
     }
 }
 
@@ -101,42 +118,49 @@ pub fn capacitance_runs(cell: &CellSpec) -> Vec<(&'static str, &'static str, Opt
 pub fn capacitance_decks(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path) -> Vec<(String, Deck)> {
     capacitance_runs(cell)
         .into_iter()
-        .map(|(part, suffix, start)| (part.to_string(), capacitance_deck(cell, corner, s, netlist, models, suffix, start)))
+        .map(|run| (run.part.to_string(), capacitance_deck(cell, corner, s, netlist, models, run)))
         .collect()
 }
 
-fn capacitance_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path, suffix: &str, start: Option<bool>) -> Deck {
+fn capacitance_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Path, models: &Path, run: CapacitanceRun) -> Deck {
     let vdd = corner.vdd;
     let mut circuit = header(&format!("{} pin capacitance", cell.name), corner, s, netlist, models);
     circuit.push_str(&copy(cell, vdd, &BTreeMap::new(), &BTreeMap::new()));
-    if let Some(high) = start {
+    if let Some(high) = run.start {
         for (o, _, _) in &cell.outputs {
             writeln!(circuit, ".ic v({}) = {}", deck::output_node(o), if high { vdd } else { 0.0 }).unwrap();
         }
     }
     let ramp = ramp_ns(s.capacitance_slew, s);
-    let t = pulse_times(s, start.is_some());
+    let t = pulse_times(s, run.start.is_some());
     let first = s.lead;
     let first_fall = first + ramp + settle_ns(s, 0.0);
+    // the measured pulse's levels: before it, between its edges and after it
+    let (rest, top) = if run.falls_first { (vdd, 0.0) } else { (0.0, vdd) };
     let mut script = Script::default();
     for pin in &cell.inputs {
         for (k, state) in other_states(cell, pin).iter().enumerate() {
             for (other, high) in state {
                 script.push(&alter_pwl(&source(other), &level(*high, vdd)));
             }
-            let mut pulses = vec![(0.0, 0.0)];
-            if start.is_none() {
+            let mut pulses = vec![(0.0, rest)];
+            if run.start.is_none() {
                 pulses.extend([(first, 0.0), (first + ramp, vdd), (first_fall, vdd), (first_fall + ramp, 0.0)]);
             }
-            pulses.extend([(t.rise, 0.0), (t.rise + ramp, vdd), (t.fall, vdd), (t.fall + ramp, 0.0)]);
+            pulses.extend([(t.first, rest), (t.first + ramp, top), (t.second, top), (t.second + ramp, rest)]);
             script.push(&alter_pwl(&source(pin), &pulses));
             script.push(&deck::transient(t.stop));
             let mut others = if state.is_empty() { "alone".to_string() } else { format!("with {}", condition(state)) };
-            if let Some(high) = start {
+            if let Some(high) = run.start {
                 others.push_str(if high { ", outputs starting high" } else { ", outputs starting low" });
             }
-            for (edge, from, to) in [("r", t.rise - 0.5, t.fall - 0.5), ("f", t.fall - 0.5, t.stop)] {
-                let key = format!("qc_{}_{}{}_{}", pin, k, suffix, edge);
+            if run.falls_first {
+                others.push_str(", falling first");
+            }
+            let windows = [(t.first - 0.5, t.second - 0.5), (t.second - 0.5, t.stop)];
+            let (rise, fall) = if run.falls_first { (windows[1], windows[0]) } else { (windows[0], windows[1]) };
+            for (edge, (from, to)) in [("r", rise), ("f", fall)] {
+                let key = format!("qc_{}_{}{}_{}", pin, k, run.suffix, edge);
                 let what = format!("input charge of {} {} {}", pin, if edge == "r" { "rising" } else { "falling" }, others);
                 script.measure(&key, &format!("integ i({}) from={:e} to={:e}", source(pin), from * 1e-9, to * 1e-9), what);
             }
@@ -147,7 +171,7 @@ fn capacitance_deck(cell: &CellSpec, corner: &Corner, s: &Settings, netlist: &Pa
 }
 
 /// Each input's (rise, fall) capacitance in pF, the greatest of each over the states of the other inputs, and
-/// for a three-state cell over the starting levels of its outputs.
+/// for a three-state cell over the starting rails of its outputs and the order of the measured pulse's edges.
 pub fn read_capacitance(cell: &CellSpec, corner: &Corner, figures: &BTreeMap<String, f64>) -> Result<BTreeMap<String, (f64, f64)>, CharError> {
     let name = format!("{} at {}", cell.name, corner.name);
     let get = |key: &str| figures.get(key).copied().ok_or_else(|| CharError(format!("{}: measurement {} is missing", name, key)));
@@ -156,9 +180,9 @@ pub fn read_capacitance(cell: &CellSpec, corner: &Corner, figures: &BTreeMap<Str
     for pin in &cell.inputs {
         let mut states = Vec::new();
         for (k, state) in other_states(cell, pin).iter().enumerate() {
-            for (_, suffix, _) in capacitance_runs(cell) {
-                let rise = -get(&format!("qc_{}_{}{}_r", pin, k, suffix))? / vdd * 1e12;
-                let fall = get(&format!("qc_{}_{}{}_f", pin, k, suffix))? / vdd * 1e12;
+            for run in capacitance_runs(cell) {
+                let rise = -get(&format!("qc_{}_{}{}_r", pin, k, run.suffix))? / vdd * 1e12;
+                let fall = get(&format!("qc_{}_{}{}_f", pin, k, run.suffix))? / vdd * 1e12;
                 if rise <= 0.0 || fall <= 0.0 {
                     return fail(format!("{}: pin {} with {} gives a capacitance of {:.4} pF rising and {:.4} pF falling", name, pin, condition(state), rise, fall));
                 }

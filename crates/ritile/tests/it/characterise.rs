@@ -191,13 +191,15 @@ fn every_window_leaves_room_for_the_largest_load_to_settle() {
 
 // pin capacitance
 
-/// C2_1's capacitance from made-up charges (C): A's with B low and high, each with Y starting low and high, and B's.
-fn c_element_capacitance(a: [[f64; 2]; 2]) -> BTreeMap<String, (f64, f64)> {
+/// C2_1's capacitance from made-up charges (C). `a[k][run]` is A's charge on both edges with B low (k = 0) or
+/// high (k = 1) in each run: outputs starting low and high with the pulse rising first, then the same falling
+/// first. B's charges are all equal.
+fn c_element_capacitance(a: [[f64; 4]; 2]) -> BTreeMap<String, (f64, f64)> {
     let spec = c_element();
     let corner = &corners()[0];
     let mut figures = BTreeMap::new();
-    for (k, starts) in a.iter().enumerate() {
-        for (suffix, charge) in ["_l", "_h"].iter().zip(starts) {
+    for (k, runs) in a.iter().enumerate() {
+        for (suffix, charge) in ["_l", "_h", "_lf", "_hf"].iter().zip(runs) {
             figures.insert(format!("qc_A_{k}{suffix}_r"), -charge);
             figures.insert(format!("qc_A_{k}{suffix}_f"), *charge);
             figures.insert(format!("qc_B_{k}{suffix}_r"), -3e-15);
@@ -210,9 +212,9 @@ fn c_element_capacitance(a: [[f64; 2]; 2]) -> BTreeMap<String, (f64, f64)> {
 #[test]
 fn each_pin_takes_the_greatest_capacitance_over_the_other_inputs_states_in_either_order() {
     let (small, large) = (1.81e-15 * 1.8, 2.35e-15 * 1.8);
-    let one = c_element_capacitance([[small, small], [small, large]]);
-    let other = c_element_capacitance([[large, small], [small, small]]);
-    let third = c_element_capacitance([[small, small], [large, small]]);
+    let one = c_element_capacitance([[small; 4], [small, large, small, small]]);
+    let other = c_element_capacitance([[large, small, small, small], [small; 4]]);
+    let third = c_element_capacitance([[small; 4], [large, small, small, small]]);
     assert!((one["A"].0 - 0.00235).abs() < 1e-9, "{:?}", one["A"]);
     assert_eq!(one["A"], other["A"]);
     assert_eq!(one["A"], third["A"]);
@@ -220,10 +222,23 @@ fn each_pin_takes_the_greatest_capacitance_over_the_other_inputs_states_in_eithe
 }
 
 #[test]
+fn a_falling_first_run_gives_the_greatest_capacitance_in_either_order() {
+    let (small, large) = (1.86e-15 * 1.8, 2.27e-15 * 1.8);
+    for run in 0..4 {
+        let mut low = [[small; 4]; 2];
+        low[0][run] = large;
+        let mut high = [[large; 4]; 2];
+        high[0][run] = small;
+        assert!((c_element_capacitance(low)["A"].1 - 0.00227).abs() < 1e-9, "run {run}");
+        assert!((c_element_capacitance(high)["A"].1 - 0.00227).abs() < 1e-9, "run {run}");
+    }
+}
+
+#[test]
 fn a_capacitance_run_covers_every_state_of_the_other_inputs_and_a_missing_one_fails() {
     let decks = ch::statics::capacitance_decks(&c_element(), &corners()[0], &settings(), Path::new("C2_1.spice"), Path::new("m.lib"));
     let parts: Vec<&str> = decks.iter().map(|(p, _)| p.as_str()).collect();
-    assert_eq!(parts, ["capacitance_low", "capacitance_high"]);
+    assert_eq!(parts, ["capacitance_low", "capacitance_high", "capacitance_low_fall", "capacitance_high_fall"]);
     let (_, high) = &decks[1];
     assert!(high.text.contains(".ic v(out_Y) = 1.8"));
     for key in ["qc_A_0_h_r", "qc_A_1_h_f", "qc_B_0_h_f", "qc_B_1_h_r"] {
@@ -238,6 +253,34 @@ fn a_capacitance_run_covers_every_state_of_the_other_inputs_and_a_missing_one_fa
     assert!(ch::statics::read_capacitance(&inverter(), &corners()[0], &figures).is_ok());
     figures.remove("qc_A_0_f");
     assert!(ch::statics::read_capacitance(&inverter(), &corners()[0], &figures).unwrap_err().0.contains("qc_A_0_f is missing"));
+}
+
+/// The window of a measured charge, s, from the deck's meas line.
+fn window(deck: &Deck, key: &str) -> (f64, f64) {
+    let line = deck.text.lines().find(|l| l.starts_with(&format!("meas tran {key} "))).unwrap_or_else(|| panic!("no {key}"));
+    let value = |name: &str| line.split_whitespace().find_map(|w| w.strip_prefix(name)).unwrap().parse::<f64>().unwrap();
+    (value("from="), value("to="))
+}
+
+#[test]
+fn a_three_state_input_is_measured_on_a_falling_edge_that_drives_its_output_from_either_rail() {
+    let decks = ch::statics::capacitance_decks(&c_element(), &corners()[0], &settings(), Path::new("C2_1.spice"), Path::new("m.lib"));
+    let (_, low_fall) = &decks[2];
+    let (_, high_fall) = &decks[3];
+    assert!(low_fall.text.contains(".ic v(out_Y) = 0"));
+    assert!(high_fall.text.contains(".ic v(out_Y) = 1.8"));
+    // A starts high and its falling edge comes first, B low (k = 0) and high (k = 1)
+    for (deck, suffix) in [(low_fall, "lf"), (high_fall, "hf")] {
+        assert!(deck.text.contains("alter @v_A[pwl] = [ 0e0 1.8 1e-9 1.8 "), "{}", deck.text);
+        for k in 0..2 {
+            let (fall, rise) = (window(deck, &format!("qc_A_{k}_{suffix}_f")), window(deck, &format!("qc_A_{k}_{suffix}_r")));
+            assert!((fall.0 - 0.5e-9).abs() < 1e-15 && fall.1 <= rise.0 + 1e-15, "{fall:?} {rise:?}");
+        }
+    }
+    assert!(low_fall.meaning["qc_A_0_lf_f"].contains("A falling with !B, outputs starting low, falling first"), "{}", low_fall.meaning["qc_A_0_lf_f"]);
+    // the rising-first runs keep A low until their first edge, which rises
+    assert!(decks[0].1.text.contains("alter @v_A[pwl] = [ 0e0 0 1e-9 0 "), "{}", decks[0].1.text);
+    assert!((window(&decks[0].1, "qc_A_0_l_r").0 - 0.5e-9).abs() < 1e-15);
 }
 
 // leakage
@@ -424,6 +467,49 @@ fn a_cell_without_an_entry_or_with_a_stranger_pin_is_refused() {
 }
 
 // the runner of decks written by hand
+
+/// The pin form of scripts/liberty_point.py on tests/cases/liberty/pins.lib, with its status and what it said.
+fn liberty_pin(args: &[&str]) -> (Option<i32>, String) {
+    let output = Command::new("python3").arg(root().join("scripts/liberty_point.py")).arg("tests/cases/liberty/pins.lib").args(args).current_dir(root()).output().unwrap();
+    (output.status.code(), format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr)))
+}
+
+#[test]
+fn a_pin_attribute_agrees_within_its_tolerance_and_fails_just_past_it() {
+    // A's fall_capacitance is 0.0018581 pF: 5% of 0.00195 pF is 0.0000975 pF
+    let (inside, said) = liberty_pin(&["C2_1", "A", "fall_capacitance", "0.00195", "5%"]);
+    assert_eq!(inside, Some(0), "{said}");
+    assert!(said.contains("agrees within 5%"), "{said}");
+    let (past, said) = liberty_pin(&["C2_1", "A", "fall_capacitance", "0.00196", "5%"]);
+    assert_eq!(past, Some(1), "{said}");
+    assert!(said.contains("differs within 5%"), "{said}");
+    // below the Liberty's value as well as above it
+    assert_eq!(liberty_pin(&["C2_1", "A", "fall_capacitance", "0.00177", "5%"]).0, Some(0));
+    assert_eq!(liberty_pin(&["C2_1", "A", "fall_capacitance", "0.00176", "5%"]).0, Some(1));
+    // C2_1's A falling into Y rising from low, as a hand deck gives it, against that value
+    assert_eq!(liberty_pin(&["C2_1", "A", "fall_capacitance", "0.00227", "5%"]).0, Some(1));
+}
+
+#[test]
+fn a_missing_twice_given_or_garbled_pin_attribute_fails() {
+    for (args, says) in [
+        (&["NOCELL", "A", "fall_capacitance", "0.00186", "5%"][..], "no cell NOCELL"),
+        (&["C2_1", "Q", "fall_capacitance", "0.00186", "5%"], "C2_1 has no pin Q"),
+        (&["C2_1", "A", "max_transition", "0.00186", "5%"], "0 max_transition attributes in C2_1.A"),
+        (&["C2_1", "B", "fall_capacitance", "0.0019", "5%"], "2 fall_capacitance attributes in C2_1.B"),
+        (&["C2_1", "Y", "capacitance", "0.003", "5%"], "is '0.00x3', not a number"),
+        (&["C2_1", "A", "fall_capacitance", "two", "5%"], "'two' is not a number"),
+        (&["C2_1", "A", "fall_capacitance", "0.00186", "0.001ns"], "is not a percentage"),
+        (&["C2_1", "A", "fall_capacitance", "0.00186"], "usage"),
+    ] {
+        let (status, said) = liberty_pin(args);
+        assert_eq!(status, Some(1), "{args:?}: {said}");
+        assert!(said.contains(says), "{args:?}: {said}");
+    }
+    let output = Command::new("python3").arg(root().join("scripts/liberty_point.py")).args(["tests/cases/liberty/none.lib", "C2_1", "A", "fall_capacitance", "0.00186", "5%"]).current_dir(root()).output().unwrap();
+    assert_eq!(output.status.code(), Some(1));
+    assert!(String::from_utf8_lossy(&output.stderr).contains("No such file"));
+}
 
 #[test]
 fn the_hand_deck_runner_fails_on_a_missing_deck_or_result() {

@@ -49,7 +49,8 @@ T0 and the capacitance of MUL+ bar and MUL- bar. The design note "Routed block" 
 thread a run), which must capture at both edges. `make second-simulations` runs the decks written by hand that
 hold the Liberty in build/lib at one grid point each (`make inv1-fo4`, INV_1's delays; `make deff1-clkq`,
 DEFF_1's clock-to-Q at each edge; `make deff1-clkq-ss`, DEFF_1's slowest falling-edge point at ss; `make
-deff1-setup-point`, a setup bisected on a deck with a fixed 1 ps step), and `make models-check` runs one short
+deff1-setup-point`, a setup bisected on a deck with a fixed 1 ps step; `make c2-cap-fall`, C2_1's A fall
+capacitance at tt and ss with A's edge driving Y up from low), and `make models-check` runs one short
 deck of each cell with the trimmed and with the kit's full model library, which must give the same figures. A
 Rust test runs DEFF_1's Verilog model against a reference sequence in Icarus Verilog.
 `make edge-check` runs our own check of DEFF_1's two clock edges and their setup and hold on the Liberty in
@@ -77,11 +78,11 @@ what the build has just written, so a change to the generator or the characteris
 
 `make lib` runs `ritile characterise` on the extracted netlists that `signoff extract` writes, at the tt and
 ss corners of the specification, with ngspice runs in build/char/CELL/CORNER/PART (one for each timing arc or
-family of three-state edges, one for leakage and one or two for pin capacitance; for DEFF_1 one for each
+family of three-state edges, one for leakage and one for pin capacitance, or four for a three-state cell; for DEFF_1 one for each
 clock edge and direction of Q, one for the clock's energy with Q held, and one bisection session at each
 setup and hold grid point) and a pool of runs with one ngspice thread each, which prints a line as each run
-ends. `make inv1-fo4`, `make deff1-clkq`, `make deff1-clkq-ss` and `make deff1-setup-point` hold figures of
-build/lib to decks written by hand. The design note "Characterisation"
+ends. `make inv1-fo4`, `make deff1-clkq`, `make deff1-clkq-ss`, `make deff1-setup-point` and `make c2-cap-fall`
+hold figures of build/lib to decks written by hand. The design note "Characterisation"
 describes the method and the checks of its figures. `make kit-compare` extracts the kit's inv_1 and
 dfxtp_1 into build/kit and compares INV_1 and DEFF_1 with them at tt; it is a report and not part of CI.
 

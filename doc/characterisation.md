@@ -50,10 +50,11 @@ slowest. Pin capacitance is the charge that the input source delivers over the s
 the outputs unloaded, at every state of the other inputs, and the Liberty takes the greatest rise and the
 greatest fall over those states, which a driver must be sized for. The first pulse sets the cell's state, so
 that a flip-flop's Q does not move during the measured pulse. A three-state output keeps the level it had
-when it floats, and an edge that drives it from the other rail takes the most charge, so a three-state cell
-has two capacitance runs, one with its outputs starting low and one starting high by an initial condition,
-each measuring the first pulse. C2_1's A takes its greatest rise with B high and Y starting high, when A's
-edge pulls Y down.
+when it floats, and an edge that drives it from the other rail takes the most charge. That edge can be a
+rising or a falling one, so a three-state cell has four capacitance runs, which measure the first pulse: the
+outputs start low or high by an initial condition, and the pulse rises first in one pair of runs and falls
+first in the other. C2_1's A takes its greatest rise with B high and Y starting high, when A's edge pulls Y
+down, and its greatest fall with B low and Y starting low, when A's edge pulls Y up.
 
 Leakage is the supply current at the operating point of every input state, in a run of its own at a gmin of
 1e-15 S. ngspice's default gmin of 1e-12 S puts a current on every node that is several times a flip-flop's
@@ -238,6 +239,15 @@ straight ramp of 0.122 ns (20% to 80%) into 9.52 fF at tt. It gives 102.58 ps ri
 (`make inv1-fo4`, which runs scripts/hand_deck.sh). The Liberty's cell_rise and cell_fall at that grid point are 102.6 ps and 93.1 ps, and
 the same make step holds the two in build/lib within 2% (scripts/liberty_point.py), which a swapped edge or a
 factor of 2 would break.
+
+C2_1's pin capacitance has a second simulation of its own. benches/c2_cap_fall.sp (tt) and
+benches/c2_cap_fall_ss.sp (ss) are decks written by hand in which the extracted C2_1 has B low, no load, and
+A high with Y starting low, so that Y floats until A falls by a straight ramp of 0.122 ns (20% to 80%) and
+drives it up. The charge into A's source over that edge, divided by the supply, is 2.269 fF at tt and 2.232 fF
+at ss, and the Liberty's fall_capacitance of A is 2.269 fF and 2.232 fF (`make c2-cap-fall`, which holds each
+in build/lib within 5%). A second copy of the cell in each deck takes the same edge with Y starting high, so
+that nothing switches, and gives 1.839 fF and 1.835 fF. A Liberty that misses the edge which drives Y
+therefore breaks the 5%, as would a factor of 2.
 
 In the signoff run of `make check` after the characterisation that the committed views come from, DEFF_1's
 arcs items all pass at both corners. The delays agree within 1.3 ps (ss, Q rising: table 498.7 ps, ngspice

@@ -9,8 +9,8 @@ The pull-up stack is 1.205 um wide and the pull-down 0.42 um, a ratio of 2.87. W
 
 | pin | direction | capacitance, rise / fall (fF) |
 |---|---|---|
-| A | input | tt 2.25 / 1.86, ss 2.23 / 1.86 |
-| B | input | tt 2.12 / 2.04, ss 2.10 / 2.03 |
+| A | input | tt 2.25 / 2.27, ss 2.23 / 2.23 |
+| B | input | tt 2.12 / 2.11, ss 2.10 / 2.09 |
 | Y | output | tt 3.25 with its driver off, ss 3.47 with its driver off |
 | VGND | supply | - |
 | VNB | supply | - |
@@ -42,4 +42,4 @@ Delay (50% to 50%), output slew (20% to 80%) and internal energy at an input sle
 | leakage at A&!B (nW) | 0.001 | 0.012 |
 | leakage at A&B (nW) | 0.007 | 0.217 |
 
-Every figure comes from `ritile characterise C2_1` (run by `make lib`) on build/extracted/C2_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one ngspice run for each timing arc or family of three-state edges, one for leakage and one for pin capacitance a corner, in build/char/C2_1/CORNER/PART/. The full tables are in the Liberty of each corner.
+Every figure comes from `ritile characterise C2_1` (run by `make lib`) on build/extracted/C2_1.spice, the netlist that `signoff extract` writes, with ngspice and the kit's combined models: one ngspice run for each family of three-state edges, one for leakage and four for pin capacitance (the outputs starting at either rail, with the measured pulse rising or falling first) a corner, in build/char/C2_1/CORNER/PART/. The full tables are in the Liberty of each corner.
