@@ -258,7 +258,9 @@ cut checks. CI runs `signoff run` on these five cells and the routed block.
        delay between MCswap and the PD inputs of the input C-elements.
      - the channel budget on MUL- bar's shortest high and low times, and
        channel_sign at tt and ss
-     - Not built yet (channel). On the pending list.
+     - Not built yet (channel). On the pending list. The routed block's
+       MUL- bar already has a runt low phase at -200 mV at tt, where its sign
+       bit fails.
    * - S2
      - lvtn (full width below y = 1.66 um in C2 and INV) and hvtp (full width
        above y = 1.66 um in DEFF) touch at the shared edge where a C2 or INV

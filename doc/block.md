@@ -4,7 +4,8 @@ The routed block shows that the row cells abut and route in a real placement. It
 first release without the OTA's output stage. C+ and C- take the inputs and PD, INV+ and INV- turn MUL+ and
 MUL- into MUL+ bar and MUL- bar, and the MCswap C2_1 drives PD straight from those two, which closes the loop.
 DEFF_1 takes MUL+ bar on D and is clocked by MUL- bar, so each half period of the loop samples the sign of the
-input difference, and Q drives an INV_1 to the output. A D pin loads its net about twice as much as a CLK pin
+input difference. It is no working channel yet: at tt its sign bit fails at +-20 mV and at -200 mV. Q drives an
+INV_1 to the output. A D pin loads its net about twice as much as a CLK pin
 (10.6 fF against 5.7 fF in the tt Liberty), which alone gave the loop offsets of -7.4 and +10.9 ps at 0 mV in a
 probe of the channel. A second DEFF_1 with D and CLK exchanged therefore pairs them, so that MUL+ bar and MUL-
 bar each drive one MCswap input, one D and one CLK. The block grows with each new row cell.
